@@ -1,0 +1,39 @@
+# bacsub: 2 kb 8T SRAM macro for IHP SG13G2 at 0.45 V
+
+CONFIG := signoff/bacsub.toml
+JOBS ?= $(shell nproc)
+KIT = $(PDK_ROOT)/ihp-sg13g2
+
+.PHONY: all macro test pytest signoff tools clean
+
+# Run the whole macro at typical: calibrate, write, read
+all: macro
+
+include mk/logic.mk
+include mk/devices.mk
+
+macro: tools ctrl
+	@echo "macro: calibrate, write and read rows 0 and 127 at tt, 0.45 V (about 5 minutes)"
+	@signoff sim $(CONFIG) macro --corner tt > build/macro.out 2>&1 || { cat build/macro.out; exit 1; }
+	@python3 measure/macro_summary.py build/signoff/bacsub.sim.macro/spec/macro/tt/run.log
+
+# Pass the tests: measurement scripts, logic, then every check of the configuration
+test: tools ctrl pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run -j $(JOBS) $(CONFIG)
+
+# Stop early without the kit or a tool
+tools:
+	@test -n "$(PDK_ROOT)" || { echo "bacsub: PDK_ROOT is not set" >&2; exit 1; }
+	@test -d $(KIT)/libs.tech/ngspice || { echo "bacsub: no ihp-sg13g2 kit under $(PDK_ROOT)" >&2; exit 1; }
+	@for tool in signoff ngspice yosys iverilog python3; do \
+		command -v $$tool > /dev/null || { echo "bacsub: $$tool not found on PATH" >&2; exit 1; }; \
+	done
+	@mkdir -p build
+
+clean:
+	rm -rf build

@@ -1,0 +1,149 @@
+bacsub calib: two searches, from reset and after reads and a reset pulse
+.include macro/wires.sp
+.include macro/bacsub_column.sp
+.include macro/bacsub_rowload.sp
+
+* timing: edge k at (k+0.5) us; inputs move at k us, mid-way between edges
+.param tc=1u tr=20n
+
+VDD vdd 0 {vdd}
+VCLK clk_src 0 PULSE(0 {vdd} {0.5*tc-tr/2} {tr} {tr} {0.5*tc-tr} {tc})
+* reset, then a 200 ns reset pulse at 15 us
+VRST rst_src 0 PWL(0 0 {tc} 0 {tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0 {15.2*tc} 0 {15.2*tc+tr} {vdd})
+* CAL sampled at edges 2 and 16; each search has 10 cycles (codes up to 8)
+VCAL cal_src 0 PWL(0 0 {2*tc} 0 {2*tc+tr} {vdd} {3*tc} {vdd} {3*tc+tr} 0
++ {16*tc} 0 {16*tc+tr} {vdd} {17*tc} {vdd} {17*tc+tr} 0)
+* reads of rows 0 and 127 in cycles 13 and 14
+VEN en_src 0 PWL(0 0 {13*tc} 0 {13*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0)
+VA a_src 0 PWL(0 0 {14*tc} 0 {14*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0)
+VLOW low_src 0 0
+
+* input buffers
+XBCLK clk clk_src vdd 0 sg13g2_buf_2
+XBRST rst_n rst_src vdd 0 sg13g2_buf_1
+XBCAL cal cal_src vdd 0 sg13g2_buf_1
+XBEN en en_src vdd 0 sg13g2_buf_1
+XBWE we low_src vdd 0 sg13g2_buf_1
+XBD d low_src vdd 0 sg13g2_buf_1
+XBA0 a0 a_src vdd 0 sg13g2_buf_1
+XBA1 a1 a_src vdd 0 sg13g2_buf_1
+XBA2 a2 a_src vdd 0 sg13g2_buf_1
+XBA3 a3 a_src vdd 0 sg13g2_buf_1
+XBA4 a4 a_src vdd 0 sg13g2_buf_1
+XBA5 a5 a_src vdd 0 sg13g2_buf_1
+XBA6 a6 a_src vdd 0 sg13g2_buf_1
+
+* logic, decoder path, critical column, replica and mbias, wired as in the row level
+XCTRL clk rst_n en we cal rep_q a0 a1 a2 a3 a4 a5 a6
++ d d d d d d d d d d d d d d d d
++ aq0 aq1 aq2 aq3 aq4 aq5 aq6
++ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
++ re we_ph mrg_enb az cal_done cmpb0 cmpb1 cmpb2 cmpb3 cmpbr0 cmpbr1 cmpbr2 cmpbr3
++ code0 code1 code2 code3 vdd 0 bacsub_ctrl
+XPRE aq0 aq1 aq2 aq3 aq4 aq5 aq6 re we_ph
++ par0 par1 par2 par3 paw0 paw1 paw2 paw3 pb0 pb1 pb2 pb3
++ pc0 pc1 pc2 pc3 pc4 pc5 pc6 pc7 vdd 0 bacsub_predec
+XROW0 par0 paw0 pb0 pc0 rwl0 wwl0 vdd 0 bacsub_rowdrv
+XROW127 par3 paw3 pb3 pc7 rwl127 wwl127 vdd 0 bacsub_rowdrv
+XLOADR000 par0 pb0 pc0 vdd 0 bacsub_rowload
+XLOADW000 paw0 pb0 pc0 vdd 0 bacsub_rowload
+XLOADR337 par3 pb3 pc7 vdd 0 bacsub_rowload
+XLOADW337 paw3 pb3 pc7 vdd 0 bacsub_rowload
+XCOL0 wwl0 rwl0 wwl127 rwl127 dq0 cmpb0 cmpb1 cmpb2 cmpb3
++ cmpbr0 cmpbr1 cmpbr2 cmpbr3 mrg_enb mbias q0 rblr vdd 0 bacsub_column_critical
+XREP rblr az rep_q vdd 0 bacsub_replica
+XMB mbias vdd vdd 0 bacsub_mbias
+
+* the other 15 columns on the shared lines: one read gate (0.6 fF) or two write
+* access gates (0.8 fF each) a column, estimated from their sizes
+CRWL0 rwl0 0 {c_wordline+15*0.6f}
+CRWL127 rwl127 0 {c_wordline+15*0.6f}
+CWWL0 wwl0 0 {c_wordline+30*0.8f}
+CWWL127 wwl127 0 {c_wordline+30*0.8f}
+CPAR0 par0 0 {c_predecode}
+CPAR3 par3 0 {c_predecode}
+CPB0 pb0 0 {c_predecode}
+CPB3 pb3 0 {c_predecode}
+CPC0 pc0 0 {c_predecode}
+CPC7 pc7 0 {c_predecode}
+CMRG mrg_enb 0 {c_wordline}
+CMB mbias 0 {c_wordline}
+
+* every cell of the critical column stores 0
+.ic v(xcol0.xs.xc0.q)=0 v(xcol0.xs.xc0.qb)={vdd} v(xcol0.xs.xc7.q)=0 v(xcol0.xs.xc7.qb)={vdd}
++ v(xcol0.xcl.q)=0 v(xcol0.xcl.qb)={vdd}
+
+.control
+set num_threads=1
+save vdd clk cal_done az rblr code0 code1 code2 code3
+tran 5n 26.6u 0 20n
+let vhalf = 0.5*v(vdd)[0]
+let ready = 1
+
+* each search: CAL edge, CAL_DONE and CODE after it
+compose cal_edge values 2.5u 16.5u
+compose code_at values 12.9u 26.5u
+let search = 0
+while search < 2
+  let t_cal = cal_edge[search]
+  let t_code = code_at[search]
+  let high = (time gt t_cal) * (time lt t_code) * (v(cal_done) gt vhalf)
+  if vecmax(high) lt 0.5
+    let ready = 0
+    echo "search $&search: CAL_DONE did not rise in 10 cycles"
+  else
+    meas tran t_done when v(cal_done)=vhalf rise=1 from=$&t_cal
+    let cycles = floor((t_done - t_cal)/1u + 0.001)
+    meas tran c0 find v(code0) at=$&t_code
+    meas tran c1 find v(code1) at=$&t_code
+    meas tran c2 find v(code2) at=$&t_code
+    meas tran c3 find v(code3) at=$&t_code
+    let code = (c0 gt vhalf) + 2*(c1 gt vhalf) + 4*(c2 gt vhalf) + 8*(c3 gt vhalf)
+    echo "search $&search: cycles $&cycles code $&code"
+    if search eq 0
+      let cycles_first = cycles
+      let code_first = code
+    else
+      let cycles_second = cycles
+      let code_second = code
+    end
+  end
+  let search = search + 1
+end
+
+* auto-zero settling of the first search: in each AZ phase, the last time RBLR is
+* more than 2 mV from where the phase leaves it
+let settle = 0
+let k = 0
+while k < 10
+  let t_rise = 2.5u + k*1u
+  let t_fall = t_rise + 0.49u
+  let t_mid = t_rise + 0.25u
+  meas tran az_mid find v(az) at=$&t_mid
+  if az_mid gt vhalf
+    meas tran level find v(rblr) at=$&t_fall
+    let outside = (time gt t_rise) * (time lt t_fall) * (abs(v(rblr) - level) gt 2m)
+    let last = vecmax(time*outside)
+    let phase_settle = 1e9*(last - t_rise)
+    if last lt t_rise
+      let phase_settle = 0
+    end
+    echo "AZ phase $&k: level $&level V, settled after $&phase_settle ns"
+    if phase_settle gt settle
+      let settle = phase_settle
+    end
+  end
+  let k = k + 1
+end
+
+if ready eq 1
+  echo "cycles = $&cycles_first"
+  echo "code = $&code_first"
+  echo "cycles = $&cycles_second"
+  echo "code = $&code_second"
+  echo "az_settle_ns = $&settle"
+else
+  echo "a search did not finish: no figure"
+end
+.endc
+.end

@@ -1,0 +1,170 @@
+bacsub margin: trim the replica, then read '1' and '0' on the critical column
+.include macro/wires.sp
+.include macro/bacsub_column.sp
+
+* replica code during the trim, column code during the reads, stored bits
+.param rcode=0 ccode=0 bit0=0 bit127=1 bit_other=0
+.param az_on=1 mrg_off=0 rforce=1e15 vforce=0
+
+VDD vdd 0 {vdd}
+
+* trim step: AZ from the start (the operating point is the auto-zeroed one), released
+* at 500 ns, REP_Q read at the end of a 500 ns evaluation, as in one search cycle
+VAZ az_src 0 PWL(0 {az_on*vdd} 490n {az_on*vdd} 510n 0)
+* bank lines, active low, from the codes
+VR0 cmpbr0_src 0 {vdd*(1 - (rcode - 2*floor(rcode/2)))}
+VR1 cmpbr1_src 0 {vdd*(1 - (floor(rcode/2) - 2*floor(rcode/4)))}
+VR2 cmpbr2_src 0 {vdd*(1 - (floor(rcode/4) - 2*floor(rcode/8)))}
+VR3 cmpbr3_src 0 {vdd*(1 - floor(rcode/8))}
+VC0 cmpb0_src 0 {vdd*(1 - (ccode - 2*floor(ccode/2)))}
+VC1 cmpb1_src 0 {vdd*(1 - (floor(ccode/2) - 2*floor(ccode/4)))}
+VC2 cmpb2_src 0 {vdd*(1 - (floor(ccode/4) - 2*floor(ccode/8)))}
+VC3 cmpb3_src 0 {vdd*(1 - floor(ccode/8))}
+* reads: row 0 in the first cycle, row 127 in the second; each wordline rises 250 ns
+* into its cycle, and the old one closes 100 ns later; capture at 2000 ns
+VRW0 rwl0_src 0 PWL(0 0 240n 0 260n {vdd} 1340n {vdd} 1360n 0)
+VRW1 rwl127_src 0 PWL(0 0 1240n 0 1260n {vdd})
+VLOW low_src 0 0
+VMRG mrg_src 0 {mrg_off*vdd}
+
+* line drivers
+XBAZ az az_src vdd 0 sg13g2_buf_1
+XBR0 cmpbr0 cmpbr0_src vdd 0 sg13g2_buf_1
+XBR1 cmpbr1 cmpbr1_src vdd 0 sg13g2_buf_1
+XBR2 cmpbr2 cmpbr2_src vdd 0 sg13g2_buf_1
+XBR3 cmpbr3 cmpbr3_src vdd 0 sg13g2_buf_1
+XBC0 cmpb0 cmpb0_src vdd 0 sg13g2_buf_1
+XBC1 cmpb1 cmpb1_src vdd 0 sg13g2_buf_1
+XBC2 cmpb2 cmpb2_src vdd 0 sg13g2_buf_1
+XBC3 cmpb3 cmpb3_src vdd 0 sg13g2_buf_1
+XBM mrg_enb mrg_src vdd 0 sg13g2_buf_1
+XBD d low_src vdd 0 sg13g2_buf_1
+XBW0 rwl0 rwl0_src vdd 0 sg13g2_buf_2
+XBW1 rwl127 rwl127_src vdd 0 sg13g2_buf_2
+
+* critical column, replica and mbias
+XCOL0 low_src rwl0 low_src rwl127 d cmpb0 cmpb1 cmpb2 cmpb3
++ cmpbr0 cmpbr1 cmpbr2 cmpbr3 mrg_enb mbias q0 rblr vdd 0 bacsub_column_critical
+XREP rblr az rep_q vdd 0 bacsub_replica
+XMB mbias vdd vdd 0 bacsub_mbias
+XCAP0 cap0 capn0 low_src q0 vdd vdd 0 sg13g2_dfrbp_1
+CRWL0 rwl0 0 {c_wordline+15*0.6f}
+CRWL1 rwl127 0 {c_wordline+15*0.6f}
+
+* column RBL held for the trip sweep and the bank check, released otherwise
+VF force 0 {vforce}
+RF force xcol0.rbl {rforce}
+
+.ic v(xcol0.xs.xc0.q)={bit0*vdd} v(xcol0.xs.xc0.qb)={(1-bit0)*vdd}
++ v(xcol0.xs.xc7.q)={bit127*vdd} v(xcol0.xs.xc7.qb)={(1-bit127)*vdd}
++ v(xcol0.xcl.q)={bit_other*vdd} v(xcol0.xcl.qb)={(1-bit_other)*vdd}
++ v(xcol0.xs.xc1.q)={bit_other*vdd} v(xcol0.xs.xc1.qb)={(1-bit_other)*vdd}
++ v(xcol0.xs.xc2.q)={bit_other*vdd} v(xcol0.xs.xc2.qb)={(1-bit_other)*vdd}
++ v(xcol0.xs.xc3.q)={bit_other*vdd} v(xcol0.xs.xc3.qb)={(1-bit_other)*vdd}
++ v(xcol0.xs.xc4.q)={bit_other*vdd} v(xcol0.xs.xc4.qb)={(1-bit_other)*vdd}
++ v(xcol0.xs.xc5.q)={bit_other*vdd} v(xcol0.xs.xc5.qb)={(1-bit_other)*vdd}
++ v(xcol0.xs.xc6.q)={bit_other*vdd} v(xcol0.xs.xc6.qb)={(1-bit_other)*vdd}
+
+.control
+set num_threads=1
+save vdd rblr rep_q q0 xcol0.rbl
+
+* results kept across analyses (vectors made before the first one live in const)
+let level_one = 0
+let level_zero = 0
+let read_time = 0
+let net_at_code = 0
+let net_below = 0
+let trip = 0
+let vhalf = 0
+
+* trim: the search's rule, the first replica code whose evaluation flips REP_Q
+let trim = 15
+let found = 0
+let k = 0
+while k < 15
+  if found eq 0
+    alterparam rcode = $&k
+    reset
+    tran 2n 1u 0 10n
+    let vhalf = 0.5*v(vdd)[0]
+    meas tran rep find v(rep_q) at=995n
+    if rep gt vhalf
+      let trim = k
+      let found = 1
+    end
+  end
+  let k = k + 1
+end
+echo "trim_code = $&trim"
+alterparam rcode = 0
+alterparam az_on = 0
+alterparam ccode = $&trim
+
+* '1' after '0' with every other row storing 0 (largest leakage)
+alterparam bit0 = 0
+alterparam bit127 = 1
+alterparam bit_other = 0
+reset
+tran 2n 2u 0 10n
+meas tran rbl_one find v(xcol0.rbl) at=1995n
+let level_one = rbl_one
+meas tran t_read when v(q0)=vhalf rise=1 from=1250n
+let read_time = 1e9*(t_read - 1250n)
+
+* '0' after '1' with every other row storing 1 (least leakage)
+alterparam bit0 = 1
+alterparam bit127 = 0
+alterparam bit_other = 1
+reset
+tran 2n 2u 0 10n
+meas tran rbl_zero find v(xcol0.rbl) at=1995n
+let level_zero = rbl_zero
+
+* trip of the same sense amplifier: RBL held, Q at half the supply
+alter RF 1m
+dc VF 0 0.45 1m
+let vhalf_dc = 0.5*v(vdd)[0]
+meas dc v_trip when v(q0)=vhalf_dc rise=1
+
+let trip = v_trip
+
+* array bank alone: margin off, every wordline low, RBL held at the trip; the trimmed
+* code on the array's own CMPB lines must cancel the leakage of 127 stacks storing 0
+* to within one LSB (net current into RBL between 0 and one LSB); averaged before the
+* read stimulus raises RWL0 at 240 ns
+alterparam rforce = 1m
+alterparam vforce = $&trip
+alterparam mrg_off = 1
+alterparam bit0 = 0
+alterparam bit127 = 1
+alterparam bit_other = 0
+let below = trim - 1
+if trim eq 0
+  let below = 0
+end
+alterparam ccode = $&below
+reset
+tran 2n 230n 0 10n
+meas tran i_below avg i(VF) from=130n to=230n
+let net_below = i_below
+alterparam ccode = $&trim
+reset
+tran 2n 230n 0 10n
+meas tran i_code avg i(VF) from=130n to=230n
+let net_at_code = i_code
+
+let margin1 = 1000*(level_one - trip)
+let margin0 = 1000*(trip - level_zero)
+let lsb = net_at_code - net_below
+let residual = net_at_code/lsb
+let trip_mv = 1000*trip
+echo "v_trip_mv = $&trip_mv"
+echo "margin1_mv = $&margin1"
+echo "margin0_mv = $&margin0"
+echo "read_ns = $&read_time"
+let net_na = 1e9*net_at_code
+echo "bank_net_na = $&net_na"
+echo "bank_residual_lsb = $&residual"
+.endc
+.end

@@ -1,0 +1,193 @@
+bacsub patterns: all-0, all-1 and checkerboard on rows 0 and 127, complement elsewhere
+.include macro/wires.sp
+.include macro/bacsub_column.sp
+.include macro/bacsub_rowload.sp
+.include macro/bacsub_row.sp
+
+* timing: edge k at (k+0.5) us; inputs move at k us, mid-way between edges
+.param tc=1u tr=20n
+* row 0's pattern bits of even and odd columns: 0 0, 1 1, then 1 0 (checkerboard);
+* row 127 gets the complement, so a write that leaks into the other row shows
+.param pat_even=0 pat_odd=0
+
+VDD vdd 0 {vdd}
+VCLK clk_src 0 PULSE(0 {vdd} {0.5*tc-tr/2} {tr} {tr} {0.5*tc-tr} {tc})
+VRST rst_src 0 PWL(0 0 {tc} 0 {tc+tr} {vdd})
+* CAL rises at 2 us, sampled at edge 2; first access at edge 12 (codes up to 8)
+VCAL cal_src 0 PWL(0 0 {2*tc} 0 {2*tc+tr} {vdd} {3*tc} {vdd} {3*tc+tr} 0)
+* cycles 12 and 13 write rows 0 and 127, 14 and 15 read them
+VEN en_src 0 PWL(0 0 {12*tc} 0 {12*tc+tr} {vdd} {16*tc} {vdd} {16*tc+tr} 0)
+VWE we_src 0 PWL(0 0 {12*tc} 0 {12*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0)
+VA a_src 0 PWL(0 0 {13*tc} 0 {13*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0
++ {15*tc} 0 {15*tc+tr} {vdd} {16*tc} {vdd} {16*tc+tr} 0)
+VDE d_even 0 PWL(0 {pat_even*vdd} {13*tc} {pat_even*vdd} {13*tc+tr} {(1-pat_even)*vdd})
+VDO d_odd 0 PWL(0 {pat_odd*vdd} {13*tc} {pat_odd*vdd} {13*tc+tr} {(1-pat_odd)*vdd})
+
+* input buffers
+XBCLK clk clk_src vdd 0 sg13g2_buf_2
+XBRST rst_n rst_src vdd 0 sg13g2_buf_1
+XBCAL cal cal_src vdd 0 sg13g2_buf_1
+XBEN en en_src vdd 0 sg13g2_buf_1
+XBWE we we_src vdd 0 sg13g2_buf_1
+XBA0 a0 a_src vdd 0 sg13g2_buf_1
+XBA1 a1 a_src vdd 0 sg13g2_buf_1
+XBA2 a2 a_src vdd 0 sg13g2_buf_1
+XBA3 a3 a_src vdd 0 sg13g2_buf_1
+XBA4 a4 a_src vdd 0 sg13g2_buf_1
+XBA5 a5 a_src vdd 0 sg13g2_buf_1
+XBA6 a6 a_src vdd 0 sg13g2_buf_1
+XBD0 d0 d_even vdd 0 sg13g2_buf_1
+XBD1 d1 d_odd vdd 0 sg13g2_buf_1
+XBD2 d2 d_even vdd 0 sg13g2_buf_1
+XBD3 d3 d_odd vdd 0 sg13g2_buf_1
+XBD4 d4 d_even vdd 0 sg13g2_buf_1
+XBD5 d5 d_odd vdd 0 sg13g2_buf_1
+XBD6 d6 d_even vdd 0 sg13g2_buf_1
+XBD7 d7 d_odd vdd 0 sg13g2_buf_1
+XBD8 d8 d_even vdd 0 sg13g2_buf_1
+XBD9 d9 d_odd vdd 0 sg13g2_buf_1
+XBD10 d10 d_even vdd 0 sg13g2_buf_1
+XBD11 d11 d_odd vdd 0 sg13g2_buf_1
+XBD12 d12 d_even vdd 0 sg13g2_buf_1
+XBD13 d13 d_odd vdd 0 sg13g2_buf_1
+XBD14 d14 d_even vdd 0 sg13g2_buf_1
+XBD15 d15 d_odd vdd 0 sg13g2_buf_1
+
+XROW clk rst_n en we cal a0 a1 a2 a3 a4 a5 a6
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ cal_done code0 code1 code2 code3 vdd 0 bacsub_row
+
+* each Q captured by a kit flop at the next rising edge
+XCAP0 cap0 capn0 clk q0 vdd vdd 0 sg13g2_dfrbp_1
+XCAP1 cap1 capn1 clk q1 vdd vdd 0 sg13g2_dfrbp_1
+XCAP2 cap2 capn2 clk q2 vdd vdd 0 sg13g2_dfrbp_1
+XCAP3 cap3 capn3 clk q3 vdd vdd 0 sg13g2_dfrbp_1
+XCAP4 cap4 capn4 clk q4 vdd vdd 0 sg13g2_dfrbp_1
+XCAP5 cap5 capn5 clk q5 vdd vdd 0 sg13g2_dfrbp_1
+XCAP6 cap6 capn6 clk q6 vdd vdd 0 sg13g2_dfrbp_1
+XCAP7 cap7 capn7 clk q7 vdd vdd 0 sg13g2_dfrbp_1
+XCAP8 cap8 capn8 clk q8 vdd vdd 0 sg13g2_dfrbp_1
+XCAP9 cap9 capn9 clk q9 vdd vdd 0 sg13g2_dfrbp_1
+XCAP10 cap10 capn10 clk q10 vdd vdd 0 sg13g2_dfrbp_1
+XCAP11 cap11 capn11 clk q11 vdd vdd 0 sg13g2_dfrbp_1
+XCAP12 cap12 capn12 clk q12 vdd vdd 0 sg13g2_dfrbp_1
+XCAP13 cap13 capn13 clk q13 vdd vdd 0 sg13g2_dfrbp_1
+XCAP14 cap14 capn14 clk q14 vdd vdd 0 sg13g2_dfrbp_1
+XCAP15 cap15 capn15 clk q15 vdd vdd 0 sg13g2_dfrbp_1
+
+.ic
++ v(xrow.xcol0.xs.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol0.xs.xc0.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol0.xs.xc7.q)={pat_even*vdd} v(xrow.xcol0.xs.xc7.qb)={(1-pat_even)*vdd}
++ v(xrow.xcol0.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol0.xcl.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol1.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol1.xc0.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol1.xc127.q)={pat_odd*vdd} v(xrow.xcol1.xc127.qb)={(1-pat_odd)*vdd}
++ v(xrow.xcol1.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol1.xcl.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol2.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol2.xc0.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol2.xc127.q)={pat_even*vdd} v(xrow.xcol2.xc127.qb)={(1-pat_even)*vdd}
++ v(xrow.xcol2.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol2.xcl.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol3.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol3.xc0.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol3.xc127.q)={pat_odd*vdd} v(xrow.xcol3.xc127.qb)={(1-pat_odd)*vdd}
++ v(xrow.xcol3.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol3.xcl.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol4.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol4.xc0.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol4.xc127.q)={pat_even*vdd} v(xrow.xcol4.xc127.qb)={(1-pat_even)*vdd}
++ v(xrow.xcol4.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol4.xcl.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol5.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol5.xc0.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol5.xc127.q)={pat_odd*vdd} v(xrow.xcol5.xc127.qb)={(1-pat_odd)*vdd}
++ v(xrow.xcol5.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol5.xcl.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol6.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol6.xc0.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol6.xc127.q)={pat_even*vdd} v(xrow.xcol6.xc127.qb)={(1-pat_even)*vdd}
++ v(xrow.xcol6.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol6.xcl.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol7.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol7.xc0.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol7.xc127.q)={pat_odd*vdd} v(xrow.xcol7.xc127.qb)={(1-pat_odd)*vdd}
++ v(xrow.xcol7.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol7.xcl.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol8.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol8.xc0.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol8.xc127.q)={pat_even*vdd} v(xrow.xcol8.xc127.qb)={(1-pat_even)*vdd}
++ v(xrow.xcol8.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol8.xcl.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol9.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol9.xc0.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol9.xc127.q)={pat_odd*vdd} v(xrow.xcol9.xc127.qb)={(1-pat_odd)*vdd}
++ v(xrow.xcol9.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol9.xcl.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol10.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol10.xc0.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol10.xc127.q)={pat_even*vdd} v(xrow.xcol10.xc127.qb)={(1-pat_even)*vdd}
++ v(xrow.xcol10.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol10.xcl.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol11.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol11.xc0.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol11.xc127.q)={pat_odd*vdd} v(xrow.xcol11.xc127.qb)={(1-pat_odd)*vdd}
++ v(xrow.xcol11.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol11.xcl.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol12.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol12.xc0.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol12.xc127.q)={pat_even*vdd} v(xrow.xcol12.xc127.qb)={(1-pat_even)*vdd}
++ v(xrow.xcol12.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol12.xcl.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol13.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol13.xc0.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol13.xc127.q)={pat_odd*vdd} v(xrow.xcol13.xc127.qb)={(1-pat_odd)*vdd}
++ v(xrow.xcol13.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol13.xcl.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol14.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol14.xc0.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol14.xc127.q)={pat_even*vdd} v(xrow.xcol14.xc127.qb)={(1-pat_even)*vdd}
++ v(xrow.xcol14.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol14.xcl.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol15.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol15.xc0.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol15.xc127.q)={pat_odd*vdd} v(xrow.xcol15.xc127.qb)={(1-pat_odd)*vdd}
++ v(xrow.xcol15.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol15.xcl.qb)={(1-(1-pat_odd))*vdd}
++ v(xrow.xcol0.xs.xc1.q)={(1-pat_even)*vdd} v(xrow.xcol0.xs.xc1.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol0.xs.xc2.q)={(1-pat_even)*vdd} v(xrow.xcol0.xs.xc2.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol0.xs.xc3.q)={(1-pat_even)*vdd} v(xrow.xcol0.xs.xc3.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol0.xs.xc4.q)={(1-pat_even)*vdd} v(xrow.xcol0.xs.xc4.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol0.xs.xc5.q)={(1-pat_even)*vdd} v(xrow.xcol0.xs.xc5.qb)={(1-(1-pat_even))*vdd}
++ v(xrow.xcol0.xs.xc6.q)={(1-pat_even)*vdd} v(xrow.xcol0.xs.xc6.qb)={(1-(1-pat_even))*vdd}
+
+
+.control
+set num_threads=1
+save vdd clk cal_done
++ cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 cap8 cap9 cap10 cap11 cap12 cap13 cap14 cap15
+compose even_bits values 0 1 1
+compose odd_bits values 0 1 0
+let errors = 0
+let ready = 1
+let p = 0
+while p < 3
+  let pe = even_bits[p]
+  let po = odd_bits[p]
+  alterparam pat_even = $&pe
+  alterparam pat_odd = $&po
+  reset
+  * step cap 50 ns, as in the macro bench
+  tran 5n 17u 0 50n
+  let vhalf = 0.5*v(vdd)[0]
+
+  * no figure unless CAL_DONE is high at the first access
+  meas tran done_at_access find v(cal_done) at=12.45u
+  if done_at_access lt vhalf
+    let ready = 0
+    echo "pattern $&p: CAL_DONE low at the first access"
+  end
+
+  * rows 0 and 127 captured after edges 15 and 16
+  compose t_read values 15.9u 16.9u
+  let r = 0
+  while r < 2
+    let b = 0
+    while b < 16
+      let t_check = t_read[r]
+      let got = 0
+      meas tran got find v(cap$&b) at=$&t_check
+      let odd = b - 2*floor(b/2)
+      let want = pe*(1 - odd) + po*odd
+      if r eq 1
+        let want = 1 - want
+      end
+      if (got gt vhalf) ne want
+        let errors = errors + 1
+        echo "bit error: pattern $&p row $&r bit $&b"
+      end
+      let b = b + 1
+    end
+    let r = r + 1
+  end
+  let p = p + 1
+end
+
+if ready eq 1
+  echo "bit_errors = $&errors"
+else
+  echo "CAL_DONE low at a first access: no figure"
+end
+.endc
+.end

@@ -1,0 +1,205 @@
+bacsub active power: calibrate, then write/read pairs on row 0 at 1 MHz, and idle power
+.include macro/wires.sp
+.include macro/bacsub_column.sp
+.include macro/bacsub_rowload.sp
+.include macro/bacsub_row.sp
+
+* timing: edge k at (k+0.5) us; inputs move at k us, mid-way between edges
+.param tc=1u tr=20n
+* row 0 holds AAAA, the inverse of the first write, so every write flips every cell
+.param row0_even=0 row0_odd=1 row127_even=1 row127_odd=0 lump_even=0 lump_odd=0
+
+* the macro's supply alone; buffers and capture flops on their own supply
+VDD vdd 0 {vdd}
+VBENCH vbench 0 {vdd}
+* charge meter, 1 V a pC delivered by VDD, from 0 at the start (.ic)
+FQ charge 0 VDD 1
+CQ charge 0 1p
+RQ charge 0 1e15
+
+VCLK clk_src 0 PULSE(0 {vdd} {0.5*tc-tr/2} {tr} {tr} {0.5*tc-tr} {tc})
+VRST rst_src 0 PWL(0 0 {tc} 0 {tc+tr} {vdd})
+* CAL rises at 2 us, sampled at edge 2; the first access at edge 12 (CAL_DONE checked)
+VCAL cal_src 0 PWL(0 0 {2*tc} 0 {2*tc+tr} {vdd} {3*tc} {vdd} {3*tc+tr} 0)
+* cycles 12 to 19: write, read, write, read, ...; idle (EN low) from cycle 20
+VEN en_src 0 PWL(0 0 {12*tc} 0 {12*tc+tr} {vdd} {20*tc} {vdd} {20*tc+tr} 0)
+VWE we_src 0 PWL(0 0 {12*tc} 0 {12*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0
++ {14*tc} 0 {14*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0
++ {16*tc} 0 {16*tc+tr} {vdd} {17*tc} {vdd} {17*tc+tr} 0
++ {18*tc} 0 {18*tc+tr} {vdd} {19*tc} {vdd} {19*tc+tr} 0)
+* address: row 0 throughout
+VA a_src 0 0
+* data: AAAA before, then 5555, AAAA, 5555, AAAA at the writes of cycles 12, 14, 16, 18
+VDE d_even 0 PWL(0 0 {12*tc} 0 {12*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0
++ {16*tc} 0 {16*tc+tr} {vdd} {18*tc} {vdd} {18*tc+tr} 0)
+VDO d_odd 0 PWL(0 {vdd} {12*tc} {vdd} {12*tc+tr} 0 {14*tc} 0 {14*tc+tr} {vdd}
++ {16*tc} {vdd} {16*tc+tr} 0 {18*tc} 0 {18*tc+tr} {vdd})
+
+* input buffers, on the bench supply
+XBCLK clk clk_src vbench 0 sg13g2_buf_2
+XBRST rst_n rst_src vbench 0 sg13g2_buf_1
+XBCAL cal cal_src vbench 0 sg13g2_buf_1
+XBEN en en_src vbench 0 sg13g2_buf_1
+XBWE we we_src vbench 0 sg13g2_buf_1
+XBA0 a0 a_src vbench 0 sg13g2_buf_1
+XBA1 a1 a_src vbench 0 sg13g2_buf_1
+XBA2 a2 a_src vbench 0 sg13g2_buf_1
+XBA3 a3 a_src vbench 0 sg13g2_buf_1
+XBA4 a4 a_src vbench 0 sg13g2_buf_1
+XBA5 a5 a_src vbench 0 sg13g2_buf_1
+XBA6 a6 a_src vbench 0 sg13g2_buf_1
+XBD0 d0 d_even vbench 0 sg13g2_buf_1
+XBD1 d1 d_odd vbench 0 sg13g2_buf_1
+XBD2 d2 d_even vbench 0 sg13g2_buf_1
+XBD3 d3 d_odd vbench 0 sg13g2_buf_1
+XBD4 d4 d_even vbench 0 sg13g2_buf_1
+XBD5 d5 d_odd vbench 0 sg13g2_buf_1
+XBD6 d6 d_even vbench 0 sg13g2_buf_1
+XBD7 d7 d_odd vbench 0 sg13g2_buf_1
+XBD8 d8 d_even vbench 0 sg13g2_buf_1
+XBD9 d9 d_odd vbench 0 sg13g2_buf_1
+XBD10 d10 d_even vbench 0 sg13g2_buf_1
+XBD11 d11 d_odd vbench 0 sg13g2_buf_1
+XBD12 d12 d_even vbench 0 sg13g2_buf_1
+XBD13 d13 d_odd vbench 0 sg13g2_buf_1
+XBD14 d14 d_even vbench 0 sg13g2_buf_1
+XBD15 d15 d_odd vbench 0 sg13g2_buf_1
+
+XROW clk rst_n en we cal a0 a1 a2 a3 a4 a5 a6
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ cal_done code0 code1 code2 code3 vdd 0 bacsub_row
+
+* each Q captured by a kit flop at the next rising edge, on the bench supply
+XCAP0 cap0 capn0 clk q0 vbench vbench 0 sg13g2_dfrbp_1
+XCAP1 cap1 capn1 clk q1 vbench vbench 0 sg13g2_dfrbp_1
+XCAP2 cap2 capn2 clk q2 vbench vbench 0 sg13g2_dfrbp_1
+XCAP3 cap3 capn3 clk q3 vbench vbench 0 sg13g2_dfrbp_1
+XCAP4 cap4 capn4 clk q4 vbench vbench 0 sg13g2_dfrbp_1
+XCAP5 cap5 capn5 clk q5 vbench vbench 0 sg13g2_dfrbp_1
+XCAP6 cap6 capn6 clk q6 vbench vbench 0 sg13g2_dfrbp_1
+XCAP7 cap7 capn7 clk q7 vbench vbench 0 sg13g2_dfrbp_1
+XCAP8 cap8 capn8 clk q8 vbench vbench 0 sg13g2_dfrbp_1
+XCAP9 cap9 capn9 clk q9 vbench vbench 0 sg13g2_dfrbp_1
+XCAP10 cap10 capn10 clk q10 vbench vbench 0 sg13g2_dfrbp_1
+XCAP11 cap11 capn11 clk q11 vbench vbench 0 sg13g2_dfrbp_1
+XCAP12 cap12 capn12 clk q12 vbench vbench 0 sg13g2_dfrbp_1
+XCAP13 cap13 capn13 clk q13 vbench vbench 0 sg13g2_dfrbp_1
+XCAP14 cap14 capn14 clk q14 vbench vbench 0 sg13g2_dfrbp_1
+XCAP15 cap15 capn15 clk q15 vbench vbench 0 sg13g2_dfrbp_1
+
+* stored data at the start: row 0 holds AAAA, row 127 5555, every other row 0
+.ic v(charge)=0
++ v(xrow.xcol0.xs.xc0.q)={row0_even*vdd} v(xrow.xcol0.xs.xc0.qb)={(1-row0_even)*vdd}
++ v(xrow.xcol0.xs.xc7.q)={row127_even*vdd} v(xrow.xcol0.xs.xc7.qb)={(1-row127_even)*vdd}
++ v(xrow.xcol0.xcl.q)={lump_even*vdd} v(xrow.xcol0.xcl.qb)={(1-lump_even)*vdd}
++ v(xrow.xcol1.xc0.q)={row0_odd*vdd} v(xrow.xcol1.xc0.qb)={(1-row0_odd)*vdd}
++ v(xrow.xcol1.xc127.q)={row127_odd*vdd} v(xrow.xcol1.xc127.qb)={(1-row127_odd)*vdd}
++ v(xrow.xcol1.xcl.q)={lump_odd*vdd} v(xrow.xcol1.xcl.qb)={(1-lump_odd)*vdd}
++ v(xrow.xcol2.xc0.q)={row0_even*vdd} v(xrow.xcol2.xc0.qb)={(1-row0_even)*vdd}
++ v(xrow.xcol2.xc127.q)={row127_even*vdd} v(xrow.xcol2.xc127.qb)={(1-row127_even)*vdd}
++ v(xrow.xcol2.xcl.q)={lump_even*vdd} v(xrow.xcol2.xcl.qb)={(1-lump_even)*vdd}
++ v(xrow.xcol3.xc0.q)={row0_odd*vdd} v(xrow.xcol3.xc0.qb)={(1-row0_odd)*vdd}
++ v(xrow.xcol3.xc127.q)={row127_odd*vdd} v(xrow.xcol3.xc127.qb)={(1-row127_odd)*vdd}
++ v(xrow.xcol3.xcl.q)={lump_odd*vdd} v(xrow.xcol3.xcl.qb)={(1-lump_odd)*vdd}
++ v(xrow.xcol4.xc0.q)={row0_even*vdd} v(xrow.xcol4.xc0.qb)={(1-row0_even)*vdd}
++ v(xrow.xcol4.xc127.q)={row127_even*vdd} v(xrow.xcol4.xc127.qb)={(1-row127_even)*vdd}
++ v(xrow.xcol4.xcl.q)={lump_even*vdd} v(xrow.xcol4.xcl.qb)={(1-lump_even)*vdd}
++ v(xrow.xcol5.xc0.q)={row0_odd*vdd} v(xrow.xcol5.xc0.qb)={(1-row0_odd)*vdd}
++ v(xrow.xcol5.xc127.q)={row127_odd*vdd} v(xrow.xcol5.xc127.qb)={(1-row127_odd)*vdd}
++ v(xrow.xcol5.xcl.q)={lump_odd*vdd} v(xrow.xcol5.xcl.qb)={(1-lump_odd)*vdd}
++ v(xrow.xcol6.xc0.q)={row0_even*vdd} v(xrow.xcol6.xc0.qb)={(1-row0_even)*vdd}
++ v(xrow.xcol6.xc127.q)={row127_even*vdd} v(xrow.xcol6.xc127.qb)={(1-row127_even)*vdd}
++ v(xrow.xcol6.xcl.q)={lump_even*vdd} v(xrow.xcol6.xcl.qb)={(1-lump_even)*vdd}
++ v(xrow.xcol7.xc0.q)={row0_odd*vdd} v(xrow.xcol7.xc0.qb)={(1-row0_odd)*vdd}
++ v(xrow.xcol7.xc127.q)={row127_odd*vdd} v(xrow.xcol7.xc127.qb)={(1-row127_odd)*vdd}
++ v(xrow.xcol7.xcl.q)={lump_odd*vdd} v(xrow.xcol7.xcl.qb)={(1-lump_odd)*vdd}
++ v(xrow.xcol8.xc0.q)={row0_even*vdd} v(xrow.xcol8.xc0.qb)={(1-row0_even)*vdd}
++ v(xrow.xcol8.xc127.q)={row127_even*vdd} v(xrow.xcol8.xc127.qb)={(1-row127_even)*vdd}
++ v(xrow.xcol8.xcl.q)={lump_even*vdd} v(xrow.xcol8.xcl.qb)={(1-lump_even)*vdd}
++ v(xrow.xcol9.xc0.q)={row0_odd*vdd} v(xrow.xcol9.xc0.qb)={(1-row0_odd)*vdd}
++ v(xrow.xcol9.xc127.q)={row127_odd*vdd} v(xrow.xcol9.xc127.qb)={(1-row127_odd)*vdd}
++ v(xrow.xcol9.xcl.q)={lump_odd*vdd} v(xrow.xcol9.xcl.qb)={(1-lump_odd)*vdd}
++ v(xrow.xcol10.xc0.q)={row0_even*vdd} v(xrow.xcol10.xc0.qb)={(1-row0_even)*vdd}
++ v(xrow.xcol10.xc127.q)={row127_even*vdd} v(xrow.xcol10.xc127.qb)={(1-row127_even)*vdd}
++ v(xrow.xcol10.xcl.q)={lump_even*vdd} v(xrow.xcol10.xcl.qb)={(1-lump_even)*vdd}
++ v(xrow.xcol11.xc0.q)={row0_odd*vdd} v(xrow.xcol11.xc0.qb)={(1-row0_odd)*vdd}
++ v(xrow.xcol11.xc127.q)={row127_odd*vdd} v(xrow.xcol11.xc127.qb)={(1-row127_odd)*vdd}
++ v(xrow.xcol11.xcl.q)={lump_odd*vdd} v(xrow.xcol11.xcl.qb)={(1-lump_odd)*vdd}
++ v(xrow.xcol12.xc0.q)={row0_even*vdd} v(xrow.xcol12.xc0.qb)={(1-row0_even)*vdd}
++ v(xrow.xcol12.xc127.q)={row127_even*vdd} v(xrow.xcol12.xc127.qb)={(1-row127_even)*vdd}
++ v(xrow.xcol12.xcl.q)={lump_even*vdd} v(xrow.xcol12.xcl.qb)={(1-lump_even)*vdd}
++ v(xrow.xcol13.xc0.q)={row0_odd*vdd} v(xrow.xcol13.xc0.qb)={(1-row0_odd)*vdd}
++ v(xrow.xcol13.xc127.q)={row127_odd*vdd} v(xrow.xcol13.xc127.qb)={(1-row127_odd)*vdd}
++ v(xrow.xcol13.xcl.q)={lump_odd*vdd} v(xrow.xcol13.xcl.qb)={(1-lump_odd)*vdd}
++ v(xrow.xcol14.xc0.q)={row0_even*vdd} v(xrow.xcol14.xc0.qb)={(1-row0_even)*vdd}
++ v(xrow.xcol14.xc127.q)={row127_even*vdd} v(xrow.xcol14.xc127.qb)={(1-row127_even)*vdd}
++ v(xrow.xcol14.xcl.q)={lump_even*vdd} v(xrow.xcol14.xcl.qb)={(1-lump_even)*vdd}
++ v(xrow.xcol15.xc0.q)={row0_odd*vdd} v(xrow.xcol15.xc0.qb)={(1-row0_odd)*vdd}
++ v(xrow.xcol15.xc127.q)={row127_odd*vdd} v(xrow.xcol15.xc127.qb)={(1-row127_odd)*vdd}
++ v(xrow.xcol15.xcl.q)={lump_odd*vdd} v(xrow.xcol15.xcl.qb)={(1-lump_odd)*vdd}
++ v(xrow.xcol0.xs.xc1.q)={lump_even*vdd} v(xrow.xcol0.xs.xc1.qb)={(1-lump_even)*vdd}
++ v(xrow.xcol0.xs.xc2.q)={lump_even*vdd} v(xrow.xcol0.xs.xc2.qb)={(1-lump_even)*vdd}
++ v(xrow.xcol0.xs.xc3.q)={lump_even*vdd} v(xrow.xcol0.xs.xc3.qb)={(1-lump_even)*vdd}
++ v(xrow.xcol0.xs.xc4.q)={lump_even*vdd} v(xrow.xcol0.xs.xc4.qb)={(1-lump_even)*vdd}
++ v(xrow.xcol0.xs.xc5.q)={lump_even*vdd} v(xrow.xcol0.xs.xc5.qb)={(1-lump_even)*vdd}
++ v(xrow.xcol0.xs.xc6.q)={lump_even*vdd} v(xrow.xcol0.xs.xc6.qb)={(1-lump_even)*vdd}
+
+.control
+set num_threads=1
+save vdd vdd#branch charge clk cal_done code0 code1 code2 code3
++ cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 cap8 cap9 cap10 cap11 cap12 cap13 cap14 cap15
++ q0 xrow.xcol0.rbl xrow.rwl0 xrow.wwl0
+* step cap 50 ns, as the macro bench
+tran 5n 23.5u 0 50n
+let vhalf = 0.5*v(vdd)[0]
+
+* the macro ignores EN until CAL_DONE: no figure without it at the first access
+meas tran done_at_access find v(cal_done) at=12.45u
+
+* captured words after edges 14, 16, 18, 20 (reads of cycles 13, 15, 17, 19)
+compose t_read values 14.9u 16.9u 18.9u 20.9u
+compose even_bit values 1 0 1 0
+let errors = 0
+let r = 0
+while r < 4
+  let b = 0
+  while b < 16
+    let t_check = t_read[r]
+    meas tran got find v(cap$&b) at=$&t_check
+    let odd = b - 2*floor(b/2)
+    let want = even_bit[r]*(1 - odd) + (1 - even_bit[r])*odd
+    if (got gt vhalf) ne want
+      let errors = errors + 1
+      echo "bit error: read $&r bit $&b"
+    end
+    let b = b + 1
+  end
+  let r = r + 1
+end
+
+* VDD's charge over whole cycles: 8 cycles of the pairs, each from just before its
+* registering edge (edges 12 to 19), and 2 idle cycles (edges 21 and 22)
+meas tran q_start find v(charge) at=12.45u
+meas tran q_pairs_end find v(charge) at=20.45u
+meas tran q_idle_start find v(charge) at=21.45u
+meas tran q_idle_end find v(charge) at=23.45u
+let supply = v(vdd)[0]
+let power_uw = 1e6*supply*(q_pairs_end - q_start)*1e-12/8u
+let leak_uw = 1e6*supply*(q_idle_end - q_idle_start)*1e-12/2u
+* check: the same averages from the supply's current samples
+meas tran i_pairs avg i(vdd) from=12.45u to=20.45u
+meas tran i_idle avg i(vdd) from=21.45u to=23.45u
+let check_pairs_uw = -1e6*supply*i_pairs
+let check_idle_uw = -1e6*supply*i_idle
+echo "check: from current samples, pairs $&check_pairs_uw uW, idle $&check_idle_uw uW"
+
+if done_at_access gt vhalf
+  echo "bit_errors = $&errors"
+  echo "power_uw = $&power_uw"
+  echo "leak_uw = $&leak_uw"
+else
+  echo "CAL_DONE low at the first access: no figure"
+end
+.endc
+.end

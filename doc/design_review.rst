@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first transistor-level build, by
+reading it against the specification and working concrete cases through it. Each
+failing case below led to a change of the plan or the circuit, and each has the test
+or run that covers it. The status of every test, with its figure, is kept in
+docs/review.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A replica bitline that starts each search step from VSS cannot reach the sense
+       amplifier's trip near the balance point, so the search overshoots at ff_hot and
+       runs to code 15 at tt.
+     - high
+     - Every step auto-zeroes the replica's sense amplifier (first inverter shorted) in
+       the clock-high phase and decides the sign of code current minus leakage in the
+       low phase; the code units are weak long-L PMOS.
+     - calib at every corner (code, cycles, az_settle_ns); the three calibration rows
+   * - R2
+     - A write wordline opened at the edge that moves the address and data registers
+       writes the old word with new data.
+     - high
+     - Writes happen in the clock-low phase (WE_PH = WE_q and not CLK, gated in the last
+       predecode stage).
+     - macro and patterns write rows 0 and 127 back to back with different data and read
+       both; macro prints wwl_glitch_mv and wwl_close_ns
+   * - R3
+     - The replica bank on the array's RE-gated lines sees no code during a search, or
+       with its margin device on reads '1' at code 0 at ff_hot.
+     - high
+     - The replica bank has its own lines (CMPB_R), driven only during a search, and its
+       margin device is held off.
+     - calib code at ff_hot at least 1; the margin bench's trim loop reads REP_Q at
+       every code from 0 up
+   * - R4
+     - With one real row the access bench cannot make a '1' read right after a '0' read
+       of another row, whose wordline stays on until the new address decodes.
+     - medium
+     - Every top has two real rows, 0 and 127, differing in every predecoder group.
+     - access: back-to-back reads of rows 0 and 127, both directions
+   * - R5
+     - A drawn slice that no bench instantiates is never simulated.
+     - medium
+     - bacsub_slice is a block from the start and the critical column of every top is
+       built on it.
+     - every bench top; the extracted rows once the slice is drawn
+   * - R6
+     - A fixed margin PMOS cannot give a fast '1' at ss_cold and keep a '0' at sf_cold,
+       because the P/N ratio spreads 5x over the corners.
+     - high
+     - The margin devices mirror bacsub_mbias, a copy of the cell's read stack into a
+       diode PMOS, at a quarter of its current.
+     - currents at every corner and 0.55 V; patterns at sf_cold; read_access;
+       sense_margin_0
+   * - R7
+     - A repeated search or a warm reset starts with the replica bitline still charged
+       and stops at code 0.
+     - medium
+     - Each step presets the replica by the auto-zero; a search starts only on a rising
+       CAL while idle.
+     - calib: two searches in one transient, from reset and after reads and a reset
+       pulse
+   * - R8
+     - Steps counted in their own slow clock hide a long search, and fixed stimulus then
+       accesses a macro that still ignores EN.
+     - medium
+     - Cycles count CLK periods from the CAL edge to CAL_DONE; every bench checks
+       CAL_DONE at its first access and prints no figure otherwise.
+     - the logic's Icarus test with known flip codes; every bench's CAL_DONE check
+   * - R9
+     - An access top without a replica cannot finish a search, so it never reads.
+     - medium
+     - The access top holds the replica, its bank and sense amplifier and mbias, and runs
+       CAL first.
+     - access prints its figures only with CAL_DONE high at the first read
+   * - R10
+     - REP_Q can sit mid-rail at the sampling edge; gates with different thresholds then
+       tear the code.
+     - high
+     - REP_Q enters exactly one flop, and every decision comes from that flop.
+     - tests/test_ctrl_netlist.py on the synthesized netlist; the logic bench (not built)
+   * - S1
+     - One cell-like mbias stack sets the margin current of all 16 columns; a stack
+       2 sigma slow at ss_cold cuts that current to about 0.64 and pushes every '1' read
+       past its budget, while the nominal benches pass.
+     - high
+     - Open. The '1' read of the critical column is now run over 20 seeds at ss_cold
+       (own row read_mismatch_ss_cold, 550 ns from RWL to Q, the plan's RBL and SA
+       budgets). A series-parallel mbias of equal current and lower spread is the fix to
+       try next.
+     - margin at ss_cold, 20 seeds (read_ns)
+   * - S2
+     - Write ability had no mismatch run; at sf_cold a fast pull-up against a 3.5 sigma
+       weak access device could keep a cell from flipping.
+     - high
+     - The cell uses a 0.39 um write access (near its RSCE peak) against a 0.5 um
+       pull-up, and write is run over 20 seeds at sf_cold and ss_cold within the 500 ns
+       write phase.
+     - write, 20 seeds (own rows write_time_1, write_time_0)
+   * - S3
+     - The margin current exceeds the ff_hot leakage, so a dead or miswired array bank
+       passes every read row and calibration still reports a good code from the
+       replica's own lines.
+     - high
+     - The margin bench checks the array bank alone: margin off, the trimmed code on the
+       array's CMPB lines, RBL held at the trip; the net current must lie between 0 and
+       one LSB.
+     - margin at ff_hot and fs_hot, 20 seeds (own row compensation_bank)

@@ -1,0 +1,178 @@
+// bacsub_ctrl search testbench
+`timescale 1ns / 1ps
+
+module ctrl_search_tb;
+
+    localparam int PERIOD = 1000;
+    localparam int MAX_EDGES = 40;
+
+    logic        CLK = 1'b0;
+    logic        RST_N = 1'b0;
+    logic        EN = 1'b0;
+    logic        WE = 1'b0;
+    logic        CAL = 1'b0;
+    logic        REP_Q = 1'b0;
+    logic [6:0]  A = '0;
+    logic [15:0] D = '0;
+    logic [6:0]  AQ;
+    logic [15:0] DQ;
+    logic        RE, WE_PH, MRG_ENB, AZ, CAL_DONE;
+    logic [3:0]  CMPB, CMPB_R, CODE;
+
+    int passed = 0;
+    int failed = 0;
+    int flip_code = 0;
+
+    bacsub_ctrl dut (.*);
+
+    always #(PERIOD / 2) CLK = ~CLK;
+
+    // Model the replica. The code applied in the high phase (auto-zero) is judged in
+    // the low phase, and REP_Q is unknown while the replica inverter is shorted.
+    always @(posedge AZ) #50 REP_Q = 1'bx;
+    always @(negedge CLK) #100 REP_Q = ((~CMPB_R) >= 4'(flip_code));
+
+    task automatic check(input bit condition, input string what);
+        if (condition) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL at %0t ns: %s", $time, what);
+        end
+    endtask
+
+    task automatic wait_low_phase();
+        @(negedge CLK);
+        #100;
+    endtask
+
+    // Reduce with XOR, because Icarus 13 gives $isunknown of a concatenation as 1
+    function automatic bit outputs_known();
+        return (^{AQ, DQ, RE, WE_PH, MRG_ENB, AZ, CAL_DONE, CMPB, CMPB_R, CODE}) !== 1'bx;
+    endfunction
+
+    // Pulse RST_N with the clock running
+    task automatic reset_pulse();
+        wait_low_phase();
+        RST_N = 1'b0;
+        #10;
+        check(CAL_DONE === 1'b0 && CODE === 4'd0 && RE === 1'b0, "reset acts at once");
+        repeat (2) @(posedge CLK);
+        wait_low_phase();
+        RST_N = 1'b1;
+        #10;
+        check(outputs_known(), "no unknown output at reset release");
+        repeat (2) @(posedge CLK);
+        #10;
+        check(outputs_known(), "no unknown output after reset");
+        check(CAL_DONE === 1'b0 && CODE === 4'd0, "reset: CAL_DONE 0 and code 0");
+        check(CMPB_R === 4'hf && CMPB === 4'hf && MRG_ENB === 1'b1 && AZ === 1'b0,
+              "reset: banks off and no auto-zero");
+    endtask
+
+    // Run one search on a replica that flips at code K; return the cycles counted
+    // from the first edge that samples CAL high to the edge that raises CAL_DONE
+    task automatic search(input int k, input int expected_code, input bit toggle_cal);
+        int edges;
+        int cycles;
+        flip_code = k;
+        wait_low_phase();
+        CAL = 1'b1;
+        @(posedge CLK);
+        edges = 0;
+        cycles = -1;
+        while (edges < MAX_EDGES && cycles < 0) begin
+            #(PERIOD / 4);
+            if (edges == 0) check(AZ === 1'b1 && CMPB_R === 4'hf, "start cycle applies code 0 in auto-zero");
+            else            check(AZ === 1'b1 && (~CMPB_R) === CODE, "auto-zero in the high phase with the code");
+            #(PERIOD / 2);
+            check(AZ === 1'b0, "replica released in the low phase");
+            if (edges == 1) CAL = 1'b0;
+            if (toggle_cal && edges == 4) CAL = 1'b1;
+            if (toggle_cal && edges == 6) CAL = 1'b0;
+            @(posedge CLK);
+            edges++;
+            #10;
+            if (CAL_DONE === 1'b1) cycles = edges;
+            else check(CAL_DONE === 1'b0, "CAL_DONE low while searching");
+        end
+        CAL = 1'b0;
+        $display("search K = %0d: code = %0d, cycles = %0d", k, CODE, cycles);
+        check(CODE === 4'(expected_code), $sformatf("K = %0d settles at code %0d", k, expected_code));
+        check(cycles == ((k + 2 < 16) ? k + 2 : 16), $sformatf("K = %0d takes %0d cycles", k, cycles));
+        check(cycles <= 16 && cycles > 0, "search within 16 cycles");
+        repeat (3) @(posedge CLK);
+        #10;
+        check(CAL_DONE === 1'b1 && CODE === 4'(expected_code), "search does not restart");
+        check(CMPB_R === 4'hf && AZ === 1'b0, "replica bank off after the search");
+    endtask
+
+    // Issue one access and check the cycle it makes
+    task automatic access(input bit write, input logic [6:0] address, input logic [15:0] data,
+                          input bit accepted);
+        wait_low_phase();
+        EN = 1'b1;
+        WE = write;
+        A = address;
+        D = data;
+        @(posedge CLK);
+        #10;
+        EN = 1'b0;
+        WE = 1'b0;
+        check(AQ === address && DQ === data, "address and data registered");
+        check(RE === (accepted && !write), "RE for the accepted read only");
+        check(MRG_ENB === !RE, "MRG_ENB follows RE");
+        check(CMPB === (RE ? ~CODE : 4'hf), "array bank carries the code in reads only");
+        check(WE_PH === 1'b0, "WE_PH low in the high phase");
+        #(PERIOD / 2);
+        check(WE_PH === (accepted && write), "WE_PH high in the low phase of an accepted write");
+        check(RE === (accepted && !write), "RE held for the whole cycle");
+        @(posedge CLK);
+        #10;
+        check(WE_PH === 1'b0 && RE === 1'b0, "idle cycle after the access");
+    endtask
+
+    initial begin
+        $display("bacsub_ctrl search testbench");
+
+        // Release reset from power-up with the clock running
+        reset_pulse();
+
+        // Ignore accesses before calibration
+        access(1'b0, 7'd5, 16'h1234, 1'b0);
+        access(1'b1, 7'd6, 16'hbeef, 1'b0);
+
+        // Search from reset for each flip code
+        search(0, 0, 1'b0);
+        search(1, 1, 1'b0);
+        search(4, 4, 1'b0);
+        search(14, 14, 1'b1);
+        search(15, 15, 1'b0);
+
+        // Read and write after calibration
+        access(1'b0, 7'd0, 16'h0000, 1'b1);
+        access(1'b1, 7'd127, 16'haaaa, 1'b1);
+        access(1'b0, 7'd127, 16'h5555, 1'b1);
+
+        // Search again after reads and a reset
+        search(4, 4, 1'b0);
+        access(1'b0, 7'd3, 16'h0f0f, 1'b1);
+        access(1'b0, 7'd4, 16'hf0f0, 1'b1);
+        reset_pulse();
+        access(1'b0, 7'd3, 16'h0f0f, 1'b0);
+        search(14, 14, 1'b0);
+        access(1'b0, 7'd9, 16'h00ff, 1'b1);
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+    // Stop a hung run
+    initial begin
+        #(PERIOD * 400);
+        $display("FAIL: time-out");
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,90 @@
+"""bacsub_ctrl search testbench in Icarus"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "bacsub_ctrl.sv"
+BENCH = ROOT / "tests" / "cases" / "ctrl_search_tb.sv"
+NETLIST = ROOT / "build" / "rtl" / "bacsub_ctrl.v"
+SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+
+
+def run_bench(sources, work):
+    """Compile and run the bench; return (passed, failed, log)."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} not found on PATH")
+    image = work / "bench.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
+        capture_output=True, text=True)
+    if compiled.returncode != 0:
+        pytest.fail(f"iverilog failed:\n{compiled.stderr}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+    log = ran.stdout + ran.stderr
+    print(log)
+    found = SUMMARY.findall(log)
+    if ran.returncode != 0 or not found:
+        pytest.fail(f"bench gave no summary (exit {ran.returncode}):\n{log}")
+    passed, failed = map(int, found[-1])
+    return passed, failed, log
+
+
+def build_netlist():
+    """Synthesize the logic when its netlist is missing."""
+    if not NETLIST.exists():
+        print("building the netlist: make -f mk/logic.mk ctrl")
+        made = subprocess.run(["make", "-f", "mk/logic.mk", "ctrl"], cwd=ROOT,
+                              capture_output=True, text=True)
+        if made.returncode != 0 or not NETLIST.exists():
+            pytest.fail(f"make ctrl failed:\n{made.stdout}{made.stderr}")
+
+
+def test_rtl_passes_search_bench(tmp_path):
+    passed, failed, log = run_bench([RTL, BENCH], tmp_path)
+    assert failed == 0, log
+    assert passed > 0
+
+
+def test_rtl_settles_each_flip_code(tmp_path):
+    _, _, log = run_bench([RTL, BENCH], tmp_path)
+    searches = re.findall(r"search K = (\d+): code = (\d+), cycles = (-?\d+)", log)
+    assert [k for k, _, _ in searches] == ["0", "1", "4", "14", "15", "4", "14"]
+    for k, code, cycles in map(lambda s: tuple(map(int, s)), searches):
+        assert code == min(k, 15)
+        assert cycles == min(k + 2, 16)
+
+
+def test_netlist_passes_search_bench(tmp_path):
+    build_netlist()
+    models = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    cells = [models / "sg13g2_stdcell.v", models / "sg13g2_udp.v"]
+    if not all(path.exists() for path in cells):
+        pytest.fail(f"no stdcell Verilog models under {models}")
+    passed, failed, log = run_bench([NETLIST, *cells, BENCH], tmp_path)
+    assert failed == 0, log
+    assert passed > 0
+
+
+def test_bench_catches_inverted_stop(tmp_path):
+    source = RTL.read_text()
+    assert "if (rep_sample) begin" in source
+    mutant = tmp_path / "bacsub_ctrl.sv"
+    mutant.write_text(source.replace("if (rep_sample) begin", "if (!rep_sample) begin"))
+    _, failed, _ = run_bench([mutant, BENCH], tmp_path)
+    assert failed > 0
+
+
+def test_bench_catches_unreset_register(tmp_path):
+    source = RTL.read_text()
+    assert "DQ          <= '0;" in source
+    mutant = tmp_path / "bacsub_ctrl.sv"
+    mutant.write_text(source.replace("DQ          <= '0;", ""))
+    _, failed, _ = run_bench([mutant, BENCH], tmp_path)
+    assert failed > 0

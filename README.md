@@ -1,0 +1,106 @@
+# bacsub
+
+bacsub is a 2 kb (128 words by 16 bits) 8T SRAM hard macro for IHP SG13G2 that reads and
+writes at 0.45 V on the logic supply (0.45 to 0.55 V, 0 to 70 C). It holds sample
+buffers and state for an always-on biosignal processor whose logic runs near threshold,
+without a separate memory supply. Reads use no precharge: each read bitline (RBL)
+settles by the balance of the selected cell's read current, the leakage of the 127
+unselected read stacks, a margin current mirrored from a copy of the cell's read stack,
+and a compensation current from a 4-bit PMOS bank whose code a replica bitline
+calibrates (marginal bitline leakage compensation, MBLC, carried from the 130 nm
+design of T.-H. Kim, J. Liu and C. H. Kim, "A Voltage Scalable 0.26 V, 64 kb 8T SRAM
+With Vmin Lowering Techniques and Deep Sleep Mode", IEEE JSSC 2009, Section III-B). Every
+analog block is hand-written SPICE on the kit's sg13_lv devices; the calibration search
+is SystemVerilog synthesized to sg13g2_stdcell and simulated as the stdcells'
+transistors.
+
+## Block diagram
+
+```
+ CLK RST_N EN WE A D CAL        +-------------------- 16 columns ---------------------+
+   |                            | WWL/RWL[127:0] --> 128 x bacsub_cell (8T)            |
+ +-v---------------+  AQ, RE    | WBL,WBLB <-- bacsub_wdrv <-- DQ                      |
+ | bacsub_ctrl (SV)|----------->| RBL --+-- bacsub_cmp (code units + margin device)   |
+ | registers,      | WE_PH      |       +-- bacsub_sa (skewed inverter) --> Q        |
+ | search, code    |--+         +------------------------------------------------------+
+ +--^-----+--------+  |  CMPB[3:0], MRG_ENB (read cycles)     MBIAS <-- bacsub_mbias
+    |     |           +--> bacsub_predec --> 128 x bacsub_rowdrv (NAND3 + RWL, WWL drivers)
+    |     +-- CMPB_R[3:0], AZ (search only) --+
+    +---- REP_Q <-- bacsub_sa (auto-zeroed) <-- RBLR -- bacsub_replica (127 stacks) + bacsub_cmp
+```
+
+The critical column (bit 0) is built on bacsub_slice: eight cells of the column, eight
+replica stacks, the column's and the replica's banks and the column's sense amplifier.
+That slice is the core that will be drawn and extracted.
+
+## Results
+
+RESULTS_TABLE
+
+## Setting up and running
+
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, Yosys, Icarus Verilog, Python 3
+and `signoff`, the project's sign-off command (`signoff help`). Only a last line of
+SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every check that
+failed stands in signoff/pending with its reason.
+
+| Command | What it does |
+|---|---|
+| `make` | The main job: synthesizes the logic, then simulates the whole reduced macro at tt, 0.45 V, 27 C from reset (calibrate, write rows 0 and 127, read them back) and prints bit errors, code, cycles and access time. It takes about 5 minutes and stops with a message if the kit or a tool is missing. |
+| `make test` | The tests: pytest on the measurement scripts and the logic, then `signoff run signoff/bacsub.toml`, every bench at every corner of its rows. This is what CI runs (`.ci/run`), about 30 minutes on 8 cores. |
+| `make tables` | Regenerates the 0.45 V device tables in tables/ and docs/id_vs_l.png (needs matplotlib). |
+
+While designing, `signoff sim signoff/bacsub.toml BENCH --corner ss_cold` runs one bench
+at one corner (add `--samples 20` for mismatch, `--at vdd=0.55` for the supply).
+
+## Interface
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | one supply, 0.45 to 0.55 V, for array, periphery and logic |
+| CLK | in | a rising edge starts a cycle; 1 MHz, 50% duty |
+| RST_N | in | asynchronous reset of the logic: code 0, search idle, CAL_DONE 0 |
+| EN, WE | in | access enable; WE = 1 writes, WE = 0 reads; registered at the rising edge |
+| A[6:0], D[15:0] | in | word address and write data, registered at the rising edge |
+| Q[15:0] | out | read data, valid the access time after the rising edge of a read cycle; capture it at the next rising edge |
+| CAL | in | a rising CAL while idle starts one calibration search |
+| CAL_DONE, CODE[3:0] | out | search finished, and the settled code |
+
+A read cycle raises the addressed RWL for the whole cycle, with the array bank's code
+and margin devices on. A write cycle drives the registered data onto the write
+bitlines at the rising edge and opens the addressed WWL in the CLK-low phase only, so it
+closes at the next edge before the registers move. The macro ignores EN until
+CAL_DONE is high, so you must run one search after reset.
+
+One search step takes one clock cycle. In the high phase the replica's sense amplifier
+is auto-zeroed, its first inverter shorted so that the replica bitline parks at its
+own trip, with the step's code on the replica's bank. In the low phase the replica
+bitline moves with the sign of code current minus leakage, and one flop samples the
+result at the next rising edge. The code steps ahead and backs off by one when the
+replica flips, so a code K settles after K + 2 cycles (16 at K = 14); the search stops
+at 15 without a flip.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| blocks/ | the leaf blocks, one SPICE subcircuit a file, with the reason for each size |
+| macro/ | the levels above: columns, the reduced row that the benches simulate, the other rows' decoder load, and the estimated wire loads (wires.sp) |
+| rtl/, flow/ | the control and calibration logic and its synthesis script |
+| benches/ | the ngspice decks that signoff runs |
+| measure/ | the measurement and table scripts (with tests in tests/) |
+| tables/ | the generated 0.45 V device tables |
+| signoff/ | the locked limits (copied unchanged), the configuration and the pending list |
+| docs/ | device choice, currents, review status and design failures |
+| doc/ | the design review table |
+
+The device lengths and the changes from the published cell are in docs/devices.md, the
+bitline currents in docs/currents.md, the design review in doc/design_review.rst and
+its status in docs/review.md, and each design failure with its cause and fix in
+docs/failures.md.
+
+## Not built yet
+
+The real-number SystemVerilog model, the logic's self-checking bench, reset test and
+OpenROAD flow, the drawn and extracted slice, and the datasheet come next. Every row,
+cell and fault not built or not met stands in signoff/pending, which CI prints.

@@ -1,0 +1,122 @@
+# Design failures
+
+## Cell and devices
+
+- Write bench, ss_cold: with mismatch a write of 0 took up to 228 ns (target 250 ns). The
+  bench changed the data 200 ns before the wordline opened, through sg13g2_inv_1 and
+  sg13g2_inv_2, whose FO4 delay at ss_cold is about 63 ns, so WBL was still at 0.22 V
+  when WWL rose. The data now lead the wordline by 450 ns, as in the macro cycle (data
+  at the clock edge, WWL in the low phase). The worst of 20 seeds is now 62 ns.
+- First latch (pull-down 0.3/0.5 um, pull-up 0.15/1 um): nominal hold SNM at fs_hot was
+  100 mV, at the edge of the 100 mV nominal target. At 0.5 um the NMOS sits at its RSCE
+  drive peak and overpowers the long pull-up, so the trip moves low. The pull-down went
+  to L = 0.13 um, its weakest length, and the pull-up to 0.5 um: 161 mV nominal, 144 mV
+  worst of 20 seeds.
+- measure/snm.py first took the largest gap of each sign between the rotated curves as
+  the two lobes. A monostable pair (gain below 1) then gave 45 mV instead of 0, because
+  the regions outside its single crossing look like lobes. A lobe now has to be closed
+  by the curves meeting at both ends; tests/test_snm.py keeps that case.
+
+## Row periphery and write driver
+
+- Write driver, first cut with 4 um PMOS: against a cell held in the opposite state (its
+  pull-down on behind the access device), the high bitline sat 38 mV below VDD at fs_hot
+  and 18 mV at tt, over the 20 mV allowed. At fs_hot the slow PMOS faces the fast NMOS
+  path of the cell. Both PMOS went to 12 um, and the worst offset is now 10.5 mV, at
+  fs_hot.
+- macro/bacsub_rowload.sp began with a plain title line. Included in a deck, ngspice read
+  that line as a resistor and stopped. The title is now a comment line.
+- A skewed WE_PH input pair (PMOS 3.6 um, NMOS 1.2 um), meant to close the write
+  wordlines early, changed wwl_close_ns at ss_cold by 3 ns and did not widen the address
+  lead that a write survives (5 ns at ff_hot either way), while it cost 9 ns of
+  wwl_rise_ns at ss_cold. WE_PH went back to the address pins' inverter pair.
+- Open: an address that moves 10 ns before WE_PH falls writes the new row at ff_hot
+  (PAW3 and WWL127 rose to the rail; at tt PAW3 reached 99 mV). A 5 ns lead passes at
+  ff_hot and tt, and with the address and WE_PH moving together the unaddressed WWL
+  stays within 0.1 mV at every corner. The address
+  and WE_PH paths through the predecoder have the same depth, so the fix belongs to the
+  control timing: WE_PH must fall before the registered address moves.
+
+## Compensation core, sense amplifier and macro benches
+
+- Sense amplifier, first cut (input NMOS 0.6/0.3 um, PMOS 0.15/0.5 um): the DC trip ran
+  from 0.118 V (fs_hot) to 0.200 V (sf_cold), under the 0.15 V that the plan allows at
+  fs_hot. Halving the input NMOS moved it to 0.127 to 0.212 V. Any sizing keeps about
+  +-45 mV between sf and fs, which is the P/N skew itself, so fs_hot stays at 0.127 V
+  and its '0' margin is judged by the margin bench.
+- '1' read at ss_cold, column bench with the code held at 4: 667 ns from RWL to Q, against
+  the 350 ns + 200 ns budgeted. C_RBL is about 100 fF, not 60 fF: the wire estimate is
+  46 fF and the 128 read-access drains add about 55 fF. The sense amplifier's input
+  stage carries about 1 nA near its trip at ss_cold, so it needs some 80 mV of overdrive
+  on a bitline rising at 0.56 V/us. Widening the input stage 4x at the same ratio gained
+  50 ns (620 ns). The access bench at ss_cold gives 847 ns from the clock edge, inside
+  the 1000 ns row, but the kit flop that captures Q at the next edge misses it (its setup
+  time at 0.45 V, ss_cold, is longer than the 150 ns left). Open for the corner work:
+  fewer junctions on RBL (shared drains) and a faster first stage.
+- Replica auto-zero: the skewed inverter carries 2 to 3 nA at its own trip at tt and
+  about 0.3 nA at ss_cold, so in unity feedback on the replica bitline (about 100 fF) its
+  time constant is microseconds. The calib bench at tt gives az_settle_ns = 400 ns (first
+  phase after reset; later phases 315 and 235 ns) against the 250 ns row, and the
+  auto-zero level rises with the code (0.165, 0.186, 0.202 V) because the inverter must
+  sink the code current. A scratch run at ss_cold left 10 to 30 mV of drift in the last
+  250 ns of each phase and stopped the search at code 3 where the leakage asks for 1.
+  Open: the row replica_autozero_settling stays pending.
+- Macro bench, first run: `tran 1n` capped the step at 1 ns (1,000 points a microsecond,
+  17 ms each), and the run hit its 20-minute limit. A 50 ns cap, leaving the step to the
+  truncation error, took the same run to about 4.5 minutes.
+- Macro bench: the half-supply level was taken from v(vdd), which the deck did not save,
+  so the CAL_DONE check failed and the bench printed no figure although the search had
+  finished at edge 5. vdd is saved now.
+- Macro bench: the first wwl_glitch_mv window began at the clock edge and caught row 0's
+  own write wordline closing (458 mV). The windows now cover each unaddressed wordline
+  where it must stay low, and wwl_close_ns reports the closing separately.
+- Margin bench: the trip sweep compared Q with a half-supply level made in the transient
+  plot, which the DC plot does not see, so every sample failed. The levels are now kept
+  in vectors made before the first analysis.
+
+## Currents and power
+
+- C_RBL is 94.6 fF at every corner (currents bench, 100 MHz), against the 60 fF budget.
+  The wire estimate alone is 46 fF, the 128 cells add 41 fF, the SA input 4.9 fF and the
+  bank 2.7 fF. With it, the '1' read after '0' at ss_cold misses its charge budget:
+  (I_mrg + I_code - I_leak) x 400 ns is 15.6 fC at code 0 and 16.8 fC at code 1,
+  against C_RBL x V_trip = 17.1 fC, so RBL needs 408 to 437 ns to reach the trip. With
+  60 fF it would pass. Open: fewer drain junctions on RBL or a shorter bitline wire. A
+  larger margin current has little room, because the '0' read at ff_hot is already at
+  I_cell / (I_mrg + I_code) = 3.51 with the estimated code 4.
+- I_leak,max at ff_hot is 120 nA with RBL at the trip and 165 nA at VDD, against the
+  plan's 10 to 20 nA, because the read stack uses L = 0.3 um for its on-current at
+  ss_cold. The replica matches it at every corner, so only the code (about 4 at ff_hot)
+  and the bank's range pay for it.
+- Power bench, first run: the charge meter on VDD (a current-controlled source into
+  1 pF) had only a 1e15 Ohm path at DC, so the operating point put it at 9.5e8 V and
+  the differences over the window were lost in the solver's tolerance. The meter now
+  starts from 0 V by .ic, and a second average taken from VDD's current samples agrees
+  with it within 0.3%.
+- Currents bench, first run: every figure was made with let after its analysis and was
+  lost when the next analysis made a new plot. The figures are now kept in shell
+  variables.
+
+## Logic
+
+- Synthesized control, first transistor run at ss_cold: no flop ever changed state. The
+  34 flops' clock pins hung on the one sg13g2_buf_1 that drives CLK, whose edges then
+  took about 300 ns, and each flop's own clock inverter switched so late that its master
+  latch never opened. The flow now puts a sg13g2_buf_8 on CLK and on RST_N inside the
+  netlist (clkbufmap), and ctrl_smoke settles at code 3 in 5 cycles at every corner.
+- Start cycle at ss_cold: AZ rose 428 ns after the CAL edge, because it waited for
+  cal_sync and three gates, which left code 0 about 70 ns of the 500 ns auto-zero
+  phase. AZ now also follows CAL itself (only as a gate on the switch, never into the
+  search state) and rises 191 ns after the edge, with the buffered clock like every
+  later step.
+- read_slang put the module's ports in another order (A, CLK, D, EN, RST_N, WE, ...),
+  so the subcircuit's pins no longer matched the RTL. The flow reads the RTL with
+  read_verilog -sv, and tests/test_ctrl_netlist.py compares the pin order with the RTL.
+- write_spice wrote each kit cell's pins in the order it found them, not the kit's. The
+  flow declares every cell with the pin order of the kit's SPICE before writing.
+- ctrl_smoke at ff_hot stopped on "timestep too small" a few ns after a source corner,
+  at the input buffer's nodes, which carried no capacitance but the gates'. The sources
+  now drive the buffers through 10 kOhm and 10 fF, and the netlist carries the kit's
+  wire-load estimate (0_5k for 2137 um2) on every net.
+- The testbench's reset check used $isunknown on a concatenation, which Icarus 13 gives
+  as 1 for known values. The check reduces the outputs with XOR instead.
