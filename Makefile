@@ -4,7 +4,7 @@ CONFIG := signoff/bacsub.toml
 JOBS ?= $(shell nproc)
 KIT = $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all macro test pytest signoff tools clean
+.PHONY: all macro test pytest signoff currents tools clean
 
 # Run the whole macro at typical: calibrate, write, read
 all: macro
@@ -17,14 +17,19 @@ macro: tools ctrl
 	@signoff sim $(CONFIG) macro --corner tt > build/macro.out 2>&1 || { cat build/macro.out; exit 1; }
 	@python3 measure/macro_summary.py build/signoff/bacsub.sim.macro/spec/macro/tt/run.log
 
-# Pass the tests: measurement scripts, logic, then every check of the configuration
-test: tools ctrl pytest signoff
+# Pass the tests: measurement scripts, logic, every check of the configuration, and the
+# currents table, which no row uses, so signoff run leaves it out
+test: tools ctrl pytest signoff currents
 
 pytest:
 	python3 -m pytest -q tests
 
 signoff:
 	signoff run -j $(JOBS) $(CONFIG)
+
+currents:
+	signoff sim $(CONFIG) currents --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
+	signoff sim $(CONFIG) currents --corner tt --at vdd=0.55
 
 # Stop early without the kit or a tool
 tools:

@@ -74,7 +74,10 @@ let level_one = 0
 let level_zero = 0
 let read_time = 0
 let net_at_code = 0
-let net_below = 0
+let net_lower = 0
+let net_upper = 0
+let lower = 0
+let upper = 0
 let trip = 0
 let vhalf = 0
 
@@ -101,12 +104,13 @@ alterparam rcode = 0
 alterparam az_on = 0
 alterparam ccode = $&trim
 
-* '1' after '0' with every other row storing 0 (largest leakage)
+* '1' after '0' with every other row storing 0 (largest leakage); run past the capture
+* edge so that a slow Q still gives its read time
 alterparam bit0 = 0
 alterparam bit127 = 1
 alterparam bit_other = 0
 reset
-tran 2n 2u 0 10n
+tran 2n 3u 0 10n
 meas tran rbl_one find v(xcol0.rbl) at=1995n
 let level_one = rbl_one
 meas tran t_read when v(q0)=vhalf rise=1 from=1250n
@@ -139,24 +143,30 @@ alterparam mrg_off = 1
 alterparam bit0 = 0
 alterparam bit127 = 1
 alterparam bit_other = 0
-let below = trim - 1
+* one LSB from the codes on either side of the step into the trimmed code
+let lower = trim - 1
 if trim eq 0
-  let below = 0
+  let lower = 0
 end
-alterparam ccode = $&below
+let upper = lower + 1
+alterparam ccode = $&lower
 reset
 tran 2n 230n 0 10n
-meas tran i_below avg i(VF) from=130n to=230n
-let net_below = i_below
-alterparam ccode = $&trim
+meas tran i_lower avg i(VF) from=130n to=230n
+let net_lower = i_lower
+alterparam ccode = $&upper
 reset
 tran 2n 230n 0 10n
-meas tran i_code avg i(VF) from=130n to=230n
-let net_at_code = i_code
+meas tran i_upper avg i(VF) from=130n to=230n
+let net_upper = i_upper
+let net_at_code = net_upper
+if trim eq 0
+  let net_at_code = net_lower
+end
 
 let margin1 = 1000*(level_one - trip)
 let margin0 = 1000*(trip - level_zero)
-let lsb = net_at_code - net_below
+let lsb = net_upper - net_lower
 let residual = net_at_code/lsb
 let trip_mv = 1000*trip
 echo "v_trip_mv = $&trip_mv"

@@ -31,6 +31,8 @@ opt -purge
 setattr -set clkbuf_sink 1 =sg13g2_df*/w:CLK =sg13g2_df*/w:RESET_B
 clkbufmap -buf sg13g2_buf_8 X:A
 opt_clean
+
+# Tie constants, separate joined ports and write the Verilog netlist
 setundef -zero
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 insbuf -buf sg13g2_buf_1 A X

@@ -48,6 +48,7 @@ module bacsub_ctrl (
     logic       done;
     logic       write_cycle;
     logic [3:0] code;
+    logic [15:0] data_q;
     logic       start;
     logic       ready;
 
@@ -61,14 +62,25 @@ module bacsub_ctrl (
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             AQ          <= '0;
-            DQ          <= '0;
+            data_q      <= '0;
             RE          <= 1'b0;
             write_cycle <= 1'b0;
         end else begin
             AQ          <= A;
-            DQ          <= D;
+            data_q      <= D;
             RE          <= EN & ~WE & ready;
             write_cycle <= EN & WE & ready;
+        end
+    end
+
+    // Pass the write data only while CLK is low, where the write phase is. At the rising
+    // edge the old write wordline is still closing through the predecoder and row
+    // driver, and new data on the bitlines then would overwrite the old word.
+    always_latch begin
+        if (!RST_N) begin
+            DQ          <= '0;
+        end else if (!CLK) begin
+            DQ          <= data_q;
         end
     end
 

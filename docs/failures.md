@@ -114,9 +114,27 @@
   read_verilog -sv, and tests/test_ctrl_netlist.py compares the pin order with the RTL.
 - write_spice wrote each kit cell's pins in the order it found them, not the kit's. The
   flow declares every cell with the pin order of the kit's SPICE before writing.
-- ctrl_smoke at ff_hot stopped on "timestep too small" a few ns after a source corner,
-  at the input buffer's nodes, which carried no capacitance but the gates'. The sources
-  now drive the buffers through 10 kOhm and 10 fF, and the netlist carries the kit's
-  wire-load estimate (0_5k for 2137 um2) on every net.
+- ctrl_smoke at ff_hot stopped on "timestep too small" a few ns into a source edge,
+  with the step grown to 5 ns. Sources through 10 kOhm and 10 fF and the kit's
+  wire-load estimate on every net of the netlist (0_5k for 2137 um2) did not cure it:
+  three of the ten corner and supply runs still stopped at 0.55 V. With the step capped
+  at 2 ns all ten finish, at about twice the run time.
 - The testbench's reset check used $isunknown on a concatenation, which Icarus 13 gives
   as 1 for known values. The check reduces the outputs with XOR instead.
+- Transients at ff_hot and at 0.55 V stopped with "timestep too small" at clock edges (3
+  of 10 patterns runs, and calib at ff_hot at 17.5 us), on nodes inside the stdcells. A
+  tolerance of 1e-3, trapezoidal integration, maxord 2, a 20 ns step cap, gmin 1e-10 and
+  rshunt each still stopped in the first 4.5 us of patterns at tt, 0.55 V; itl4 = 100 and
+  the SPARSE solver in place of KLU still stopped calib at ff_hot.
+  Shunt capacitance on every node did it: 10 aF got the patterns run past its first stop
+  but not calib at ff_hot, and 0.1 fF (cshunt=1e-16) finished calib at ff_hot with the
+  same code, cycles and settling as 1 fF. The configuration keeps 0.1 fF, below the
+  wiring of any real node, and the SPARSE solver.
+- Patterns at ff_hot (0.45 V) and at 0.55 V (tt, sf_cold): row 0 read back the data of
+  row 127, written in the next cycle. At that rising edge the new data reached the write
+  bitlines through one flop and the write driver before row 0's write wordline had
+  closed through WE_PH, the predecoder and the row driver, and the cell flips in about
+  5 ns there. The write data now pass a latch that is open only while CLK is low, so the
+  bitlines keep the old word's data across the rising edge and take the new data when
+  the write phase opens. The macro at tt keeps 0 bit errors, with row 0's wordline
+  closed 44.5 ns after the edge.
