@@ -111,29 +111,37 @@ while search < 2
   let search = search + 1
 end
 
-* auto-zero settling of the first search: in each AZ phase, the last time RBLR is
-* more than 2 mV from where the phase leaves it
+* auto-zero settling of the first search: each AZ pulse is found on the waveform (it
+* rises up to a few hundred ns after its clock edge at ss_cold); settling is the last
+* time RBLR is more than 2 mV from where the pulse leaves it, from the pulse's rise
 let settle = 0
+let phases = 0
 let k = 0
 while k < 10
-  let t_rise = 2.5u + k*1u
-  let t_fall = t_rise + 0.49u
-  let t_mid = t_rise + 0.25u
-  meas tran az_mid find v(az) at=$&t_mid
-  if az_mid gt vhalf
-    meas tran level find v(rblr) at=$&t_fall
-    let outside = (time gt t_rise) * (time lt t_fall) * (abs(v(rblr) - level) gt 2m)
+  let t_edge = 2.5u + k*1u
+  let pulse = (time gt t_edge) * (time lt t_edge + 0.9u) * (v(az) gt vhalf)
+  if vecmax(pulse) gt 0.5
+    let t_up = vecmin(time*pulse + 1*(1 - pulse))
+    let t_down = vecmax(time*pulse)
+    meas tran level find v(rblr) at=$&t_down
+    let outside = (time gt t_up) * (time lt t_down) * (abs(v(rblr) - level) gt 2m)
     let last = vecmax(time*outside)
-    let phase_settle = 1e9*(last - t_rise)
-    if last lt t_rise
+    let phase_settle = 1e9*(last - t_up)
+    if last lt t_up
       let phase_settle = 0
     end
-    echo "AZ phase $&k: level $&level V, settled after $&phase_settle ns"
+    let width = 1e9*(t_down - t_up)
+    echo "AZ phase $&k: $&width ns wide, level $&level V, settled after $&phase_settle ns"
     if phase_settle gt settle
       let settle = phase_settle
     end
+    let phases = phases + 1
   end
   let k = k + 1
+end
+if phases lt 1
+  let ready = 0
+  echo "no AZ pulse found in the first search"
 end
 
 if ready eq 1

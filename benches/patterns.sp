@@ -1,4 +1,4 @@
-bacsub patterns: all-0, all-1 and checkerboard on rows 0 and 127, complement elsewhere
+bacsub patterns: all-0, all-1 and checkerboard on rows 0 and 127, worst-case data elsewhere
 .include macro/wires.sp
 .include macro/bacsub_column.sp
 .include macro/bacsub_rowload.sp
@@ -6,22 +6,30 @@ bacsub patterns: all-0, all-1 and checkerboard on rows 0 and 127, complement els
 
 * timing: edge k at (k+0.5) us; inputs move at k us, mid-way between edges
 .param tc=1u tr=20n
-* row 0's pattern bits of even and odd columns: 0 0, 1 1, then 1 0 (checkerboard);
-* row 127 gets the complement, so a write that leaks into the other row shows
-.param pat_even=0 pat_odd=0
+* flip 0: the other rows store 0 (most leakage against a '1'), row 0 gets FFFF then 5555,
+* row 127 gets 0000 then AAAA; flip 1: every bit inverted (least leakage helping a '0')
+.param flip=0
 
 VDD vdd 0 {vdd}
 VCLK clk_src 0 PULSE(0 {vdd} {0.5*tc-tr/2} {tr} {tr} {0.5*tc-tr} {tc})
 VRST rst_src 0 PWL(0 0 {tc} 0 {tc+tr} {vdd})
-* CAL rises at 2 us, sampled at edge 2; first access at edge 12 (codes up to 8)
+* CAL rises at 2 us, sampled at edge 2; a search takes code + 2 cycles, so the first
+* access at edge 12 leaves room for codes up to 8 (the bench checks CAL_DONE there)
 VCAL cal_src 0 PWL(0 0 {2*tc} 0 {2*tc+tr} {vdd} {3*tc} {vdd} {3*tc+tr} 0)
-* cycles 12 and 13 write rows 0 and 127, 14 and 15 read them
-VEN en_src 0 PWL(0 0 {12*tc} 0 {12*tc+tr} {vdd} {16*tc} {vdd} {16*tc+tr} 0)
-VWE we_src 0 PWL(0 0 {12*tc} 0 {12*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0)
+* cycles 12 and 13 write, 14 and 15 read, 16 and 17 write, 18 and 19 read
+VEN en_src 0 PWL(0 0 {12*tc} 0 {12*tc+tr} {vdd} {20*tc} {vdd} {20*tc+tr} 0)
+VWE we_src 0 PWL(0 0 {12*tc} 0 {12*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0
++ {16*tc} 0 {16*tc+tr} {vdd} {18*tc} {vdd} {18*tc+tr} 0)
+* address: row 0 in even-numbered cycles, row 127 in odd-numbered ones
 VA a_src 0 PWL(0 0 {13*tc} 0 {13*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0
-+ {15*tc} 0 {15*tc+tr} {vdd} {16*tc} {vdd} {16*tc+tr} 0)
-VDE d_even 0 PWL(0 {pat_even*vdd} {13*tc} {pat_even*vdd} {13*tc+tr} {(1-pat_even)*vdd})
-VDO d_odd 0 PWL(0 {pat_odd*vdd} {13*tc} {pat_odd*vdd} {13*tc+tr} {(1-pat_odd)*vdd})
++ {15*tc} 0 {15*tc+tr} {vdd} {16*tc} {vdd} {16*tc+tr} 0
++ {17*tc} 0 {17*tc+tr} {vdd} {18*tc} {vdd} {18*tc+tr} 0
++ {19*tc} 0 {19*tc+tr} {vdd} {20*tc} {vdd} {20*tc+tr} 0)
+* data of cycles 12, 13, 16, 17 (even bits 1 0 1 0, odd bits 1 0 0 1), inverted by flip
+VDE d_even 0 PWL(0 {abs(flip-1)*vdd} {13*tc} {abs(flip-1)*vdd} {13*tc+tr} {abs(flip-0)*vdd}
++ {16*tc} {abs(flip-0)*vdd} {16*tc+tr} {abs(flip-1)*vdd} {17*tc} {abs(flip-1)*vdd} {17*tc+tr} {abs(flip-0)*vdd})
+VDO d_odd 0 PWL(0 {abs(flip-1)*vdd} {13*tc} {abs(flip-1)*vdd} {13*tc+tr} {abs(flip-0)*vdd}
++ {17*tc} {abs(flip-0)*vdd} {17*tc+tr} {abs(flip-1)*vdd})
 
 * input buffers
 XBCLK clk clk_src vdd 0 sg13g2_buf_2
@@ -76,112 +84,108 @@ XCAP13 cap13 capn13 clk q13 vdd vdd 0 sg13g2_dfrbp_1
 XCAP14 cap14 capn14 clk q14 vdd vdd 0 sg13g2_dfrbp_1
 XCAP15 cap15 capn15 clk q15 vdd vdd 0 sg13g2_dfrbp_1
 
+* stored data at the start: rows 0 and 127 hold the inverse of their first write, the
+* other rows hold 0 (flip 0) or 1 (flip 1)
 .ic
-+ v(xrow.xcol0.xs.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol0.xs.xc0.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol0.xs.xc7.q)={pat_even*vdd} v(xrow.xcol0.xs.xc7.qb)={(1-pat_even)*vdd}
-+ v(xrow.xcol0.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol0.xcl.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol1.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol1.xc0.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol1.xc127.q)={pat_odd*vdd} v(xrow.xcol1.xc127.qb)={(1-pat_odd)*vdd}
-+ v(xrow.xcol1.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol1.xcl.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol2.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol2.xc0.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol2.xc127.q)={pat_even*vdd} v(xrow.xcol2.xc127.qb)={(1-pat_even)*vdd}
-+ v(xrow.xcol2.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol2.xcl.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol3.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol3.xc0.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol3.xc127.q)={pat_odd*vdd} v(xrow.xcol3.xc127.qb)={(1-pat_odd)*vdd}
-+ v(xrow.xcol3.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol3.xcl.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol4.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol4.xc0.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol4.xc127.q)={pat_even*vdd} v(xrow.xcol4.xc127.qb)={(1-pat_even)*vdd}
-+ v(xrow.xcol4.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol4.xcl.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol5.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol5.xc0.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol5.xc127.q)={pat_odd*vdd} v(xrow.xcol5.xc127.qb)={(1-pat_odd)*vdd}
-+ v(xrow.xcol5.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol5.xcl.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol6.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol6.xc0.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol6.xc127.q)={pat_even*vdd} v(xrow.xcol6.xc127.qb)={(1-pat_even)*vdd}
-+ v(xrow.xcol6.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol6.xcl.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol7.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol7.xc0.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol7.xc127.q)={pat_odd*vdd} v(xrow.xcol7.xc127.qb)={(1-pat_odd)*vdd}
-+ v(xrow.xcol7.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol7.xcl.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol8.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol8.xc0.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol8.xc127.q)={pat_even*vdd} v(xrow.xcol8.xc127.qb)={(1-pat_even)*vdd}
-+ v(xrow.xcol8.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol8.xcl.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol9.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol9.xc0.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol9.xc127.q)={pat_odd*vdd} v(xrow.xcol9.xc127.qb)={(1-pat_odd)*vdd}
-+ v(xrow.xcol9.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol9.xcl.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol10.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol10.xc0.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol10.xc127.q)={pat_even*vdd} v(xrow.xcol10.xc127.qb)={(1-pat_even)*vdd}
-+ v(xrow.xcol10.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol10.xcl.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol11.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol11.xc0.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol11.xc127.q)={pat_odd*vdd} v(xrow.xcol11.xc127.qb)={(1-pat_odd)*vdd}
-+ v(xrow.xcol11.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol11.xcl.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol12.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol12.xc0.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol12.xc127.q)={pat_even*vdd} v(xrow.xcol12.xc127.qb)={(1-pat_even)*vdd}
-+ v(xrow.xcol12.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol12.xcl.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol13.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol13.xc0.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol13.xc127.q)={pat_odd*vdd} v(xrow.xcol13.xc127.qb)={(1-pat_odd)*vdd}
-+ v(xrow.xcol13.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol13.xcl.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol14.xc0.q)={(1-pat_even)*vdd} v(xrow.xcol14.xc0.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol14.xc127.q)={pat_even*vdd} v(xrow.xcol14.xc127.qb)={(1-pat_even)*vdd}
-+ v(xrow.xcol14.xcl.q)={(1-pat_even)*vdd} v(xrow.xcol14.xcl.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol15.xc0.q)={(1-pat_odd)*vdd} v(xrow.xcol15.xc0.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol15.xc127.q)={pat_odd*vdd} v(xrow.xcol15.xc127.qb)={(1-pat_odd)*vdd}
-+ v(xrow.xcol15.xcl.q)={(1-pat_odd)*vdd} v(xrow.xcol15.xcl.qb)={(1-(1-pat_odd))*vdd}
-+ v(xrow.xcol0.xs.xc1.q)={(1-pat_even)*vdd} v(xrow.xcol0.xs.xc1.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol0.xs.xc2.q)={(1-pat_even)*vdd} v(xrow.xcol0.xs.xc2.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol0.xs.xc3.q)={(1-pat_even)*vdd} v(xrow.xcol0.xs.xc3.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol0.xs.xc4.q)={(1-pat_even)*vdd} v(xrow.xcol0.xs.xc4.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol0.xs.xc5.q)={(1-pat_even)*vdd} v(xrow.xcol0.xs.xc5.qb)={(1-(1-pat_even))*vdd}
-+ v(xrow.xcol0.xs.xc6.q)={(1-pat_even)*vdd} v(xrow.xcol0.xs.xc6.qb)={(1-(1-pat_even))*vdd}
-
++ v(xrow.xcol0.xs.xc0.q)={flip*vdd} v(xrow.xcol0.xs.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol0.xs.xc7.q)={(1-flip)*vdd} v(xrow.xcol0.xs.xc7.qb)={flip*vdd}
++ v(xrow.xcol0.xcl.q)={flip*vdd} v(xrow.xcol0.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol1.xc0.q)={flip*vdd} v(xrow.xcol1.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol1.xc127.q)={(1-flip)*vdd} v(xrow.xcol1.xc127.qb)={flip*vdd}
++ v(xrow.xcol1.xcl.q)={flip*vdd} v(xrow.xcol1.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol2.xc0.q)={flip*vdd} v(xrow.xcol2.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol2.xc127.q)={(1-flip)*vdd} v(xrow.xcol2.xc127.qb)={flip*vdd}
++ v(xrow.xcol2.xcl.q)={flip*vdd} v(xrow.xcol2.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol3.xc0.q)={flip*vdd} v(xrow.xcol3.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol3.xc127.q)={(1-flip)*vdd} v(xrow.xcol3.xc127.qb)={flip*vdd}
++ v(xrow.xcol3.xcl.q)={flip*vdd} v(xrow.xcol3.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol4.xc0.q)={flip*vdd} v(xrow.xcol4.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol4.xc127.q)={(1-flip)*vdd} v(xrow.xcol4.xc127.qb)={flip*vdd}
++ v(xrow.xcol4.xcl.q)={flip*vdd} v(xrow.xcol4.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol5.xc0.q)={flip*vdd} v(xrow.xcol5.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol5.xc127.q)={(1-flip)*vdd} v(xrow.xcol5.xc127.qb)={flip*vdd}
++ v(xrow.xcol5.xcl.q)={flip*vdd} v(xrow.xcol5.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol6.xc0.q)={flip*vdd} v(xrow.xcol6.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol6.xc127.q)={(1-flip)*vdd} v(xrow.xcol6.xc127.qb)={flip*vdd}
++ v(xrow.xcol6.xcl.q)={flip*vdd} v(xrow.xcol6.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol7.xc0.q)={flip*vdd} v(xrow.xcol7.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol7.xc127.q)={(1-flip)*vdd} v(xrow.xcol7.xc127.qb)={flip*vdd}
++ v(xrow.xcol7.xcl.q)={flip*vdd} v(xrow.xcol7.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol8.xc0.q)={flip*vdd} v(xrow.xcol8.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol8.xc127.q)={(1-flip)*vdd} v(xrow.xcol8.xc127.qb)={flip*vdd}
++ v(xrow.xcol8.xcl.q)={flip*vdd} v(xrow.xcol8.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol9.xc0.q)={flip*vdd} v(xrow.xcol9.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol9.xc127.q)={(1-flip)*vdd} v(xrow.xcol9.xc127.qb)={flip*vdd}
++ v(xrow.xcol9.xcl.q)={flip*vdd} v(xrow.xcol9.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol10.xc0.q)={flip*vdd} v(xrow.xcol10.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol10.xc127.q)={(1-flip)*vdd} v(xrow.xcol10.xc127.qb)={flip*vdd}
++ v(xrow.xcol10.xcl.q)={flip*vdd} v(xrow.xcol10.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol11.xc0.q)={flip*vdd} v(xrow.xcol11.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol11.xc127.q)={(1-flip)*vdd} v(xrow.xcol11.xc127.qb)={flip*vdd}
++ v(xrow.xcol11.xcl.q)={flip*vdd} v(xrow.xcol11.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol12.xc0.q)={flip*vdd} v(xrow.xcol12.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol12.xc127.q)={(1-flip)*vdd} v(xrow.xcol12.xc127.qb)={flip*vdd}
++ v(xrow.xcol12.xcl.q)={flip*vdd} v(xrow.xcol12.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol13.xc0.q)={flip*vdd} v(xrow.xcol13.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol13.xc127.q)={(1-flip)*vdd} v(xrow.xcol13.xc127.qb)={flip*vdd}
++ v(xrow.xcol13.xcl.q)={flip*vdd} v(xrow.xcol13.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol14.xc0.q)={flip*vdd} v(xrow.xcol14.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol14.xc127.q)={(1-flip)*vdd} v(xrow.xcol14.xc127.qb)={flip*vdd}
++ v(xrow.xcol14.xcl.q)={flip*vdd} v(xrow.xcol14.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol15.xc0.q)={flip*vdd} v(xrow.xcol15.xc0.qb)={(1-flip)*vdd}
++ v(xrow.xcol15.xc127.q)={(1-flip)*vdd} v(xrow.xcol15.xc127.qb)={flip*vdd}
++ v(xrow.xcol15.xcl.q)={flip*vdd} v(xrow.xcol15.xcl.qb)={(1-flip)*vdd}
++ v(xrow.xcol0.xs.xc1.q)={flip*vdd} v(xrow.xcol0.xs.xc1.qb)={(1-flip)*vdd}
++ v(xrow.xcol0.xs.xc2.q)={flip*vdd} v(xrow.xcol0.xs.xc2.qb)={(1-flip)*vdd}
++ v(xrow.xcol0.xs.xc3.q)={flip*vdd} v(xrow.xcol0.xs.xc3.qb)={(1-flip)*vdd}
++ v(xrow.xcol0.xs.xc4.q)={flip*vdd} v(xrow.xcol0.xs.xc4.qb)={(1-flip)*vdd}
++ v(xrow.xcol0.xs.xc5.q)={flip*vdd} v(xrow.xcol0.xs.xc5.qb)={(1-flip)*vdd}
++ v(xrow.xcol0.xs.xc6.q)={flip*vdd} v(xrow.xcol0.xs.xc6.qb)={(1-flip)*vdd}
 
 .control
 set num_threads=1
 save vdd clk cal_done
 + cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 cap8 cap9 cap10 cap11 cap12 cap13 cap14 cap15
-compose even_bits values 0 1 1
-compose odd_bits values 0 1 0
+compose t_read values 15.9u 16.9u 19.9u 20.9u
+compose even_bit values 1 0 1 0
+compose odd_bit values 1 0 0 1
 let errors = 0
 let ready = 1
-let p = 0
-while p < 3
-  let pe = even_bits[p]
-  let po = odd_bits[p]
-  alterparam pat_even = $&pe
-  alterparam pat_odd = $&po
+let vhalf = 0
+let f = 0
+while f < 2
+  alterparam flip = $&f
   reset
   * step cap 50 ns, as in the macro bench
-  tran 5n 17u 0 50n
+  tran 5n 21u 0 50n
   let vhalf = 0.5*v(vdd)[0]
 
   * no figure unless CAL_DONE is high at the first access
   meas tran done_at_access find v(cal_done) at=12.45u
   if done_at_access lt vhalf
     let ready = 0
-    echo "pattern $&p: CAL_DONE low at the first access"
+    echo "run $&f: CAL_DONE low at the first access"
   end
 
-  * rows 0 and 127 captured after edges 15 and 16
-  compose t_read values 15.9u 16.9u
+  * words captured after edges 15, 16, 19 and 20
   let r = 0
-  while r < 2
+  while r < 4
     let b = 0
     while b < 16
       let t_check = t_read[r]
-      let got = 0
       meas tran got find v(cap$&b) at=$&t_check
       let odd = b - 2*floor(b/2)
-      let want = pe*(1 - odd) + po*odd
-      if r eq 1
-        let want = 1 - want
-      end
+      let want = even_bit[r]*(1 - odd) + odd_bit[r]*odd
+      let want = abs(f - want)
       if (got gt vhalf) ne want
         let errors = errors + 1
-        echo "bit error: pattern $&p row $&r bit $&b"
+        echo "bit error: run $&f read $&r bit $&b"
       end
       let b = b + 1
     end
     let r = r + 1
   end
-  let p = p + 1
+  let f = f + 1
 end
 
 if ready eq 1

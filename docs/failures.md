@@ -138,3 +138,12 @@
   bitlines keep the old word's data across the rising edge and take the new data when
   the write phase opens. The macro at tt keeps 0 bit errors, with row 0's wordline
   closed 44.5 ns after the edge.
+- Open: even with 0.1 fF of shunt capacitance, the full run's patterns benches at ff_hot
+  (0.45 and 0.55 V) and sf_cold 0.45 V stopped with "timestep too small" on clock edges.
+  At sf_cold the first transient stopped at 16.1 us, and the second and third, started
+  after `alterparam` and `reset` in the same deck, both at 3.82 us. The same deck cut to
+  its first 4.5 us ran clean with this configuration, with 1 fF, with a 1e-3 tolerance,
+  with a 0.1 ns first step and with trapezoidal integration. So the stops follow long
+  transients and transients after a reset, not one setting. The patterns bench now
+  runs two transients instead of three, and the row stays pending with these runs
+  named.
