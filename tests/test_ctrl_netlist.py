@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -79,13 +78,7 @@ def kit():
 
 
 @pytest.fixture(scope="module")
-def netlist():
-    if not NETLIST.exists():
-        print("building the netlist: make -f mk/logic.mk ctrl")
-        made = subprocess.run(["make", "-f", "mk/logic.mk", "ctrl"], cwd=ROOT,
-                              capture_output=True, text=True)
-        if made.returncode != 0 or not NETLIST.exists():
-            pytest.fail(f"make ctrl failed:\n{made.stdout}{made.stderr}")
+def netlist(logic_build):
     return NETLIST.read_text()
 
 

@@ -36,16 +36,6 @@ def run_bench(sources, work):
     return passed, failed, log
 
 
-def build_netlist():
-    """Synthesize the logic when its netlist is missing."""
-    if not NETLIST.exists():
-        print("building the netlist: make -f mk/logic.mk ctrl")
-        made = subprocess.run(["make", "-f", "mk/logic.mk", "ctrl"], cwd=ROOT,
-                              capture_output=True, text=True)
-        if made.returncode != 0 or not NETLIST.exists():
-            pytest.fail(f"make ctrl failed:\n{made.stdout}{made.stderr}")
-
-
 def test_rtl_passes_search_bench(tmp_path):
     passed, failed, log = run_bench([RTL, BENCH], tmp_path)
     assert failed == 0, log
@@ -61,8 +51,7 @@ def test_rtl_settles_each_flip_code(tmp_path):
         assert cycles == min(k + 2, 16)
 
 
-def test_netlist_passes_search_bench(tmp_path):
-    build_netlist()
+def test_netlist_passes_search_bench(tmp_path, logic_build):
     models = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
     cells = [models / "sg13g2_stdcell.v", models / "sg13g2_udp.v"]
     if not all(path.exists() for path in cells):
