@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 VCLK clk_src 0 PULSE(0 {vdd} {0.5*tc-tr/2} {tr} {tr} {0.5*tc-tr} {tc})
 * reset, then a 200 ns reset pulse at 15 us
 VRST rst_src 0 PWL(0 0 {tc} 0 {tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0 {15.2*tc} 0 {15.2*tc+tr} {vdd})
-* CAL sampled at edges 2 and 16; each search has 10 cycles (codes up to 8)
+* CAL sampled at edges 2 and 16; each search has 10 cycles (codes up to 7)
 VCAL cal_src 0 PWL(0 0 {2*tc} 0 {2*tc+tr} {vdd} {3*tc} {vdd} {3*tc+tr} 0
 + {16*tc} 0 {16*tc+tr} {vdd} {17*tc} {vdd} {17*tc+tr} 0)
 * reads of rows 0 and 127 in cycles 13 and 14

@@ -14,7 +14,7 @@ VDD vdd 0 {vdd}
 VCLK clk_src 0 PULSE(0 {vdd} {0.5*tc-tr/2} {tr} {tr} {0.5*tc-tr} {tc})
 VRST rst_src 0 PWL(0 0 {tc} 0 {tc+tr} {vdd})
 * CAL rises at 2 us, sampled at edge 2; a search takes code + 2 cycles, so the first
-* access at edge 12 leaves room for codes up to 8 (the bench checks CAL_DONE there)
+* access at edge 12 leaves room for codes up to 7 (the bench checks CAL_DONE there)
 VCAL cal_src 0 PWL(0 0 {2*tc} 0 {2*tc+tr} {vdd} {3*tc} {vdd} {3*tc+tr} 0)
 * cycles 12 and 13 write, 14 and 15 read, 16 and 17 write, 18 and 19 read
 VEN en_src 0 PWL(0 0 {12*tc} 0 {12*tc+tr} {vdd} {20*tc} {vdd} {20*tc+tr} 0)
