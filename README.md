@@ -40,15 +40,17 @@ synthesized logic as kit stdcell transistors and estimated wire loads, nothing d
 or extracted yet. "Full run" is `signoff run signoff/bacsub.toml` (what `make test`
 runs) on these circuits and this logic, started 2026-12-22 02:00 and stopped before its
 last patterns run (fs_hot, 0.55 V). After it, the calib bench's search for auto-zero
-pulses was corrected (figure named where it comes from `signoff sim`), and the
-patterns bench was regrouped into two transients that write and read the same words.
+pulses was corrected (figure named where it comes from `signoff sim`), the patterns
+bench was regrouped into two transients that write and read the same words, and the
+macro and patterns benches now judge Q just before each capture edge instead of the
+capture flop's output late in the next cycle.
 The table that signoff writes (build/signoff/bacsub/spec/table.md) holds every value of
 the last run you make.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | function_tt: macro bit errors | 0 | 0 (code 1, 3 cycles, access 142.7 ns) | tt | met (full run) |
-| patterns: bit errors, 0.45 and 0.55 V | 0 | 0 at tt (both), ss_cold 0.55, sf_cold 0.55, fs_hot 0.45; 48 at ss_cold 0.45 (slow '1' missed by the capture flop); no figure at ff_hot and sf_cold 0.45 (ngspice stop) | every corner | unmet (full run) |
+| patterns: bit errors, 0.45 and 0.55 V | 0 | 0 at tt (both), ss_cold 0.55, sf_cold 0.55, fs_hot 0.45; no figure at ff_hot 0.55 and sf_cold 0.45 (ngspice stop); at ss_cold 0.45 the kit capture flop missed the slow '1' | every corner | unmet (full run, before Q was judged at the capture edge) |
 | patterns_0v40 (stretch) | 0 | 0 | tt, 0.40 V | met (full run) |
 | read_access | 1000 ns | 895 ns (the capture flop still misses it) | ss_cold | met (full run) |
 | sense_margin_0, worst of 20 seeds | 40 mV | 126 mV | ff_hot | met (full run) |
@@ -57,7 +59,7 @@ the last run you make.
 | calibration_cycles | 16 | 7 | fs_hot, worst of all five | met (full run) |
 | calibration_headroom | 14 | 5 | fs_hot, worst of all five | met (full run) |
 | calibration_code_ff_hot | at least 1 | 4 | ff_hot | met (full run) |
-| replica_autozero_settling | 250 ns | 445 ns (sf_cold), 430 ns (ss_cold, `signoff sim` calib after the bench fix), 388 ns (tt); 60 and 156 ns hot | every corner | unmet |
+| replica_autozero_settling | 250 ns | 449 ns (sf_cold), 430 ns (ss_cold), 356 ns (tt); 45 and 132 ns hot (clean-clone CI run of the committed benches) | every corner | unmet |
 | active_power | 5 uW | 1.43 uW (leakage with the clock running 0.63 uW) | tt | met (full run) |
 | model_access_agreement, logic_bench, logic_reset, flow rows | | not built | | pending |
 | read_mismatch_ss_cold (own row) | 550 ns | 679 to 1121 ns over 20 seeds | ss_cold | unmet (full run) |

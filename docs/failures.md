@@ -147,3 +147,12 @@
   transients and transients after a reset, not one setting. The patterns bench now
   runs two transients instead of three, and the row stays pending with these runs
   named.
+- Patterns at ff_hot, 0.45 V, after the benches were regrouped: 8 bit errors, all the '1'
+  bits of row 127 read right after row 0 with every other row storing 0. The macro was
+  right: Q1 rose 50 ns into the read, and the kit flop captured it at the edge. After the
+  read cycle RBL leaks down under the largest leakage, Q1 fell 290 ns after the edge, and
+  the sg13g2_dfrbp_1 output fell with it while CLK was still high; the bench read the
+  flop 400 ns after the edge. The benches now judge Q itself 10 ns before each capture
+  edge (the specification's valid data at the next rising edge) and keep the flops as the
+  loads. The access bench still reports whether a kit flop captures the read at ss_cold
+  (capture_misses).

@@ -8,7 +8,7 @@ the results table of the README repeats those figures.
 
 | Finding | Test or run | Figure | Status |
 |---|---|---|---|
-| R1 replica cannot settle in one step | calib at every corner: two searches, az_settle_ns; code_static from a slow sweep | codes 1, 3, 4, 1, 5 at tt, ss_cold, ff_hot, sf_cold, fs_hot, at most 7 cycles (full run); az_settle_ns 388 to 445 ns at tt, ss_cold, sf_cold (60 and 156 ns hot) | open: the auto-zero settles too slowly cold; code_static not built |
+| R1 replica cannot settle in one step | calib at every corner: two searches, az_settle_ns; code_static from a slow sweep | codes 1, 3, 4, 1, 5 at tt, ss_cold, ff_hot, sf_cold, fs_hot, at most 7 cycles (full run); az_settle_ns 356 to 449 ns at tt, ss_cold, sf_cold (45 and 132 ns hot; clean-clone CI run) | open: the auto-zero settles too slowly cold; code_static not built |
 | R2 write wordline open while the registers move | macro and patterns write rows 0 and 127 back to back with different data and read both; wwl_glitch_mv, wwl_close_ns | macro tt: 0 bit errors, 1.7 mV, row 0's WWL closed 44.5 ns after the edge (`signoff sim` macro); the first full run found the old word overwritten at ff_hot and at 0.55 V, fixed by latching the write data while CLK is low; patterns at ff_hot 0.45 V then gave 0 bit errors (`signoff sim` patterns) | closed at tt and ff_hot 0.45 V; other corners in patterns |
 | R3 replica bank on the array's lines | calib code at ff_hot at least 1; margin's trim loop from code 0 | ff_hot code 4 (full run); the trim loop reads REP_Q low at codes 0 to 3 at ff_hot in every seed | closed |
 | R4 access bench cannot make the slowest read | access: rows 0 and 127 back to back, both directions | 895 ns at ss_cold (full run) | closed; the read itself is slow (see patterns) |
