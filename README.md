@@ -37,20 +37,19 @@ That slice is the core that will be drawn and extracted.
 
 Every figure is from the schematic: transistor level on the kit's models, with the
 synthesized logic as kit stdcell transistors and estimated wire loads, nothing drawn
-or extracted yet. "Full run" is `signoff run signoff/bacsub.toml` (what `make test`
-runs) on these circuits and this logic, started 2026-12-22 02:00 and stopped before its
-last patterns run (fs_hot, 0.55 V). After it, the calib bench's search for auto-zero
-pulses was corrected (figure named where it comes from `signoff sim`), the patterns
-bench was regrouped into two transients that write and read the same words, and the
-macro and patterns benches now judge Q just before each capture edge instead of the
-capture flop's output late in the next cycle.
+or extracted yet. "Full run" and "clean-clone CI run" are `signoff run
+signoff/bacsub.toml` as `make test` runs it, on these circuits and this logic: the
+clean-clone CI run is .ci/run on a fresh clone with an empty HOME (2026-12-22 03:27);
+the full run (2026-12-22 02:00) came before the last bench corrections (calib's search
+for auto-zero pulses, patterns regrouped into two transients, Q judged just before each
+capture edge), whose rows the clean-clone run gives.
 The table that signoff writes (build/signoff/bacsub/spec/table.md) holds every value of
 the last run you make.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_tt: macro bit errors | 0 | 0 (code 1, 3 cycles, access 142.7 ns) | tt | met (full run) |
-| patterns: bit errors, 0.45 and 0.55 V | 0 | 0 at tt (both), ss_cold 0.55, sf_cold 0.55, fs_hot 0.45; no figure at ff_hot 0.55 and sf_cold 0.45 (ngspice stop); at ss_cold 0.45 the kit capture flop missed the slow '1' | every corner | unmet (full run, before Q was judged at the capture edge) |
+| function_tt: macro bit errors | 0 | 0 (code 1, 3 cycles, access 142.7 ns) | tt | met (clean-clone CI run) |
+| patterns: bit errors, 0.45 and 0.55 V | 0 | 0 at tt (both), ff_hot 0.45, fs_hot (both), sf_cold 0.55, ss_cold 0.55; 56 at ss_cold 0.45 (every '1' read too slow); no figure at ff_hot 0.55 and sf_cold 0.45 (ngspice stop) | every corner | unmet (clean-clone CI run) |
 | patterns_0v40 (stretch) | 0 | 0 | tt, 0.40 V | met (full run) |
 | read_access | 1000 ns | 895 ns (the capture flop still misses it) | ss_cold | met (full run) |
 | sense_margin_0, worst of 20 seeds | 40 mV | 126 mV | ff_hot | met (full run) |
@@ -59,7 +58,7 @@ the last run you make.
 | calibration_cycles | 16 | 7 | fs_hot, worst of all five | met (full run) |
 | calibration_headroom | 14 | 5 | fs_hot, worst of all five | met (full run) |
 | calibration_code_ff_hot | at least 1 | 4 | ff_hot | met (full run) |
-| replica_autozero_settling | 250 ns | 449 ns (sf_cold), 430 ns (ss_cold), 356 ns (tt); 45 and 132 ns hot (clean-clone CI run of the committed benches) | every corner | unmet |
+| replica_autozero_settling | 250 ns | 449 ns (sf_cold), 430 ns (ss_cold), 356 ns (tt); 45 and 132 ns hot (clean-clone CI run) | every corner | unmet |
 | active_power | 5 uW | 1.43 uW (leakage with the clock running 0.63 uW) | tt | met (full run) |
 | model_access_agreement, logic_bench, logic_reset, flow rows | | not built | | pending |
 | read_mismatch_ss_cold (own row) | 550 ns | 679 to 1121 ns over 20 seeds | ss_cold | unmet (full run) |
@@ -80,7 +79,7 @@ failed stands in signoff/pending with its reason.
 | Command | What it does |
 |---|---|
 | `make` | The main job: synthesizes the logic, then simulates the whole reduced macro at tt, 0.45 V, 27 C from reset (calibrate, write rows 0 and 127, read them back) and prints bit errors, code, cycles and access time. It takes about 5 minutes and stops with a message if the kit or a tool is missing. |
-| `make test` | The tests: pytest on the measurement scripts and the logic, then `signoff run signoff/bacsub.toml`, every bench at every corner of its rows. This is what CI runs (`.ci/run`), about 30 minutes on 8 cores. |
+| `make test` | The tests: pytest on the measurement scripts and the logic, then `signoff run signoff/bacsub.toml` (every bench at every corner of its rows), then the currents table. This is what CI runs (`.ci/run`). It took 41 minutes on 8 cores in the last clean-clone run (252 core-minutes, most of them in the 11 patterns runs), more than the 30 minutes aimed at. |
 | `make tables` | Regenerates the 0.45 V device tables in tables/ and docs/id_vs_l.png (needs matplotlib). |
 
 While designing, `signoff sim signoff/bacsub.toml BENCH --corner ss_cold` runs one bench
