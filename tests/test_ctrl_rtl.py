@@ -61,19 +61,19 @@ def test_netlist_passes_search_bench(tmp_path, logic_build):
     assert passed > 0
 
 
-def test_bench_catches_inverted_stop(tmp_path):
+def failures_with(tmp_path, original, replacement):
+    """Run the search bench on a copy of the RTL with one line changed; return failed checks."""
     source = RTL.read_text()
-    assert "if (rep_sample) begin" in source
+    assert original in source
     mutant = tmp_path / "bacsub_ctrl.sv"
-    mutant.write_text(source.replace("if (rep_sample) begin", "if (!rep_sample) begin"))
+    mutant.write_text(source.replace(original, replacement))
     _, failed, _ = run_bench([mutant, BENCH], tmp_path)
-    assert failed > 0
+    return failed
+
+
+def test_bench_catches_inverted_stop(tmp_path):
+    assert failures_with(tmp_path, "if (rep_sample) begin", "if (!rep_sample) begin") > 0
 
 
 def test_bench_catches_unreset_register(tmp_path):
-    source = RTL.read_text()
-    assert "DQ          <= '0;" in source
-    mutant = tmp_path / "bacsub_ctrl.sv"
-    mutant.write_text(source.replace("DQ          <= '0;", ""))
-    _, failed, _ = run_bench([mutant, BENCH], tmp_path)
-    assert failed > 0
+    assert failures_with(tmp_path, "DQ          <= '0;", "") > 0

@@ -156,3 +156,14 @@
   edge (the specification's valid data at the next rising edge) and keep the flops as the
   loads. The access bench still reports whether a kit flop captures the read at ss_cold
   (capture_misses).
+
+## Attempts at missed limits
+
+- Read speed at ss_cold (patterns at ss_cold 0.45 V, read_mismatch_ss_cold): one attempt,
+  the sense amplifier's input stage widened 4x at the same ratio, which gained 50 ns of
+  the 670 ns from RWL to Q in the column bench. Both rows stay missed.
+- replica_autozero_settling: no attempt yet; the cause (nA of bias at the inverter's
+  trip, a late code on CMPB_R at ss_cold) is recorded above.
+- compensation_bank at fs_hot: no attempt yet.
+- patterns runs that give no figure (ngspice stop): the solver settings above are
+  attempts at the simulation, not at the limit.
