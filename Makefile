@@ -17,9 +17,8 @@ macro: tools ctrl
 	@signoff sim $(CONFIG) macro --corner tt > build/macro.out 2>&1 || { cat build/macro.out; exit 1; }
 	@python3 measure/macro_summary.py build/signoff/bacsub.sim.macro/spec/macro/tt/run.log
 
-# Pass the tests: measurement scripts, logic, every check of the configuration, and the
-# currents table, which no row uses, so signoff run leaves it out
-test: tools ctrl pytest signoff currents
+# Pass the tests: measurement scripts, logic, every check of the configuration
+test: tools ctrl pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -27,9 +26,9 @@ pytest:
 signoff:
 	signoff run -j $(JOBS) $(CONFIG)
 
-currents:
-	signoff sim $(CONFIG) currents --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
-	signoff sim $(CONFIG) currents --corner tt --at vdd=0.55
+# Print the currents table at every corner and both supply ends
+currents: tools
+	signoff sim $(CONFIG) currents --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.45,0.55
 
 # Stop early without the kit or a tool
 tools:

@@ -2,6 +2,7 @@ bacsub access: back-to-back reads of rows 0 and 127 on the critical column
 .include macro/wires.sp
 .include macro/bacsub_column.sp
 .include macro/bacsub_rowload.sp
+.include benches/fixture.sp
 
 * timing: edge k at (k+0.5) us; inputs move at k us, mid-way between edges
 .param tc=1u tr=20n
@@ -18,19 +19,19 @@ VA a_src 0 PWL(0 0 {13*tc} 0 {13*tc+tr} {vdd})
 VLOW low_src 0 0
 
 * input buffers
-XBCLK clk clk_src vdd 0 sg13g2_buf_2
-XBRST rst_n rst_src vdd 0 sg13g2_buf_1
-XBCAL cal cal_src vdd 0 sg13g2_buf_1
-XBEN en en_src vdd 0 sg13g2_buf_1
-XBWE we low_src vdd 0 sg13g2_buf_1
-XBD d low_src vdd 0 sg13g2_buf_1
-XBA0 a0 a_src vdd 0 sg13g2_buf_1
-XBA1 a1 a_src vdd 0 sg13g2_buf_1
-XBA2 a2 a_src vdd 0 sg13g2_buf_1
-XBA3 a3 a_src vdd 0 sg13g2_buf_1
-XBA4 a4 a_src vdd 0 sg13g2_buf_1
-XBA5 a5 a_src vdd 0 sg13g2_buf_1
-XBA6 a6 a_src vdd 0 sg13g2_buf_1
+XBCLK clk clk_src vdd 0 drive_strong
+XBRST rst_n rst_src vdd 0 drive
+XBCAL cal cal_src vdd 0 drive
+XBEN en en_src vdd 0 drive
+XBWE we low_src vdd 0 drive
+XBD d low_src vdd 0 drive
+XBA0 a0 a_src vdd 0 drive
+XBA1 a1 a_src vdd 0 drive
+XBA2 a2 a_src vdd 0 drive
+XBA3 a3 a_src vdd 0 drive
+XBA4 a4 a_src vdd 0 drive
+XBA5 a5 a_src vdd 0 drive
+XBA6 a6 a_src vdd 0 drive
 
 * logic, decoder path, critical column, replica and mbias, wired as in the row level
 XCTRL clk rst_n en we cal rep_q a0 a1 a2 a3 a4 a5 a6
@@ -103,6 +104,10 @@ while run < 2
   reset
   tran 5n 14.6u 0 20n
   let vhalf = 0.5*v(vdd)[0]
+  if vecmax(time) lt 14.59u
+    let ready = 0
+    echo "run $&run: the transient stopped early"
+  end
   meas tran done_at_access find v(cal_done) at=12.45u
   if done_at_access lt vhalf
     let ready = 0
@@ -134,7 +139,7 @@ if ready eq 1
   echo "access_ns = $&worst"
   echo "capture_misses = $&missed"
 else
-  echo "no access figure: CAL_DONE low at the first read"
+  echo "no access figure: a transient stopped early or CAL_DONE was low at the first read"
 end
 .endc
 .end

@@ -2,6 +2,7 @@ bacsub calib: two searches, from reset and after reads and a reset pulse
 .include macro/wires.sp
 .include macro/bacsub_column.sp
 .include macro/bacsub_rowload.sp
+.include benches/fixture.sp
 
 * timing: edge k at (k+0.5) us; inputs move at k us, mid-way between edges
 .param tc=1u tr=20n
@@ -19,19 +20,19 @@ VA a_src 0 PWL(0 0 {14*tc} 0 {14*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0)
 VLOW low_src 0 0
 
 * input buffers
-XBCLK clk clk_src vdd 0 sg13g2_buf_2
-XBRST rst_n rst_src vdd 0 sg13g2_buf_1
-XBCAL cal cal_src vdd 0 sg13g2_buf_1
-XBEN en en_src vdd 0 sg13g2_buf_1
-XBWE we low_src vdd 0 sg13g2_buf_1
-XBD d low_src vdd 0 sg13g2_buf_1
-XBA0 a0 a_src vdd 0 sg13g2_buf_1
-XBA1 a1 a_src vdd 0 sg13g2_buf_1
-XBA2 a2 a_src vdd 0 sg13g2_buf_1
-XBA3 a3 a_src vdd 0 sg13g2_buf_1
-XBA4 a4 a_src vdd 0 sg13g2_buf_1
-XBA5 a5 a_src vdd 0 sg13g2_buf_1
-XBA6 a6 a_src vdd 0 sg13g2_buf_1
+XBCLK clk clk_src vdd 0 drive_strong
+XBRST rst_n rst_src vdd 0 drive
+XBCAL cal cal_src vdd 0 drive
+XBEN en en_src vdd 0 drive
+XBWE we low_src vdd 0 drive
+XBD d low_src vdd 0 drive
+XBA0 a0 a_src vdd 0 drive
+XBA1 a1 a_src vdd 0 drive
+XBA2 a2 a_src vdd 0 drive
+XBA3 a3 a_src vdd 0 drive
+XBA4 a4 a_src vdd 0 drive
+XBA5 a5 a_src vdd 0 drive
+XBA6 a6 a_src vdd 0 drive
 
 * logic, decoder path, critical column, replica and mbias, wired as in the row level
 XCTRL clk rst_n en we cal rep_q a0 a1 a2 a3 a4 a5 a6
@@ -79,6 +80,10 @@ save vdd clk cal_done az rblr code0 code1 code2 code3
 tran 5n 26.6u 0 20n
 let vhalf = 0.5*v(vdd)[0]
 let ready = 1
+if vecmax(time) lt 26.59u
+  let ready = 0
+  echo "the transient stopped early"
+end
 
 * each search: CAL edge, CAL_DONE and CODE after it
 compose cal_edge values 2.5u 16.5u

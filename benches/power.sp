@@ -3,9 +3,14 @@ bacsub active power: calibrate, then write/read pairs on row 0 at 1 MHz, and idl
 .include macro/bacsub_column.sp
 .include macro/bacsub_rowload.sp
 .include macro/bacsub_row.sp
+.include benches/fixture.sp
 
 * timing: edge k at (k+0.5) us; inputs move at k us, mid-way between edges
 .param tc=1u tr=20n
+* truncation error 30x in place of 7x the tolerance: less run time, with the power at tt
+* 0.1% off the default's; larger steps stop more transients (calib, patterns), which keep
+* the default
+.option trtol=30
 * row 0 holds AAAA, the inverse of the first write, so every write flips every cell
 .param row0_even=0 row0_odd=1 row127_even=1 row127_odd=0 lump_even=0 lump_odd=0
 
@@ -35,35 +40,10 @@ VDE d_even 0 PWL(0 0 {12*tc} 0 {12*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0
 VDO d_odd 0 PWL(0 {vdd} {12*tc} {vdd} {12*tc+tr} 0 {14*tc} 0 {14*tc+tr} {vdd}
 + {16*tc} {vdd} {16*tc+tr} 0 {18*tc} 0 {18*tc+tr} {vdd})
 
-* input buffers, on the bench supply
-XBCLK clk clk_src vbench 0 sg13g2_buf_2
-XBRST rst_n rst_src vbench 0 sg13g2_buf_1
-XBCAL cal cal_src vbench 0 sg13g2_buf_1
-XBEN en en_src vbench 0 sg13g2_buf_1
-XBWE we we_src vbench 0 sg13g2_buf_1
-XBA0 a0 a_src vbench 0 sg13g2_buf_1
-XBA1 a1 a_src vbench 0 sg13g2_buf_1
-XBA2 a2 a_src vbench 0 sg13g2_buf_1
-XBA3 a3 a_src vbench 0 sg13g2_buf_1
-XBA4 a4 a_src vbench 0 sg13g2_buf_1
-XBA5 a5 a_src vbench 0 sg13g2_buf_1
-XBA6 a6 a_src vbench 0 sg13g2_buf_1
-XBD0 d0 d_even vbench 0 sg13g2_buf_1
-XBD1 d1 d_odd vbench 0 sg13g2_buf_1
-XBD2 d2 d_even vbench 0 sg13g2_buf_1
-XBD3 d3 d_odd vbench 0 sg13g2_buf_1
-XBD4 d4 d_even vbench 0 sg13g2_buf_1
-XBD5 d5 d_odd vbench 0 sg13g2_buf_1
-XBD6 d6 d_even vbench 0 sg13g2_buf_1
-XBD7 d7 d_odd vbench 0 sg13g2_buf_1
-XBD8 d8 d_even vbench 0 sg13g2_buf_1
-XBD9 d9 d_odd vbench 0 sg13g2_buf_1
-XBD10 d10 d_even vbench 0 sg13g2_buf_1
-XBD11 d11 d_odd vbench 0 sg13g2_buf_1
-XBD12 d12 d_even vbench 0 sg13g2_buf_1
-XBD13 d13 d_odd vbench 0 sg13g2_buf_1
-XBD14 d14 d_even vbench 0 sg13g2_buf_1
-XBD15 d15 d_odd vbench 0 sg13g2_buf_1
+* inputs through the fixture's drivers, every Q into a capture flop
+XIN clk_src rst_src cal_src en_src we_src a_src d_even d_odd
++ clk rst_n cal en we a0 a1 a2 a3 a4 a5 a6
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vbench 0 row_inputs
 
 XROW clk rst_n en we cal a0 a1 a2 a3 a4 a5 a6
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
@@ -153,6 +133,7 @@ save vdd vdd#branch charge clk cal_done code0 code1 code2 code3
 * step cap 50 ns, as the macro bench
 tran 5n 23.5u 0 50n
 let vhalf = 0.5*v(vdd)[0]
+let complete = vecmax(time) gt 23.49u
 
 * the macro ignores EN until CAL_DONE: no figure without it at the first access
 meas tran done_at_access find v(cal_done) at=12.45u
@@ -194,12 +175,13 @@ let check_pairs_uw = -1e6*supply*i_pairs
 let check_idle_uw = -1e6*supply*i_idle
 echo "check: from current samples, pairs $&check_pairs_uw uW, idle $&check_idle_uw uW"
 
-if done_at_access gt vhalf
+* no figure from a transient that stopped early, or before CAL_DONE
+if complete and (done_at_access gt vhalf)
   echo "bit_errors = $&errors"
   echo "power_uw = $&power_uw"
   echo "leak_uw = $&leak_uw"
 else
-  echo "CAL_DONE low at the first access: no figure"
+  echo "transient stopped early or CAL_DONE low at the first access: no figure"
 end
 .endc
 .end

@@ -157,6 +157,61 @@
   loads. The access bench still reports whether a kit flop captures the read at ss_cold
   (capture_misses).
 
+## Simulation time and stops
+
+- CI took 41 minutes on 8 cores (252 core-minutes), most of them in the 11 patterns runs,
+  against 30 minutes. One run of each bench with 7 to 8 jobs on the 8 cores: macro at tt
+  6.6 minutes, power 7.6, calib 4.0 to 5.1 a corner, access 4.9, margin (60 samples)
+  10.6, write (40 samples) 1.3, snm (100 samples) 0.8, currents (10 runs) 0.6.
+- Where a full-row run spends its time (`rusage all` after the first 6 us of the patterns
+  deck at sf_cold, 0.45 V): 1228 time points, 5250 Newton iterations, 145 s, of which
+  130 s load the matrix (the 3335 PSP devices), 9 s factor it and 2 s solve it. The time
+  is the device count times the iterations; the solver is not the cost.
+- Raising the 50 ns step cap to 200 ns, 500 ns and 1 us gained nothing: the edges set
+  the steps. The same 6 us with a 1e-3 tolerance took 462 time points and 88 s; with
+  trtol = 30 at 1e-4, 654 points and 102 s, and the macro at tt 275 s in place of 398 s
+  with access 141.9 ns against 141.45 ns and the write wordline closed after 45.4 ns
+  against 44.7 ns. Both make larger steps and more runs stop (below): with trtol = 30,
+  4 of the first 9 patterns runs of a full run stopped (ff_hot 0.45 and 0.55 V, fs_hot
+  0.45 V, tt 0.55 V), and with 1e-3 patterns at ff_hot 0.45 V stopped or ended its
+  search at another code. Neither is used.
+- 10 kOhm and 10 fF between each source and its kit buffer changed nothing in speed
+  (1228 time points against 1154 with the buffer on the source) and calib at ff_hot
+  stopped at 4.0 us with them; the fixture keeps the buffer on the source.
+- What is kept: macro and patterns release RST_N at 50 ns and raise CAL at 100 ns, so
+  the search starts at the first edge (0.5 us), and the macro's transient is 18.5 us in
+  place of 21 us. Patterns keeps one case of each kind: the first transient (other rows
+  0) writes FFFF to row 0 and 0000 to row 127, reads row 127 and then row 0, so every
+  column reads a '1' after a '0' with the most leakage, then writes 5555 to row 0 and
+  reads it; the second (other rows 1) writes 0000 and FFFF and reads row 127 and then
+  row 0, a '0' after a '1' with the least leakage. Accesses start at edge 8 (calib found
+  codes 1 to 5 at 0.45 V and 2 at ff_hot and fs_hot 0.55 V, and a code K ends the
+  search at edge K + 2): 14.5 and 12.5 us in place of two transients of 21 us with
+  eight accesses each. The decks of
+  macro and power take trtol = 30: at tt the macro gave the same bit errors, code and
+  cycles, access 143.7 ns against 142.7 ns, and power 1.428 uW against 1.427 uW. calib with trtol = 30 stopped at tt
+  (23.5 us) and ff_hot (21.5 us), and access moved 9 ns (904 against 895 ns) for no time
+  saved, so both keep the default.
+
+- The stops explained: with `set ngdebug`, calib at ff_hot printed "non-convergence,
+  node xbclk.in is nan" ten times before "Timestep too small" at 3.9979 us. A Newton
+  iterate reached a bias where a PSP device returns NaN. ngspice evaluates the OSDI
+  devices at the last iterate (its own devices at predicted values), so every retry at a
+  step cut by 8 starts again from NaN, and the step falls to its floor. The node that
+  the message names is the first node in the matrix, not the device at fault. The same
+  warnings come in the first Newton iterations of each operating point, where gmin
+  stepping starts afresh and recovers. A large Newton step on a node of small
+  capacitance is what reaches such a bias, so larger time steps stop more runs, and a
+  2 ns step cap finished all ten ctrl runs (above) at twice the time.
+- Settings tried on calib at ff_hot, which stopped at 3.9979 us: itl4 = 100 stopped at
+  the same time; rshunt = 1e12, abstol = 1e-15 and vntol = 1e-7 stopped at 5.5 to 6.0 us;
+  trapezoidal integration at 5.02 us; a buf_8 clock driver at 8.6 us. gmin = 1e-10
+  finished it (and three of those variants), but not patterns at ff_hot 0.55 V (0.50 us)
+  or sf_cold 0.45 V (1.82 us); the KLU solver (NaN in its operating point too) and a
+  clock driven through 1 kOhm without a buffer each finished it once. None of these is
+  a cure: each only moves the Newton steps. Open: a step cap small enough to keep the Newton steps away
+  from the NaN costs about twice the run time, past the CI budget.
+
 ## Attempts at missed limits
 
 - Read speed at ss_cold (patterns at ss_cold 0.45 V, read_mismatch_ss_cold): one attempt,
