@@ -37,33 +37,32 @@ That slice is the core that will be drawn and extracted.
 
 Every figure is from the schematic: transistor level on the kit's models, with the
 synthesized logic as kit stdcell transistors and estimated wire loads, nothing drawn
-or extracted yet. "Full run" and "clean-clone CI run" are `signoff run
-signoff/bacsub.toml` as `make test` runs it, on these circuits and this logic: the
-clean-clone CI run is .ci/run on a fresh clone with an empty HOME (2026-12-22 03:27);
-the full run (2026-12-22 02:00) came before the last bench corrections (calib's search
-for auto-zero pulses, patterns regrouped into two transients, Q judged just before each
-capture edge), whose rows the clean-clone run gives.
-The table that signoff writes (build/signoff/bacsub/spec/table.md) holds every value of
-the last run you make.
+or extracted yet. The "clean-clone CI run" is .ci/run on a fresh clone with an empty
+HOME (2026-12-22 18:13), which runs `signoff run signoff/bacsub.toml` as `make test`
+does, on these circuits and this logic. The table that signoff writes
+(build/signoff/bacsub/spec/table.md) holds every value of the last run you make.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_tt: macro bit errors | 0 | 0 (code 1, 3 cycles, access 142.7 ns) | tt | met (clean-clone CI run) |
-| patterns: bit errors, 0.45 and 0.55 V | 0 | 0 at tt (both), ff_hot 0.45, fs_hot (both), sf_cold 0.55, ss_cold 0.55; 56 at ss_cold 0.45 (every '1' read too slow); no figure at ff_hot 0.55 and sf_cold 0.45 (ngspice stop) | every corner | unmet (clean-clone CI run) |
-| patterns_0v40 (stretch) | 0 | 0 | tt, 0.40 V | met (full run) |
-| read_access | 1000 ns | 895 ns (the capture flop still misses it) | ss_cold | met (full run) |
-| sense_margin_0, worst of 20 seeds | 40 mV | 126 mV | ff_hot | met (full run) |
-| sense_margin_1, worst of 20 seeds | 40 mV | 266 mV | ff_hot | met (full run) |
-| hold_snm, worst of 20 seeds | 60 mV | 144.2 mV | fs_hot, worst of all five | met (full run) |
-| calibration_cycles | 16 | 7 | fs_hot, worst of all five | met (full run) |
-| calibration_headroom | 14 | 5 | fs_hot, worst of all five | met (full run) |
-| calibration_code_ff_hot | at least 1 | 4 | ff_hot | met (full run) |
-| replica_autozero_settling | 250 ns | 449 ns (sf_cold), 430 ns (ss_cold), 356 ns (tt); 45 and 132 ns hot (clean-clone CI run) | every corner | unmet |
-| active_power | 5 uW | 1.43 uW (leakage with the clock running 0.63 uW) | tt | met (full run) |
+| function_tt: macro bit errors | 0 | 0 (code 1, 3 cycles, access 143.7 ns) | tt | met |
+| patterns: bit errors, 0.45 and 0.55 V | 0 | 0 at tt, ff_hot and sf_cold (both), fs_hot 0.45 and ss_cold 0.55; 32 at ss_cold 0.45 (every '1' read too slow); no figure at fs_hot 0.55 (ngspice stop) | every corner | unmet |
+| patterns_0v40 (stretch) | 0 | 0 | tt, 0.40 V | met |
+| read_access | 1000 ns | 895 ns (the capture flop still misses it) | ss_cold | met |
+| sense_margin_0, worst of 20 seeds | 40 mV | 126 mV | ff_hot | met |
+| sense_margin_1, worst of 20 seeds | 40 mV | 266 mV | ff_hot | met |
+| hold_snm, worst of 20 seeds | 60 mV | 144.2 mV | fs_hot, worst of all five | met |
+| calibration_cycles | 16 | 7 | fs_hot, worst of all five | met |
+| calibration_headroom | 14 | 5 | fs_hot, worst of all five | met |
+| calibration_code_ff_hot | at least 1 | 4 | ff_hot | met |
+| replica_autozero_settling | 250 ns | 449 ns (sf_cold), 430 ns (ss_cold), 356 ns (tt); 45 and 132 ns hot | every corner | unmet |
+| active_power | 5 uW | 1.43 uW (leakage with the clock running 0.63 uW) | tt | met |
 | model_access_agreement, logic_bench, logic_reset, flow rows | | not built | | pending |
-| read_mismatch_ss_cold (own row) | 550 ns | 679 to 1121 ns over 20 seeds | ss_cold | unmet (full run) |
-| write_time_1, write_time_0 (own rows), 20 seeds | 500 ns | 50.4 ns and 64.3 ns | ss_cold, worst of sf_cold and ss_cold | met (full run) |
-| compensation_bank (own row), 20 seeds | 0 to 1 LSB | 0.05 to 0.62 LSB (ff_hot), -0.34 to 1.26 LSB (fs_hot) | ff_hot, fs_hot | unmet (full run) |
+| read_mismatch_ss_cold (own row) | 550 ns | 679 to 1121 ns over 20 seeds | ss_cold | unmet |
+| write_time_1, write_time_0 (own rows), 20 seeds | 500 ns | 50.4 ns and 64.2 ns | ss_cold, worst of sf_cold and ss_cold | met |
+| compensation_bank (own row), 20 seeds | 0 to 1 LSB | 0.05 to 0.62 LSB (ff_hot), -0.34 to 1.26 LSB (fs_hot) | ff_hot, fs_hot | unmet |
+| cell_to_margin (own row) | at least 3 | 4.13 (ff_hot, 0.55 V) to 6.25 (ss_cold, 0.45 V) | every corner, 0.45 and 0.55 V | met |
+
+All figures are from the clean-clone CI run.
 
 The currents table (bitline currents and C_RBL at every corner and 0.55 V) is in
 docs/currents.md; its headline is C_RBL = 95 fF against the 60 fF planned, which sets
@@ -79,7 +78,8 @@ failed stands in signoff/pending with its reason.
 | Command | What it does |
 |---|---|
 | `make` | The main job: synthesizes the logic, then simulates the whole reduced macro at tt, 0.45 V, 27 C from reset (calibrate, write rows 0 and 127, read them back) and prints bit errors, code, cycles and access time. It takes about 5 minutes and stops with a message if the kit or a tool is missing. |
-| `make test` | The tests: pytest on the measurement scripts and the logic, then `signoff run signoff/bacsub.toml` (every bench at every corner of its rows), then the currents table. This is what CI runs (`.ci/run`). It took 41 minutes on 8 cores in the last clean-clone run (252 core-minutes, most of them in the 11 patterns runs), more than the 30 minutes aimed at. |
+| `make test` | The tests: pytest on the measurement scripts and the logic, then `signoff run signoff/bacsub.toml` (every bench at every corner of its rows, the currents table at every corner and both supply ends among them). This is what CI runs (`.ci/run`). It took 34 minutes on 8 cores in the last clean-clone run (213 core-minutes: 11 patterns runs of 12 to 15 minutes each, and the planted fault's macro run of 6.5 minutes after all the rest), more than the 30 minutes aimed at. |
+| `make currents` | The currents table alone, at every corner and both supply ends. |
 | `make tables` | Regenerates the 0.45 V device tables in tables/ and docs/id_vs_l.png (needs matplotlib). |
 
 While designing, `signoff sim signoff/bacsub.toml BENCH --corner ss_cold` runs one bench

@@ -31,13 +31,15 @@ The deck also prints i_cell_ordinary_na and i_leak_ordinary_na for the ordinary
 column. They equal the critical column's figures at every corner, so the lumped cell and
 the slice give the same currents.
 
-Run it at every corner and at 0.55 V with:
+`signoff run signoff/bacsub.toml` runs it at every corner and at both supply ends (0.45
+and 0.55 V), because the project's own row cell_to_margin (I_cell / I_mrg at least 3)
+uses its figure. Alone, at the same ten points:
 
-    signoff sim signoff/bacsub.toml currents --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
-    signoff sim signoff/bacsub.toml currents --corner tt --at vdd=0.55
+    make currents
 
-Each corner takes a few seconds. The figures below were made with these commands on a
-configuration equal to signoff/bacsub.toml with the currents and power benches added.
+Each point takes a few seconds. The table below was made with `signoff sim` on the
+same bench at the five corners and at tt, 0.55 V, on a configuration equal to
+signoff/bacsub.toml with the currents and power benches added.
 
 ## Results
 
@@ -52,6 +54,9 @@ Currents are in nA, C_RBL in fF.
 | sf_cold | 203.6 | 496.1 | 111.8 | 19.02 | 0.114 | 0.0514 | 94.9 | 4.44 |
 | fs_hot | 139.0 | 1730 | 292.5 | 9.304 | 44.66 | 21.29 | 94.6 | 5.91 |
 | tt, 0.55 V | 218.4 | 2970 | 631.4 | 36.63 | 2.287 | 1.027 | 94.9 | 4.70 |
+
+I_cell/I_mrg at 0.55 V, from the clean-clone CI run (row cell_to_margin): 4.70 at tt,
+5.14 at ss_cold, 4.13 at ff_hot, 4.43 at sf_cold and 4.89 at fs_hot.
 
 | Corner | I_leak,max at RBL = VDD | I_rep |
 |---|---|---|

@@ -193,6 +193,14 @@
   (23.5 us) and ff_hot (21.5 us), and access moved 9 ns (904 against 895 ns) for no time
   saved, so both keep the default.
 
+- With these, the clean-clone CI run took 34 minutes on 8 cores (213 core-minutes)
+  against 41: the rows' runs 27.4 minutes, then the planted fault's macro run 6.5
+  minutes alone. The patterns runs took 12 to 15 minutes each with 8 jobs on the
+  machine, so their two waves fill 26 minutes. signoff starts the runs in the order of
+  the rows, so power (7 minutes) starts after calib, near the end. Open: 30 minutes
+  needs about 180 core-minutes and a shorter fault run; only faster patterns runs
+  give that much, and the larger time steps that make them faster stop more of them.
+
 - The stops explained: with `set ngdebug`, calib at ff_hot printed "non-convergence,
   node xbclk.in is nan" ten times before "Timestep too small" at 3.9979 us. A Newton
   iterate reached a bias where a PSP device returns NaN. ngspice evaluates the OSDI
@@ -221,4 +229,9 @@
   trip, a late code on CMPB_R at ss_cold) is recorded above.
 - compensation_bank at fs_hot: no attempt yet.
 - patterns runs that give no figure (ngspice stop): the solver settings above are
-  attempts at the simulation, not at the limit.
+  attempts at the simulation, not at the limit. The cause is now known (a Newton
+  iterate where a PSP device gives NaN); in the clean-clone CI run only fs_hot 0.55 V
+  stopped.
+- CI time (30 minutes on 8 cores), two attempts: the shared fixture with the search at
+  the first edge (37.5 minutes in a full run), then patterns cut to one case of each
+  kind from edge 8 with trtol 30 in macro and power (34 minutes, clean-clone CI run).
