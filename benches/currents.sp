@@ -110,6 +110,10 @@ let x = -i(vforce_rbl)
 set i_force_read = $&x
 alter vrwl0 = 0
 
+* mbias branch current, the four always-on stacks
+let x = @n.xmb.xra.nsg13_lv_nmos[ids]
+set i_mbias = $&x
+
 * margin alone, codes off
 alter vmrg = 0
 op
@@ -205,6 +209,7 @@ if $c_trip gt $c_vss
 end
 let cell_to_margin = $i_cell/$i_mrg
 let i_rep_na = 1e9*$i_rep
+let i_mbias_na = 1e9*$i_mbias
 let i_leak_max_vdd_na = 1e9*$i_leak_max_vdd
 let i_cell_ordinary_na = 1e9*$i_cell_ordinary
 let i_leak_ordinary_na = 1e9*$i_leak_ordinary
@@ -218,6 +223,7 @@ echo "c_rbl_ff = $&c_rbl_ff"
 echo "cell_to_margin = $&cell_to_margin"
 echo "i_leak_max_vdd_na = $&i_leak_max_vdd_na"
 echo "i_rep_na = $&i_rep_na"
+echo "i_mbias_na = $&i_mbias_na"
 echo "i_cell_ordinary_na = $&i_cell_ordinary_na"
 echo "i_leak_ordinary_na = $&i_leak_ordinary_na"
 .endc

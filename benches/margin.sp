@@ -5,6 +5,10 @@ bacsub margin: trim the replica, then read '1' and '0' on the critical column
 
 * replica code during the trim, column code during the reads, stored bits
 .param rcode=0 ccode=0 bit0=0 bit127=1 bit_other=0
+* read_code of 0 or more replaces the trimmed code in the reads (the cold search can
+* return another code than the trim, and a warm reset code 0)
+.param read_code=-1
+.csparam read_code={read_code}
 .param az_on=1 mrg_off=0 rforce=1e15 vforce=0
 
 VDD vdd 0 {vdd}
@@ -68,12 +72,13 @@ RF force xcol0.rbl {rforce}
 
 .control
 set num_threads=1
-save vdd rblr rep_q q0 xcol0.rbl
+save vdd rblr rep_q q0 xcol0.rbl xcol0.xs.xs rwl0 rwl127
 
 * results kept across analyses (vectors made before the first one live in const)
 let level_one = 0
 let level_zero = 0
 let read_time = 0
+let read_zero_time = 0
 let net_at_code = 0
 let net_lower = 0
 let net_upper = 0
@@ -81,6 +86,10 @@ let lower = 0
 let upper = 0
 let trip = 0
 let vhalf = 0
+let old_ns = 0
+let rbl_ns = 0
+let stage1_ns = 0
+let stage2_ns = 0
 
 * trim: the search's rule, the first replica code whose evaluation flips REP_Q
 let trim = 15
@@ -101,30 +110,42 @@ while k < 15
   let k = k + 1
 end
 echo "trim_code = $&trim"
+let code = trim
+if read_code ge 0
+  let code = read_code
+end
+echo "read_code = $&code"
 alterparam rcode = 0
 alterparam az_on = 0
-alterparam ccode = $&trim
+alterparam ccode = $&code
 
 * '1' after '0' with every other row storing 0 (largest leakage); run past the capture
-* edge so that a slow Q still gives its read time
+* edge so that a slow Q still gives its read time. The reads cap the step at 5 ns: with
+* 10 ns one seed at ss_cold stopped on "timestep too small" with RBL at rest.
 alterparam bit0 = 0
 alterparam bit127 = 1
 alterparam bit_other = 0
 reset
-tran 2n 3u 0 10n
+tran 2n 3u 0 5n
 meas tran rbl_one find v(xcol0.rbl) at=1995n
 let level_one = rbl_one
+meas tran t_rwl when v(rwl127)=vhalf rise=1 from=1200n
+meas tran t_old when v(rwl0)=vhalf fall=1 from=1200n
 meas tran t_read when v(q0)=vhalf rise=1 from=1250n
-let read_time = 1e9*(t_read - 1250n)
+let read_time = 1e9*(t_read - t_rwl)
+set one_plot = $curplot
 
 * '0' after '1' with every other row storing 1 (least leakage)
 alterparam bit0 = 1
 alterparam bit127 = 0
 alterparam bit_other = 1
 reset
-tran 2n 2u 0 10n
+tran 2n 2u 0 5n
 meas tran rbl_zero find v(xcol0.rbl) at=1995n
 let level_zero = rbl_zero
+meas tran t_rwl_zero when v(rwl127)=vhalf rise=1 from=1200n
+meas tran t_read_zero when v(q0)=vhalf fall=1 from=1250n
+let read_zero_time = 1e9*(t_read_zero - t_rwl_zero)
 
 * trip of the same sense amplifier: RBL held, Q at half the supply
 alter RF 1m
@@ -133,6 +154,15 @@ let vhalf_dc = 0.5*v(vdd)[0]
 meas dc v_trip when v(q0)=vhalf_dc rise=1
 
 let trip = v_trip
+
+* split of the '1' read: old wordline closed, RBL at the trip, first stage at half supply
+setplot $one_plot
+meas tran t_rbl when v(xcol0.rbl)=$&trip rise=1 from=1250n
+meas tran t_x when v(xcol0.xs.xs)=$&vhalf fall=1 from=1250n
+let old_ns = 1e9*(t_old - t_rwl)
+let rbl_ns = 1e9*(t_rbl - t_rwl)
+let stage1_ns = 1e9*(t_x - t_rbl)
+let stage2_ns = 1e9*(t_read - t_x)
 
 * array bank alone: margin off, every wordline low, RBL held at the trip; the trimmed
 * code on the array's own CMPB lines must cancel the leakage of 127 stacks storing 0
@@ -174,6 +204,11 @@ echo "v_trip_mv = $&trip_mv"
 echo "margin1_mv = $&margin1"
 echo "margin0_mv = $&margin0"
 echo "read_ns = $&read_time"
+echo "read0_ns = $&read_zero_time"
+echo "old_rwl_ns = $&old_ns"
+echo "rbl_trip_ns = $&rbl_ns"
+echo "sa_stage1_ns = $&stage1_ns"
+echo "sa_stage2_ns = $&stage2_ns"
 let net_na = 1e9*net_at_code
 echo "bank_net_na = $&net_na"
 echo "bank_residual_lsb = $&residual"

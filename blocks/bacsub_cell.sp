@@ -19,7 +19,10 @@ Xaccess_qb WBLB WWL QB VSS sg13_lv_nmos w=0.3u l=0.39u m={n}
 
 * read stack, RBL low for a stored 0
 * L = 0.3 um: best on-current (ss_cold) to stack leakage (ff_hot) ratio
+* Mirrored cell pairs share the RBL contact, so the access drain is half of a shared
+* two-finger drain (the kit's ng=2 area and perimeter); the kit's own values elsewhere.
 Xread_access RBL RWL RS VSS sg13_lv_nmos w=0.3u l=0.3u m={n}
++ ad=0.057p pd=0.68u as=0.102p ps=1.28u
 Xread_drive RS QB VSS VSS sg13_lv_nmos w=0.3u l=0.3u m={n}
 
 .ends

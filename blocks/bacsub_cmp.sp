@@ -7,8 +7,8 @@ XU1 RBL CMPB1 VDD VDD sg13_lv_pmos w=0.15u l=10u m=2
 XU2 RBL CMPB2 VDD VDD sg13_lv_pmos w=0.15u l=10u m=4
 XU3 RBL CMPB3 VDD VDD sg13_lv_pmos w=0.15u l=10u m=8
 
-* margin current, a quarter of the mbias diode (m=8 there), so I_cell/4
-XM1 MS MBIAS VDD VDD sg13_lv_pmos w=1u l=0.5u m=2
-* margin switch, drop under 10 mV at 0.6 uA
-XS1 RBL MRG_ENB MS VDD sg13_lv_pmos w=1u l=0.13u
+* margin current, 4 of the 56 units of the mbias diode
+XM1 MS MBIAS VDD VDD sg13_lv_pmos w=1u l=0.5u m=4
+* margin switch, copied in the mbias diode's branch; two fingers halve its drain on RBL
+XS1 RBL MRG_ENB MS VDD sg13_lv_pmos w=2u l=0.5u ng=2
 .ends

@@ -26,6 +26,7 @@ every cell are held the same way, so the stored data are fixed in every operatin
 | cell_to_margin | i_cell_na / i_mrg_na |
 | i_leak_max_vdd_na | i_leak_max_na with RBL at VDD, the bias of the device tables |
 | i_rep_na | the replica's 127 stacks (119 in bacsub_replica, 8 in the slice) at the trip |
+| i_mbias_na | current of the four always-on stacks in bacsub_mbias |
 
 The deck also prints i_cell_ordinary_na and i_leak_ordinary_na for the ordinary
 column. They equal the critical column's figures at every corner, so the lumped cell and
@@ -37,9 +38,10 @@ uses its figure. Alone, at the same ten points:
 
     make currents
 
-Each point takes a few seconds. The table below was made with `signoff sim` on the
-same bench at the five corners and at tt, 0.55 V, on a configuration equal to
-signoff/bacsub.toml with the currents and power benches added.
+Each point takes a few seconds. The tables below were made with
+`signoff sim signoff/bacsub.toml currents --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.45,0.55`
+on the read path of the branch wt-readpath (shared RBL contacts, the four-stack mbias
+with its copied margin switch, the long-L sense amplifier).
 
 ## Results
 
@@ -48,30 +50,32 @@ Currents are in nA, C_RBL in fF.
 
 | Corner | V_trip (mV) | I_cell | I_mrg | LSB | I_leak,max | I_leak,min | C_RBL | I_cell/I_mrg |
 |---|---|---|---|---|---|---|---|---|
-| tt | 171.2 | 1033 | 203.8 | 11.95 | 2.147 | 0.996 | 94.6 | 5.07 |
-| ss_cold | 180.5 | 244.5 | 39.14 | 2.780 | 0.0264 | 0.0121 | 94.6 | 6.25 |
-| ff_hot | 160.7 | 2432 | 559.9 | 33.42 | 120.2 | 56.52 | 94.6 | 4.34 |
-| sf_cold | 203.6 | 496.1 | 111.8 | 19.02 | 0.114 | 0.0514 | 94.9 | 4.44 |
-| fs_hot | 139.0 | 1730 | 292.5 | 9.304 | 44.66 | 21.29 | 94.6 | 5.91 |
-| tt, 0.55 V | 218.4 | 2970 | 631.4 | 36.63 | 2.287 | 1.027 | 94.9 | 4.70 |
+| tt | 166.4 | 1029 | 276.7 | 11.95 | 2.133 | 0.993 | 91.3 | 3.72 |
+| ss_cold | 171.4 | 243.0 | 64.70 | 2.781 | 0.0261 | 0.0120 | 90.4 | 3.76 |
+| ff_hot | 161.4 | 2436 | 712.2 | 33.42 | 120.3 | 56.56 | 92.1 | 3.42 |
+| sf_cold | 194.5 | 493.4 | 137.1 | 19.02 | 0.112 | 0.0511 | 91.6 | 3.60 |
+| fs_hot | 138.8 | 1729 | 450.7 | 9.304 | 44.65 | 21.28 | 91.3 | 3.84 |
+| tt, 0.55 V | 214.0 | 2960 | 816.8 | 36.64 | 2.274 | 1.024 | 92.0 | 3.62 |
 
-I_cell/I_mrg at 0.55 V, from the clean-clone CI run (row cell_to_margin): 4.70 at tt,
-5.14 at ss_cold, 4.13 at ff_hot, 4.43 at sf_cold and 4.89 at fs_hot.
+I_cell/I_mrg at 0.55 V from the same run (row cell_to_margin): 3.62 at tt, 3.70 at
+ss_cold, 3.34 at ff_hot, 3.57 at sf_cold and 3.59 at fs_hot.
 
-| Corner | I_leak,max at RBL = VDD | I_rep |
-|---|---|---|
-| tt | 2.942 | 2.147 |
-| ss_cold | 0.0359 | 0.0264 |
-| ff_hot | 165.4 | 120.2 |
-| sf_cold | 0.150 | 0.114 |
-| fs_hot | 63.70 | 44.66 |
-| tt, 0.55 V | 3.206 | 2.287 |
+| Corner | I_leak,max at RBL = VDD | I_rep | I_mbias |
+|---|---|---|---|
+| tt | 2.942 | 2.133 | 3877 |
+| ss_cold | 0.0359 | 0.0261 | 906.3 |
+| ff_hot | 165.4 | 120.3 | 9968 |
+| sf_cold | 0.150 | 0.112 | 1920 |
+| fs_hot | 63.70 | 44.65 | 6315 |
+| tt, 0.55 V | 3.206 | 2.274 | 11439 |
 
 C_RBL agrees within 0.1% between 100 MHz and 1 GHz at every corner, and the imaginary
 part is at least 9 times the real part at 100 MHz (ff_hot is the lowest). At 10 MHz with
 RBL at the trip the SA's gain still adds Miller charge (110 fF at ff_hot), so 10 MHz is
-not used. A one-off AC run of the parts alone at tt splits the 94.6 fF into the 46 fF
-wire estimate, 41 fF for the 128 cells, 4.9 fF for the SA input and 2.7 fF for the bank.
+not used. The first circuit's 94.6 fF at tt split into the 46 fF wire estimate, 41 fF
+for the 128 cells, 4.9 fF for the SA input and 2.7 fF for the bank. Against it, the
+shared RBL contacts remove 7.8 fF, the larger margin switch adds 0.6 fF and the new SA
+input adds 3.9 fF, which gives the 91.3 fF above.
 
 ## Against the budgets
 
@@ -82,22 +86,27 @@ RBL at the trip and 165 nA with RBL at VDD. The replica is built from the same s
 matches the column (I_rep equals I_leak,max at every corner), so the code search sees
 this leakage. At ff_hot, 120 nA against a 33.4 nA LSB asks for a code of about 4.
 
-**C_RBL.** The budget is 60 fF or less, and the column has 94.6 fF. The wire estimate
-alone takes 46 fF. This is over budget, and it is listed in docs/failures.md.
+**C_RBL.** The budget is 60 fF or less, and the column has 90 to 92 fF (98 fF at
+ff_hot, 0.55 V, where the SA's gain adds Miller charge). The wire estimate alone takes
+46 fF. This is over budget, and it is listed in docs/failures.md.
 
 **I_cell/I_mrg.** The budget asks for about 3 or more at every corner. The ratio is
-4.34 to 6.25 over the corners and 4.70 at 0.55 V. With the code current added, at the
-code that the replica's leakage asks for (I_rep/LSB rounded up, a static estimate;
-the calib bench gives the real code), I_cell / (I_mrg + I_code) is 3.51 at ff_hot
-(code 4), 5.10 at fs_hot (code 5) and 3.79 or more elsewhere.
+3.42 to 3.84 over the corners at 0.45 V and 3.34 to 3.70 at 0.55 V. The mbias stacks sit
+below the trip at the cold corners (MBIAS at 0.10 V at ss_cold) and near it at ff_hot,
+so the ratio is about 10% higher at ss_cold than at ff_hot. With the code current added,
+at the code that the replica's leakage asks for (I_rep/LSB rounded up, a static
+estimate; the calib bench gives the real code), I_cell / (I_mrg + I_code) is 2.88 at
+ff_hot (code 4), 3.16 at sf_cold (code 1), 3.33 at ss_cold (code 3), 3.48 at fs_hot
+(code 5) and 3.56 at tt (code 1). The ff_hot figure is under the planned 3, and the
+margin bench judges it: the '0' read at ff_hot keeps 123.7 mV below the trip over 20
+seeds.
 
 **'1' read after '0' at ss_cold.** The budget asks for
 (I_mrg + I_code - I_leak) x 400 ns >= C_RBL x V_trip. With C_RBL x V_trip =
-94.6 fF x 0.1805 V = 17.1 fC, the left side is 15.6 fC at code 0 and 16.8 fC at code 1
-(I_leak,max is 0.026 nA there). This fails by 2 to 9%. RBL reaches the trip in 408 to
-437 ns instead of 400 ns. With C_RBL at the budgeted 60 fF the right side would be
-10.8 fC and the read would pass. The other corners pass with a factor of 2.3 (sf_cold,
-code 0) or more.
+90.4 fF x 0.1714 V = 15.5 fC, the left side is 25.9 fC at code 0, so RBL charges to the
+trip in about 240 ns of margin current alone. The margin bench gives 417 ns from RWL to
+Q at code 0 (nominal) with the old wordline open for the first 91 ns, and 497 ns over
+20 seeds.
 
 ## Active power
 
@@ -113,9 +122,11 @@ The deck also prints the same averages from VDD's current samples as a check.
 
 | Figure (tt, 0.45 V, 27 C, schematic) | Value | Limit |
 |---|---|---|
-| power_uw | 1.354 uW | 5 uW (active_power) |
-| leak_uw | 0.588 uW | none |
+| power_uw | 2.879 uW | 5 uW (active_power) |
+| leak_uw | 1.961 uW | none |
 | bit_errors | 0 | |
 
-The run (`signoff sim signoff/bacsub.toml power --corner tt`) took 5.7 minutes on one
-core. The check from current samples agrees within 0.3%.
+The four always-on mbias stacks take 3.88 uA of it at tt (1.74 uW, the currents bench's
+i_mbias_na), against 0.37 uW for the single stack of the first circuit, whose run gave
+1.354 uW and 0.588 uW. The run (`signoff sim signoff/bacsub.toml power --corner tt`)
+takes about 6 minutes on one core. The check from current samples agrees within 0.3%.

@@ -235,3 +235,56 @@
 - CI time (30 minutes on 8 cores), two attempts: the shared fixture with the search at
   the first edge (37.5 minutes in a full run), then patterns cut to one case of each
   kind from edge 8 with trtol 30 in macro and power (34 minutes, clean-clone CI run).
+
+## Read path at ss_cold
+
+- Read time, first measured: 679 to 1121 ns over 20 seeds (790 ns nominal at code 0),
+  against 550 and 450 ns. The bench took the time from the wordline source, 66 ns
+  ahead of RWL127 itself (the kit buffer at ss_cold); read_ns now starts at RWL127's
+  50% point, and the bench prints the split: old wordline closed (93 ns in), RBL at the
+  trip, first stage at half supply, Q at half supply. Nominal from RWL: 724 ns, of which
+  476 ns to the trip, 170 ns in the first stage and 78 ns in the output stage.
+- Margin current at ss_cold: the margin switch (1/0.13 um) dropped 0.24 V at 39 nA,
+  which left the mirror device 33 mV and cost 28% of its current (ratio 6.25 where the
+  mirror alone gives 4.48). A 2/0.5 um switch in two fingers and a copy of it in the
+  mbias diode's branch (14 switches at the same current density) make the diode and the
+  margin device see the same VSD, so the switch no longer sets the ratio.
+- The mbias stack sits at 87 mV at ss_cold and 151 mV at ff_hot against trips of 180 and
+  161 mV, so the margin current follows the cell less at ss_cold. A wider diode lifts
+  the stack but lifts ff_hot past its trip faster: with the copied switch, diode 13, 28
+  and 56 units gave ss_cold/ff_hot ratios of 1.01, 1.07 and 1.09, while the narrow
+  diode spread the corners from 3.56 (sf_cold) to 5.35 (fs_hot). 56 units with a 4-unit margin
+  device keeps every corner between 3.36 and 3.83 at both supplies. A loop that holds
+  the stack at the trip was rejected: an NMOS cascode needs MBIAS above the 0.17 V stack
+  node, where the diode leaves 0.10 V at ss_cold, and a follower-driven PMOS puts a pole
+  of tens of microseconds on MBIAS that the margin switches' coupling would upset.
+- Four mbias stacks (m = 4) in place of one, at 3.9 uA at tt (1.7 uW), halve the stack's
+  mismatch, which sets the spread of every column's margin current at once.
+- Shared RBL contact of mirrored cell pairs (the read access drain at half the kit's
+  two-finger drain): C_RBL 95.2 to 87.4 fF at tt.
+- Sense amplifier: three skewed inverters after the first stage gained nothing (466
+  against 465 ns), because each stage is slow at ss_cold. A 0.6/0.3 um output PMOS took
+  the output stage from 52 to 31 ns, and a 1.2/0.3 um one slowed the first stage more
+  than it gained. The first-stage NMOS at L = 0.5, 0.7 and 1.0 um (PMOS 1.2/0.5 um to
+  hold the trip) gave 429, 417 and 410 ns: the long NMOS carries about 3x the current of
+  L = 0.3 um at the trip at ss_cold (RSCE), which lowers the trip and shortens the first
+  stage from 116 to 92 ns. Widths 0.6 and 0.9 um were slower. L = 1.0 um stopped the
+  power bench at tt on "timestep too small" at 3.7 us, in the search; L = 0.5 and 0.7 um
+  ran it through (2.88 uW), so the NMOS is 1.2/0.7 um. The input adds 3.9 fF to RBL. The
+  trip spans 139 to 195 mV over the corners, inside 130 to 210 mV.
+- Margin bench with the new read path: one seed at ss_cold (code 3) stopped on
+  "timestep too small" at 555 ns of the '1' read, with RBL at rest. The two read
+  transients now cap the step at 5 ns in place of 10 ns; every run of 20 seeds at
+  ss_cold (codes 0, 2 and 3), ff_hot and fs_hot finishes.
+- Result at ss_cold, 0.45 V: 417 ns nominal and 357 to 497 ns over 20 seeds at code 0,
+  379 ns nominal and 326 to 447 ns at code 3, 336 to 461 ns at code 2 (the code the
+  calib bench's search now returns there). The ratio is 3.42 at ff_hot, under the 3.8
+  first aimed for, because the timing needs I_mrg near 65 nA at ss_cold and the ratio
+  follows the corners only within 10%. The '0' read at ff_hot keeps 123.7 mV of margin
+  over 20 seeds.
+- Line drivers: a NAND and four inverters a line, tapered from 4 fF of RE load to the
+  line. With RE from a kit sg13g2_buf_2 (RE edges of 50 ns at ss_cold) CMPB3 took 60 ns
+  on and 86 ns off. The bench now drives RE through a two-inverter stand-in for the
+  custom register's output stage (11 and 8 ns edges): 42 and 48 ns. NAND devices of
+  1/1.2 um in place of 0.6/0.6 um took the off edge from 54 to 48 ns at 23 fF of RE
+  load.
