@@ -235,3 +235,44 @@
 - CI time (30 minutes on 8 cores), two attempts: the shared fixture with the search at
   the first edge (37.5 minutes in a full run), then patterns cut to one case of each
   kind from edge 8 with trtol 30 in macro and power (34 minutes, clean-clone CI run).
+
+## Access registers and clock driver
+
+- First clock driver, one large inverter on the pin for CLKIB and CLKI as its inverse:
+  at ss_cold CLK to Q was 84 to 87 ns against 80 ns, and the data latch closed after the
+  data register's Q started to move (lead -9 ns). The register's slave pass gate opens
+  on CLKIB, a whole stage before CLKI closes the latch. CLKIB now has three stages and
+  CLKI two, sized so that the phases cross within 2 ns, and every closing is taken at
+  the later phase.
+- The kit buf_2 drives the CLK pin slowly at ss_cold (10-90% in 26 ns with the four
+  launching flops alone), and each 0.6 um2 of gate on the pin adds about 10 ns to its
+  fall from 50% to 10%. With the large inverter and the WE_PH gate on the pin the latch
+  passed new data 124 ns after CLK fell. The pin now sees two small receiving gates (N
+  at L 0.5, P at L 0.2), and WE_PH is gated from the first CLKIB stage.
+- The falling edge stays about 12 ns slower than the rising one, because the receiving
+  PMOS conducts only once the pin is below about 10%. With a pass gate and two inverters
+  the latch took 92 to 100 ns. The data are now inverted ahead of the pass gate, so the
+  output stage follows it directly, and that inverter supplies the pass gate's current:
+  77 ns. The CLKI driver's PMOS trades the two edges (9 um gave 2.5 ns less CLK to Q and
+  2.5 ns more latch time than the 6 um kept).
+- Hold: two long-L inverters in front of the master gave 2.2 ns of hold margin at
+  ff_hot, 0.55 V (the kit flop moves its Q 1.8 ns after CLK, the clock closes 2.2 ns
+  after it). Four stages give 7.7 ns (7.4 ns worst of 20 seeds) and cost 35 ns of setup
+  slack at ss_cold, where 464 ns remain.
+- Reset registers: the output stage for RE's 40 fF sits on the slave node, and through
+  the dff's 0.9 um slave pass gate RE's Q fell 76 ns after CLK at ss_cold. The two reset
+  registers have a 1.8/0.9 um slave pass gate, which adds little clock load, and every
+  register's Q now follows CLK within 75 ns.
+- Bench: a failed meas keeps its last value, so at ss_cold the hold margin at edge 4,
+  whose launched input arrives after the transient ends, printed -815 ns from edge 3's
+  value. Hold and setup are now taken at edges 1 to 3 only. Q sampled 150 ns after
+  the edge flagged false capture errors once CLK to Q passed 90 ns; it is now sampled
+  220 ns after the edge.
+- The ff_hot 0.55 V run stopped with "timestep too small" at 2.0 us (xbclk.net1) with a
+  5 ns step cap; with 2 ns every run finishes, in about 40 s.
+- Note: with the delay stage bypassed the register still captured the old bit at
+  ff_hot, 0.55 V, so its own hold time is below zero and hold_margin_ns, taken from the
+  clock's 50% point, is conservative.
+- Open: benches/fixture.sp puts 16 capture flops and the control logic's flops on the
+  same buf_2 CLK net, against four launching flops here, so the pin edge there is slower
+  and CLK to Q and the latch time at ss_cold will be longer in the row benches.
