@@ -1,49 +1,26 @@
 * bacsub bench fixture
 
-* source driver: a kit buffer on the ideal source, as a processor's output stage. 10 kOhm
-* and 10 fF before the buffer ran no faster and stopped as often (calib at ff_hot stopped
-* at 4 us with them and runs without them): the stops come from a Newton step that
-* leaves a PSP device with NaN, not from the source (Design failures, Simulation time)
-.subckt drive OUT SRC VDD VSS
-XB OUT SRC VDD VSS sg13g2_buf_1
+* processor output: a kit flop, reset with the macro, launches the input at the rising
+* CLK edge; a kit buffer keeps the ideal source off the flop's D
+.subckt launch OUT SRC CLK RST_N VDD VSS
+XB IN SRC VDD VSS sg13g2_buf_1
+XF OUT OUT_N CLK IN RST_N VDD VSS sg13g2_dfrbp_1
 .ends
 
-.subckt drive_strong OUT SRC VDD VSS
-XB OUT SRC VDD VSS sg13g2_buf_2
-.ends
-
-* full-row inputs: one address source for every A bit, even and odd data sources
-.subckt row_inputs CLK_SRC RST_SRC CAL_SRC EN_SRC WE_SRC A_SRC D_EVEN D_ODD
-+ CLK RST_N CAL EN WE A0 A1 A2 A3 A4 A5 A6
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD VSS
-XCLK CLK CLK_SRC VDD VSS drive_strong
-XRST RST_N RST_SRC VDD VSS drive
-XCAL CAL CAL_SRC VDD VSS drive
-XEN EN EN_SRC VDD VSS drive
-XWE WE WE_SRC VDD VSS drive
-XA0 A0 A_SRC VDD VSS drive
-XA1 A1 A_SRC VDD VSS drive
-XA2 A2 A_SRC VDD VSS drive
-XA3 A3 A_SRC VDD VSS drive
-XA4 A4 A_SRC VDD VSS drive
-XA5 A5 A_SRC VDD VSS drive
-XA6 A6 A_SRC VDD VSS drive
-XD0 D0 D_EVEN VDD VSS drive
-XD1 D1 D_ODD VDD VSS drive
-XD2 D2 D_EVEN VDD VSS drive
-XD3 D3 D_ODD VDD VSS drive
-XD4 D4 D_EVEN VDD VSS drive
-XD5 D5 D_ODD VDD VSS drive
-XD6 D6 D_EVEN VDD VSS drive
-XD7 D7 D_ODD VDD VSS drive
-XD8 D8 D_EVEN VDD VSS drive
-XD9 D9 D_ODD VDD VSS drive
-XD10 D10 D_EVEN VDD VSS drive
-XD11 D11 D_ODD VDD VSS drive
-XD12 D12 D_EVEN VDD VSS drive
-XD13 D13 D_ODD VDD VSS drive
-XD14 D14 D_EVEN VDD VSS drive
-XD15 D15 D_ODD VDD VSS drive
+* full-row inputs: CLK through a kit buffer; RST_N and CAL, which the macro synchronizes,
+* through kit buffers; one launch flop drives every A bit, one the even and one the odd
+* data bits, so a source set at k us is launched at edge k (k + 0.5 us) and registered
+* by the macro at edge k + 1
+.subckt row_inputs CLK_SRC RST_SRC CAL_SRC EN_SRC WE_SRC A_SRC D_EVEN_SRC D_ODD_SRC
++ CLK RST_N CAL EN WE A D_EVEN D_ODD VDD VSS
+XCLK CLK CLK_SRC VDD VSS sg13g2_buf_2
+XRST RST_N RST_SRC VDD VSS sg13g2_buf_1
+XCAL CAL CAL_SRC VDD VSS sg13g2_buf_1
+XEN EN EN_SRC CLK RST_N VDD VSS launch
+XWE WE WE_SRC CLK RST_N VDD VSS launch
+XA A A_SRC CLK RST_N VDD VSS launch
+XDE D_EVEN D_EVEN_SRC CLK RST_N VDD VSS launch
+XDO D_ODD D_ODD_SRC CLK RST_N VDD VSS launch
 .ends
 
 * capture: each Q into a kit flop clocked at the next rising edge

@@ -1,6 +1,5 @@
 bacsub linedrv: RE to the bank lines on the full row's loads
 .include macro/wires.sp
-.include benches/fixture.sp
 
 VDD vdd 0 {vdd}
 * the block's own supply, for its idle current
@@ -18,11 +17,11 @@ XP2 OUT MID VDD VDD sg13_lv_pmos w=4u l=0.2u
 * code 15 from kit buffers, so every line switches; RE high from 1 us to 2 us
 VCODE code_src 0 {vdd}
 VRE re_src 0 PWL(0 0 990n 0 1010n {vdd} 1990n {vdd} 2010n 0)
-XBC0 code0 code_src vdd 0 drive
-XBC1 code1 code_src vdd 0 drive
-XBC2 code2 code_src vdd 0 drive
-XBC3 code3 code_src vdd 0 drive
-XBRE re_in re_src vdd 0 drive
+XBC0 code0 code_src vdd 0 sg13g2_buf_1
+XBC1 code1 code_src vdd 0 sg13g2_buf_1
+XBC2 code2 code_src vdd 0 sg13g2_buf_1
+XBC3 code3 code_src vdd 0 sg13g2_buf_1
+XBRE re_in re_src vdd 0 sg13g2_buf_1
 XRO re_drv re_in vdd 0 register_output
 * RE current, for the block's input load
 VRE_SENSE re_drv re 0

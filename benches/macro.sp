@@ -2,10 +2,11 @@ bacsub macro: calibrate, write and read rows 0 and 127 at 1 MHz
 .include macro/wires.sp
 .include macro/bacsub_column.sp
 .include macro/bacsub_rowload.sp
+.include macro/bacsub_periph.sp
 .include macro/bacsub_row.sp
 .include benches/fixture.sp
 
-* timing: edge k at (k+0.5) us; inputs move at k us, mid-way between edges
+* timing: edge k at (k+0.5) us
 .param tc=1u tr=20n
 * truncation error 30x in place of 7x the tolerance: less run time, with access at tt
 * 1.0 ns (143.7 ns) and the wordline closing 0.7 ns off the default's; larger steps
@@ -20,26 +21,27 @@ VRST rst_src 0 PWL(0 0 {0.05*tc} 0 {0.05*tc+tr} {vdd})
 * setup at ss_cold (about 310 ns for a rising D); a search takes code + 2 cycles, so the
 * first access at edge 10 leaves room for codes up to 7 (the bench checks CAL_DONE there)
 VCAL cal_src 0 PWL(0 0 {0.1*tc} 0 {0.1*tc+tr} {vdd} {tc} {vdd} {tc+tr} 0)
-* cycles 10 and 11 write, 12 and 13 read, 14 and 15 write, 16 and 17 read
-VEN en_src 0 PWL(0 0 {10*tc} 0 {10*tc+tr} {vdd} {18*tc} {vdd} {18*tc+tr} 0)
-VWE we_src 0 PWL(0 0 {10*tc} 0 {10*tc+tr} {vdd} {12*tc} {vdd} {12*tc+tr} 0
-+ {14*tc} 0 {14*tc+tr} {vdd} {16*tc} {vdd} {16*tc+tr} 0)
+* registered at edges 10 and 11: writes; 12 and 13: reads; 14 and 15: writes; 16 and
+* 17: reads (each source moves one cycle ahead, for its launch flop)
+VEN en_src 0 PWL(0 0 {9*tc} 0 {9*tc+tr} {vdd} {17*tc} {vdd} {17*tc+tr} 0)
+VWE we_src 0 PWL(0 0 {9*tc} 0 {9*tc+tr} {vdd} {11*tc} {vdd} {11*tc+tr} 0
++ {13*tc} 0 {13*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0)
 * address: row 0 in even-numbered cycles, row 127 in odd-numbered ones
-VA a_src 0 PWL(0 0 {11*tc} 0 {11*tc+tr} {vdd} {12*tc} {vdd} {12*tc+tr} 0
-+ {13*tc} 0 {13*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0
-+ {15*tc} 0 {15*tc+tr} {vdd} {16*tc} {vdd} {16*tc+tr} 0
-+ {17*tc} 0 {17*tc+tr} {vdd} {18*tc} {vdd} {18*tc+tr} 0)
+VA a_src 0 PWL(0 0 {10*tc} 0 {10*tc+tr} {vdd} {11*tc} {vdd} {11*tc+tr} 0
++ {12*tc} 0 {12*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0
++ {14*tc} 0 {14*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0
++ {16*tc} 0 {16*tc+tr} {vdd} {17*tc} {vdd} {17*tc+tr} 0)
 * data: 5555 to row 0, AAAA to row 127, then the inverse
-VDE d_even 0 PWL(0 {vdd} {11*tc} {vdd} {11*tc+tr} 0 {15*tc} 0 {15*tc+tr} {vdd})
-VDO d_odd 0 PWL(0 0 {11*tc} 0 {11*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0)
+VDE d_even_src 0 PWL(0 {vdd} {10*tc} {vdd} {10*tc+tr} 0 {14*tc} 0 {14*tc+tr} {vdd})
+VDO d_odd_src 0 PWL(0 0 {10*tc} 0 {10*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0)
 
-* inputs through the fixture's drivers, every Q into a capture flop
-XIN clk_src rst_src cal_src en_src we_src a_src d_even d_odd
-+ clk rst_n cal en we a0 a1 a2 a3 a4 a5 a6
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd 0 row_inputs
+* inputs from the fixture's launch flops, every Q into a capture flop
+XIN clk_src rst_src cal_src en_src we_src a_src d_even_src d_odd_src
++ clk rst_n cal en we a d_even d_odd vdd 0 row_inputs
 
-XROW clk rst_n en we cal a0 a1 a2 a3 a4 a5 a6
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+XROW clk rst_n en we cal a a a a a a a
++ d_even d_odd d_even d_odd d_even d_odd d_even d_odd
++ d_even d_odd d_even d_odd d_even d_odd d_even d_odd
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + cal_done code0 code1 code2 code3 vdd 0 bacsub_row
 
@@ -53,11 +55,14 @@ XCAPT clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 .control
 set num_threads=1
 save vdd clk cal_done code0 code1 code2 code3 xrow.wwl0 xrow.wwl127
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xrow.xcol0.rbl xrow.rblr xrow.rep_q xrow.az xrow.rwl0 xrow.rwl127
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 cap8 cap9 cap10 cap11 cap12 cap13 cap14 cap15
++ xrow.xcol0.rbl xrow.rblr xrow.rep_q xrow.az xrow.rwl0 xrow.rwl127
++ xrow.xper.we_ph xrow.xper.aq0 xrow.dq0
 * step cap 50 ns: a 1 ns cap gave 1000 points a microsecond and a 20-minute run
-tran 5n 18.5u 0 50n
+tran 5n 19u 0 50n
 let vhalf = 0.5*v(vdd)[0]
-let complete = vecmax(time) gt 18.49u
+let complete = vecmax(time) gt 18.99u
 
 * the macro ignores EN until CAL_DONE: no figure without it at the first access
 meas tran done_at_access find v(cal_done) at=10.45u
@@ -69,10 +74,9 @@ meas tran c2 find v(code2) at=10.4u
 meas tran c3 find v(code3) at=10.4u
 let code = (c0 gt vhalf) + 2*(c1 gt vhalf) + 4*(c2 gt vhalf) + 8*(c3 gt vhalf)
 
-* Q 10 ns before the capture edges 13, 14, 17 and 18; expected even bits 1 0 0 1 (each
-* flop stays as the load: at ff_hot the kit flop let its output follow D late in the
-* high phase)
-compose t_read values 13.49u 14.49u 17.49u 18.49u
+* the words that the capture flops hold after edges 13, 14, 17 and 18, judged where CLK
+* falls before the next edge; expected even bits 1 0 0 1
+compose t_read values 13.99u 14.99u 17.99u 18.99u
 compose even_bit values 1 0 0 1
 let errors = 0
 let r = 0
@@ -80,7 +84,7 @@ while r < 4
   let b = 0
   while b < 16
     let t_check = t_read[r]
-    meas tran got find v(q$&b) at=$&t_check
+    meas tran got find v(cap$&b) at=$&t_check
     let odd = b - 2*floor(b/2)
     let want = even_bit[r]*(1 - odd) + (1 - even_bit[r])*odd
     if (got gt vhalf) ne want
@@ -124,6 +128,26 @@ if g4 gt glitch
 end
 let glitch = 1000*glitch
 
+* write phase closing ahead of the address at the edges that end a write (11, 12, 15
+* and 16): WE_PH 50% falling to the registered A0 50%; a failed measure leaves a
+* negative lead
+compose t_write_end values 11.3u 12.3u 15.3u 16.3u
+let lead = 1
+let w = 0
+while w < 4
+  let t_from = t_write_end[w]
+  let t_we = 1
+  let t_a = -1
+  meas tran t_we when v(xrow.xper.we_ph)=vhalf fall=1 from=$&t_from
+  meas tran t_a when v(xrow.xper.aq0)=vhalf cross=1 from=$&t_from
+  let gap = t_a - t_we
+  if gap lt lead
+    let lead = gap
+  end
+  let w = w + 1
+end
+let lead = 1e9*lead
+
 * no figure from a transient that stopped early, or before CAL_DONE
 if complete and (done_at_access gt vhalf)
   echo "cycles = $&cycles"
@@ -132,6 +156,7 @@ if complete and (done_at_access gt vhalf)
   echo "wwl_glitch_mv = $&glitch"
   echo "access_ns = $&t_acc"
   echo "wwl_close_ns = $&wwl_close"
+  echo "wwl_lead_ns = $&lead"
 else
   echo "transient stopped early or CAL_DONE low at the first access: no figure"
 end

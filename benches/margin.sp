@@ -1,7 +1,6 @@
 bacsub margin: trim the replica, then read '1' and '0' on the critical column
 .include macro/wires.sp
 .include macro/bacsub_column.sp
-.include benches/fixture.sp
 
 * replica code during the trim, column code during the reads, stored bits
 .param rcode=0 ccode=0 bit0=0 bit127=1 bit_other=0
@@ -33,19 +32,19 @@ VLOW low_src 0 0
 VMRG mrg_src 0 {mrg_off*vdd}
 
 * line drivers
-XBAZ az az_src vdd 0 drive
-XBR0 cmpbr0 cmpbr0_src vdd 0 drive
-XBR1 cmpbr1 cmpbr1_src vdd 0 drive
-XBR2 cmpbr2 cmpbr2_src vdd 0 drive
-XBR3 cmpbr3 cmpbr3_src vdd 0 drive
-XBC0 cmpb0 cmpb0_src vdd 0 drive
-XBC1 cmpb1 cmpb1_src vdd 0 drive
-XBC2 cmpb2 cmpb2_src vdd 0 drive
-XBC3 cmpb3 cmpb3_src vdd 0 drive
-XBM mrg_enb mrg_src vdd 0 drive
-XBD d low_src vdd 0 drive
-XBW0 rwl0 rwl0_src vdd 0 drive_strong
-XBW1 rwl127 rwl127_src vdd 0 drive_strong
+XBAZ az az_src vdd 0 sg13g2_buf_1
+XBR0 cmpbr0 cmpbr0_src vdd 0 sg13g2_buf_1
+XBR1 cmpbr1 cmpbr1_src vdd 0 sg13g2_buf_1
+XBR2 cmpbr2 cmpbr2_src vdd 0 sg13g2_buf_1
+XBR3 cmpbr3 cmpbr3_src vdd 0 sg13g2_buf_1
+XBC0 cmpb0 cmpb0_src vdd 0 sg13g2_buf_1
+XBC1 cmpb1 cmpb1_src vdd 0 sg13g2_buf_1
+XBC2 cmpb2 cmpb2_src vdd 0 sg13g2_buf_1
+XBC3 cmpb3 cmpb3_src vdd 0 sg13g2_buf_1
+XBM mrg_enb mrg_src vdd 0 sg13g2_buf_1
+XBD d low_src vdd 0 sg13g2_buf_1
+XBW0 rwl0 rwl0_src vdd 0 sg13g2_buf_2
+XBW1 rwl127 rwl127_src vdd 0 sg13g2_buf_2
 
 * critical column, replica and mbias
 XCOL0 low_src rwl0 low_src rwl127 d cmpb0 cmpb1 cmpb2 cmpb3

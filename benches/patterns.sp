@@ -2,10 +2,11 @@ bacsub patterns: all-0, all-1 and checkerboard on rows 0 and 127, worst-case dat
 .include macro/wires.sp
 .include macro/bacsub_column.sp
 .include macro/bacsub_rowload.sp
+.include macro/bacsub_periph.sp
 .include macro/bacsub_row.sp
 .include benches/fixture.sp
 
-* timing: edge k at (k+0.5) us; inputs move at k us, mid-way between edges
+* timing: edge k at (k+0.5) us
 .param tc=1u tr=20n
 * flip 0: the other rows store 0 (most leakage against a '1'); row 0 gets FFFF, row 127
 * 0000, and each column reads row 127's '0' and then row 0's '1'; then row 0 gets 5555
@@ -22,24 +23,25 @@ VRST rst_src 0 PWL(0 0 {0.05*tc} 0 {0.05*tc+tr} {vdd})
 * first access at edge 8 leaves room for codes up to 5 (calib found 1 to 5 at 0.45 V, 2 at
 * ff_hot and fs_hot 0.55 V; the bench checks CAL_DONE there)
 VCAL cal_src 0 PWL(0 0 {0.1*tc} 0 {0.1*tc+tr} {vdd} {tc} {vdd} {tc+tr} 0)
-* cycles 8 and 9 write, 10 and 11 read; flip 0 goes on: 12 writes and 13 reads
-VEN en_src 0 PWL(0 0 {8*tc} 0 {8*tc+tr} {vdd} {(14-2*flip)*tc} {vdd} {(14-2*flip)*tc+tr} 0)
-VWE we_src 0 PWL(0 0 {8*tc} 0 {8*tc+tr} {vdd} {10*tc} {vdd} {10*tc+tr} 0
-+ {12*tc} 0 {12*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0)
+* registered at edges 8 and 9: writes; 10 and 11: reads; flip 0 goes on with a write at
+* 12 and a read at 13 (each source moves one cycle ahead, for its launch flop)
+VEN en_src 0 PWL(0 0 {7*tc} 0 {7*tc+tr} {vdd} {(13-2*flip)*tc} {vdd} {(13-2*flip)*tc+tr} 0)
+VWE we_src 0 PWL(0 0 {7*tc} 0 {7*tc+tr} {vdd} {9*tc} {vdd} {9*tc+tr} 0
++ {11*tc} 0 {11*tc+tr} {vdd} {12*tc} {vdd} {12*tc+tr} 0)
 * address: row 127 in cycles 9 and 10, row 0 in the others
-VA a_src 0 PWL(0 0 {9*tc} 0 {9*tc+tr} {vdd} {11*tc} {vdd} {11*tc+tr} 0)
+VA a_src 0 PWL(0 0 {8*tc} 0 {8*tc+tr} {vdd} {10*tc} {vdd} {10*tc+tr} 0)
 * data of cycles 8, 9 and 12 (even bits 1 0 1, odd bits 1 0 0), inverted by flip
-VDE d_even 0 PWL(0 {abs(flip-1)*vdd} {9*tc} {abs(flip-1)*vdd} {9*tc+tr} {abs(flip-0)*vdd}
-+ {12*tc} {abs(flip-0)*vdd} {12*tc+tr} {abs(flip-1)*vdd})
-VDO d_odd 0 PWL(0 {abs(flip-1)*vdd} {9*tc} {abs(flip-1)*vdd} {9*tc+tr} {abs(flip-0)*vdd})
+VDE d_even_src 0 PWL(0 {abs(flip-1)*vdd} {8*tc} {abs(flip-1)*vdd} {8*tc+tr} {abs(flip-0)*vdd}
++ {11*tc} {abs(flip-0)*vdd} {11*tc+tr} {abs(flip-1)*vdd})
+VDO d_odd_src 0 PWL(0 {abs(flip-1)*vdd} {8*tc} {abs(flip-1)*vdd} {8*tc+tr} {abs(flip-0)*vdd})
 
-* inputs through the fixture's drivers, every Q into a capture flop
-XIN clk_src rst_src cal_src en_src we_src a_src d_even d_odd
-+ clk rst_n cal en we a0 a1 a2 a3 a4 a5 a6
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd 0 row_inputs
+* inputs from the fixture's launch flops, every Q into a capture flop
+XIN clk_src rst_src cal_src en_src we_src a_src d_even_src d_odd_src
++ clk rst_n cal en we a d_even d_odd vdd 0 row_inputs
 
-XROW clk rst_n en we cal a0 a1 a2 a3 a4 a5 a6
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+XROW clk rst_n en we cal a a a a a a a
++ d_even d_odd d_even d_odd d_even d_odd d_even d_odd
++ d_even d_odd d_even d_odd d_even d_odd d_even d_odd
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + cal_done code0 code1 code2 code3 vdd 0 bacsub_row
 
@@ -52,14 +54,17 @@ XCAPT clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 
 .control
 set num_threads=1
-save vdd clk cal_done
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-compose t_read values 11.49u 12.49u 14.49u
+save vdd clk cal_done xrow.xper.we_ph xrow.xper.aq0
++ cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 cap8 cap9 cap10 cap11 cap12 cap13 cap14 cap15
+* the words that the capture flops hold after edges 11, 12 and 14, judged where CLK falls
+* before the next edge
+compose t_read values 11.99u 12.99u 14.99u
 * flip 0 reads row 127, row 0 and row 0 again; flip 1 the first two, inverted
 compose even_bit values 0 1 1
 compose odd_bit values 0 1 0
 let errors = 0
 let ready = 1
+let lead = 1000
 let vhalf = 0
 let f = 0
 while f < 2
@@ -72,7 +77,7 @@ while f < 2
   alterparam lump_even = $&f
   alterparam lump_odd = $&f
   let reads = 3 - f
-  let t_stop = 14.5e-6 - 2e-6*f
+  let t_stop = 15e-6 - 2e-6*f
   reset
   * step cap 50 ns, as in the macro bench
   tran 5n $&t_stop 0 50n
@@ -91,14 +96,12 @@ while f < 2
     echo "run $&f: CAL_DONE low at the first access"
   end
 
-  * Q 10 ns before the capture edges 11, 12 and 14 (each flop stays as the load: at
-  * ff_hot the kit flop let its output follow D late in the high phase)
   let r = 0
   while r < reads
     let b = 0
     while b < 16
       let t_check = t_read[r]
-      meas tran got find v(q$&b) at=$&t_check
+      meas tran got find v(cap$&b) at=$&t_check
       let odd = b - 2*floor(b/2)
       let want = even_bit[r]*(1 - odd) + odd_bit[r]*odd
       let want = abs(f - want)
@@ -110,11 +113,23 @@ while f < 2
     end
     let r = r + 1
   end
+
+  * write phase closing ahead of the address at edge 9 (row 0 written, row 127 next):
+  * WE_PH 50% falling to the registered A0 50%; a failed measure leaves a negative lead
+  let t_we = 1
+  let t_a = -1
+  meas tran t_we when v(xrow.xper.we_ph)=vhalf fall=1 from=9.3u
+  meas tran t_a when v(xrow.xper.aq0)=vhalf cross=1 from=9.3u
+  let gap = 1e9*(t_a - t_we)
+  if gap lt lead
+    let lead = gap
+  end
   let f = f + 1
 end
 
 if ready eq 1
   echo "bit_errors = $&errors"
+  echo "wwl_lead_ns = $&lead"
 else
   echo "no figure"
 end

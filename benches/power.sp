@@ -2,10 +2,11 @@ bacsub active power: calibrate, then write/read pairs on row 0 at 1 MHz, and idl
 .include macro/wires.sp
 .include macro/bacsub_column.sp
 .include macro/bacsub_rowload.sp
+.include macro/bacsub_periph.sp
 .include macro/bacsub_row.sp
 .include benches/fixture.sp
 
-* timing: edge k at (k+0.5) us; inputs move at k us, mid-way between edges
+* timing: edge k at (k+0.5) us
 .param tc=1u tr=20n
 * truncation error 30x in place of 7x the tolerance: less run time, with the power at tt
 * 0.1% off the default's; larger steps stop more transients (calib, patterns), which keep
@@ -26,104 +27,39 @@ VCLK clk_src 0 PULSE(0 {vdd} {0.5*tc-tr/2} {tr} {tr} {0.5*tc-tr} {tc})
 VRST rst_src 0 PWL(0 0 {tc} 0 {tc+tr} {vdd})
 * CAL rises at 2 us, sampled at edge 2; the first access at edge 12 (CAL_DONE checked)
 VCAL cal_src 0 PWL(0 0 {2*tc} 0 {2*tc+tr} {vdd} {3*tc} {vdd} {3*tc+tr} 0)
-* cycles 12 to 19: write, read, write, read, ...; idle (EN low) from cycle 20
-VEN en_src 0 PWL(0 0 {12*tc} 0 {12*tc+tr} {vdd} {20*tc} {vdd} {20*tc+tr} 0)
-VWE we_src 0 PWL(0 0 {12*tc} 0 {12*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0
-+ {14*tc} 0 {14*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0
-+ {16*tc} 0 {16*tc+tr} {vdd} {17*tc} {vdd} {17*tc+tr} 0
-+ {18*tc} 0 {18*tc+tr} {vdd} {19*tc} {vdd} {19*tc+tr} 0)
+* registered at edges 12 to 19: write, read, write, read, ...; idle (EN low) from edge
+* 20 (each source moves one cycle ahead, for its launch flop)
+VEN en_src 0 PWL(0 0 {11*tc} 0 {11*tc+tr} {vdd} {19*tc} {vdd} {19*tc+tr} 0)
+VWE we_src 0 PWL(0 0 {11*tc} 0 {11*tc+tr} {vdd} {12*tc} {vdd} {12*tc+tr} 0
++ {13*tc} 0 {13*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0
++ {15*tc} 0 {15*tc+tr} {vdd} {16*tc} {vdd} {16*tc+tr} 0
++ {17*tc} 0 {17*tc+tr} {vdd} {18*tc} {vdd} {18*tc+tr} 0)
 * address: row 0 throughout
 VA a_src 0 0
-* data: AAAA before, then 5555, AAAA, 5555, AAAA at the writes of cycles 12, 14, 16, 18
-VDE d_even 0 PWL(0 0 {12*tc} 0 {12*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0
-+ {16*tc} 0 {16*tc+tr} {vdd} {18*tc} {vdd} {18*tc+tr} 0)
-VDO d_odd 0 PWL(0 {vdd} {12*tc} {vdd} {12*tc+tr} 0 {14*tc} 0 {14*tc+tr} {vdd}
-+ {16*tc} {vdd} {16*tc+tr} 0 {18*tc} 0 {18*tc+tr} {vdd})
+* data: AAAA before, then 5555, AAAA, 5555, AAAA at the writes of edges 12, 14, 16, 18
+VDE d_even_src 0 PWL(0 0 {11*tc} 0 {11*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0
++ {15*tc} 0 {15*tc+tr} {vdd} {17*tc} {vdd} {17*tc+tr} 0)
+VDO d_odd_src 0 PWL(0 {vdd} {11*tc} {vdd} {11*tc+tr} 0 {13*tc} 0 {13*tc+tr} {vdd}
++ {15*tc} {vdd} {15*tc+tr} 0 {17*tc} 0 {17*tc+tr} {vdd})
 
-* inputs through the fixture's drivers, every Q into a capture flop
-XIN clk_src rst_src cal_src en_src we_src a_src d_even d_odd
-+ clk rst_n cal en we a0 a1 a2 a3 a4 a5 a6
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vbench 0 row_inputs
+* inputs from the fixture's launch flops, every Q into a capture flop at the next edge,
+* all on the bench supply
+XIN clk_src rst_src cal_src en_src we_src a_src d_even_src d_odd_src
++ clk rst_n cal en we a d_even d_odd vbench 0 row_inputs
 
-XROW clk rst_n en we cal a0 a1 a2 a3 a4 a5 a6
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+XROW clk rst_n en we cal a a a a a a a
++ d_even d_odd d_even d_odd d_even d_odd d_even d_odd
++ d_even d_odd d_even d_odd d_even d_odd d_even d_odd
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + cal_done code0 code1 code2 code3 vdd 0 bacsub_row
 
-* each Q captured by a kit flop at the next rising edge, on the bench supply
-XCAP0 cap0 capn0 clk q0 vbench vbench 0 sg13g2_dfrbp_1
-XCAP1 cap1 capn1 clk q1 vbench vbench 0 sg13g2_dfrbp_1
-XCAP2 cap2 capn2 clk q2 vbench vbench 0 sg13g2_dfrbp_1
-XCAP3 cap3 capn3 clk q3 vbench vbench 0 sg13g2_dfrbp_1
-XCAP4 cap4 capn4 clk q4 vbench vbench 0 sg13g2_dfrbp_1
-XCAP5 cap5 capn5 clk q5 vbench vbench 0 sg13g2_dfrbp_1
-XCAP6 cap6 capn6 clk q6 vbench vbench 0 sg13g2_dfrbp_1
-XCAP7 cap7 capn7 clk q7 vbench vbench 0 sg13g2_dfrbp_1
-XCAP8 cap8 capn8 clk q8 vbench vbench 0 sg13g2_dfrbp_1
-XCAP9 cap9 capn9 clk q9 vbench vbench 0 sg13g2_dfrbp_1
-XCAP10 cap10 capn10 clk q10 vbench vbench 0 sg13g2_dfrbp_1
-XCAP11 cap11 capn11 clk q11 vbench vbench 0 sg13g2_dfrbp_1
-XCAP12 cap12 capn12 clk q12 vbench vbench 0 sg13g2_dfrbp_1
-XCAP13 cap13 capn13 clk q13 vbench vbench 0 sg13g2_dfrbp_1
-XCAP14 cap14 capn14 clk q14 vbench vbench 0 sg13g2_dfrbp_1
-XCAP15 cap15 capn15 clk q15 vbench vbench 0 sg13g2_dfrbp_1
+XCAPT clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 cap8 cap9 cap10 cap11 cap12 cap13 cap14 cap15
++ vbench 0 row_capture
 
 * stored data at the start: row 0 holds AAAA, row 127 5555, every other row 0
 .ic v(charge)=0
-+ v(xrow.xcol0.xs.xc0.q)={row0_even*vdd} v(xrow.xcol0.xs.xc0.qb)={(1-row0_even)*vdd}
-+ v(xrow.xcol0.xs.xc7.q)={row127_even*vdd} v(xrow.xcol0.xs.xc7.qb)={(1-row127_even)*vdd}
-+ v(xrow.xcol0.xcl.q)={lump_even*vdd} v(xrow.xcol0.xcl.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol1.xc0.q)={row0_odd*vdd} v(xrow.xcol1.xc0.qb)={(1-row0_odd)*vdd}
-+ v(xrow.xcol1.xc127.q)={row127_odd*vdd} v(xrow.xcol1.xc127.qb)={(1-row127_odd)*vdd}
-+ v(xrow.xcol1.xcl.q)={lump_odd*vdd} v(xrow.xcol1.xcl.qb)={(1-lump_odd)*vdd}
-+ v(xrow.xcol2.xc0.q)={row0_even*vdd} v(xrow.xcol2.xc0.qb)={(1-row0_even)*vdd}
-+ v(xrow.xcol2.xc127.q)={row127_even*vdd} v(xrow.xcol2.xc127.qb)={(1-row127_even)*vdd}
-+ v(xrow.xcol2.xcl.q)={lump_even*vdd} v(xrow.xcol2.xcl.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol3.xc0.q)={row0_odd*vdd} v(xrow.xcol3.xc0.qb)={(1-row0_odd)*vdd}
-+ v(xrow.xcol3.xc127.q)={row127_odd*vdd} v(xrow.xcol3.xc127.qb)={(1-row127_odd)*vdd}
-+ v(xrow.xcol3.xcl.q)={lump_odd*vdd} v(xrow.xcol3.xcl.qb)={(1-lump_odd)*vdd}
-+ v(xrow.xcol4.xc0.q)={row0_even*vdd} v(xrow.xcol4.xc0.qb)={(1-row0_even)*vdd}
-+ v(xrow.xcol4.xc127.q)={row127_even*vdd} v(xrow.xcol4.xc127.qb)={(1-row127_even)*vdd}
-+ v(xrow.xcol4.xcl.q)={lump_even*vdd} v(xrow.xcol4.xcl.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol5.xc0.q)={row0_odd*vdd} v(xrow.xcol5.xc0.qb)={(1-row0_odd)*vdd}
-+ v(xrow.xcol5.xc127.q)={row127_odd*vdd} v(xrow.xcol5.xc127.qb)={(1-row127_odd)*vdd}
-+ v(xrow.xcol5.xcl.q)={lump_odd*vdd} v(xrow.xcol5.xcl.qb)={(1-lump_odd)*vdd}
-+ v(xrow.xcol6.xc0.q)={row0_even*vdd} v(xrow.xcol6.xc0.qb)={(1-row0_even)*vdd}
-+ v(xrow.xcol6.xc127.q)={row127_even*vdd} v(xrow.xcol6.xc127.qb)={(1-row127_even)*vdd}
-+ v(xrow.xcol6.xcl.q)={lump_even*vdd} v(xrow.xcol6.xcl.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol7.xc0.q)={row0_odd*vdd} v(xrow.xcol7.xc0.qb)={(1-row0_odd)*vdd}
-+ v(xrow.xcol7.xc127.q)={row127_odd*vdd} v(xrow.xcol7.xc127.qb)={(1-row127_odd)*vdd}
-+ v(xrow.xcol7.xcl.q)={lump_odd*vdd} v(xrow.xcol7.xcl.qb)={(1-lump_odd)*vdd}
-+ v(xrow.xcol8.xc0.q)={row0_even*vdd} v(xrow.xcol8.xc0.qb)={(1-row0_even)*vdd}
-+ v(xrow.xcol8.xc127.q)={row127_even*vdd} v(xrow.xcol8.xc127.qb)={(1-row127_even)*vdd}
-+ v(xrow.xcol8.xcl.q)={lump_even*vdd} v(xrow.xcol8.xcl.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol9.xc0.q)={row0_odd*vdd} v(xrow.xcol9.xc0.qb)={(1-row0_odd)*vdd}
-+ v(xrow.xcol9.xc127.q)={row127_odd*vdd} v(xrow.xcol9.xc127.qb)={(1-row127_odd)*vdd}
-+ v(xrow.xcol9.xcl.q)={lump_odd*vdd} v(xrow.xcol9.xcl.qb)={(1-lump_odd)*vdd}
-+ v(xrow.xcol10.xc0.q)={row0_even*vdd} v(xrow.xcol10.xc0.qb)={(1-row0_even)*vdd}
-+ v(xrow.xcol10.xc127.q)={row127_even*vdd} v(xrow.xcol10.xc127.qb)={(1-row127_even)*vdd}
-+ v(xrow.xcol10.xcl.q)={lump_even*vdd} v(xrow.xcol10.xcl.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol11.xc0.q)={row0_odd*vdd} v(xrow.xcol11.xc0.qb)={(1-row0_odd)*vdd}
-+ v(xrow.xcol11.xc127.q)={row127_odd*vdd} v(xrow.xcol11.xc127.qb)={(1-row127_odd)*vdd}
-+ v(xrow.xcol11.xcl.q)={lump_odd*vdd} v(xrow.xcol11.xcl.qb)={(1-lump_odd)*vdd}
-+ v(xrow.xcol12.xc0.q)={row0_even*vdd} v(xrow.xcol12.xc0.qb)={(1-row0_even)*vdd}
-+ v(xrow.xcol12.xc127.q)={row127_even*vdd} v(xrow.xcol12.xc127.qb)={(1-row127_even)*vdd}
-+ v(xrow.xcol12.xcl.q)={lump_even*vdd} v(xrow.xcol12.xcl.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol13.xc0.q)={row0_odd*vdd} v(xrow.xcol13.xc0.qb)={(1-row0_odd)*vdd}
-+ v(xrow.xcol13.xc127.q)={row127_odd*vdd} v(xrow.xcol13.xc127.qb)={(1-row127_odd)*vdd}
-+ v(xrow.xcol13.xcl.q)={lump_odd*vdd} v(xrow.xcol13.xcl.qb)={(1-lump_odd)*vdd}
-+ v(xrow.xcol14.xc0.q)={row0_even*vdd} v(xrow.xcol14.xc0.qb)={(1-row0_even)*vdd}
-+ v(xrow.xcol14.xc127.q)={row127_even*vdd} v(xrow.xcol14.xc127.qb)={(1-row127_even)*vdd}
-+ v(xrow.xcol14.xcl.q)={lump_even*vdd} v(xrow.xcol14.xcl.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol15.xc0.q)={row0_odd*vdd} v(xrow.xcol15.xc0.qb)={(1-row0_odd)*vdd}
-+ v(xrow.xcol15.xc127.q)={row127_odd*vdd} v(xrow.xcol15.xc127.qb)={(1-row127_odd)*vdd}
-+ v(xrow.xcol15.xcl.q)={lump_odd*vdd} v(xrow.xcol15.xcl.qb)={(1-lump_odd)*vdd}
-+ v(xrow.xcol0.xs.xc1.q)={lump_even*vdd} v(xrow.xcol0.xs.xc1.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol0.xs.xc2.q)={lump_even*vdd} v(xrow.xcol0.xs.xc2.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol0.xs.xc3.q)={lump_even*vdd} v(xrow.xcol0.xs.xc3.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol0.xs.xc4.q)={lump_even*vdd} v(xrow.xcol0.xs.xc4.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol0.xs.xc5.q)={lump_even*vdd} v(xrow.xcol0.xs.xc5.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol0.xs.xc6.q)={lump_even*vdd} v(xrow.xcol0.xs.xc6.qb)={(1-lump_even)*vdd}
+.include benches/row_data.sp
 
 .control
 set num_threads=1

@@ -115,3 +115,89 @@ docs/review.md.
        array's CMPB lines, RBL held at the trip; the net current must lie between 0 and
        one LSB.
      - margin at ff_hot and fs_hot, 20 seeds (own row compensation_bank)
+   * - C1
+     - Read access was measured with the bank and margin lines loaded by one column. On
+       the full row at ss_cold, 0.45 V one stdcell nand2_1 took 850 ns to switch CMPB0
+       over 16 banks and the '1' read reached Q 1303 ns after the edge, while the access
+       bench passed at 895 ns.
+     - high
+     - Custom line drivers (bacsub_linedrv) sized for 16 banks; the access bench carries
+       the other 15 columns' banks and access gates on every shared line.
+     - access at ss_cold with the full loads; patterns at ss_cold, 0.45 V
+   * - C2
+     - The '1' read at ss_cold had no budget left: stdcell registers put RWL 548 ns after
+       the edge, RBL took 505 ns on 95 fF and the sense amplifier about 250 ns.
+     - high
+     - The access registers, RE, WE_PH and the line drivers leave the stdcells for custom
+       periphery at L near 0.3 um (bacsub_dff, bacsub_dffr, bacsub_latch,
+       bacsub_clkdrv, bacsub_linedrv); the search stays in the synthesized logic.
+     - access at ss_cold; margin at ss_cold over 20 seeds (read_mismatch_ss_cold)
+   * - C3
+     - Macro and patterns judged Q 10 ns before the capture edge, which hid the cause of
+       the bit errors that the captured words showed at ff_hot.
+     - high
+     - Macro, patterns and access judge the words that kit flops hold after the capture
+       edge.
+     - patterns at every corner and both supply ends, captured words
+   * - C4
+     - The auto-zero settling figure could not fail a loop that never settles: an RC loop
+       of 5 us reported 78 ns.
+     - medium
+     - Settling is measured against the static level of a long auto-zero at the same
+       code, and the error at the end of the phase is printed.
+     - calib at every corner; a known-answer test of the measurement
+   * - C5
+     - The margins were taken at a code trimmed in the bench, while the real search
+       returns other codes cold (ss_cold 3, then 0 after reads and a reset).
+     - medium
+     - Reads are run at every code that the search returns at that corner.
+     - margin at ss_cold with the column code at 0 and at the search's code
+   * - C6
+     - With the first pattern order the critical column never read a '0' right after a
+       '1' with the least leakage.
+     - medium
+     - Every column reads '1' after '0' with the other rows at 0, and '0' after '1' with
+       them at 1.
+     - patterns at every corner
+   * - C7
+     - Two patterns runs stopped with "timestep too small" and gave no figure.
+     - medium
+     - The stop is a Newton iterate where a PSP device returns NaN; inputs are launched
+       by kit flops and buffers, and a deck whose transient stops prints no figure.
+     - every patterns run prints bit_errors
+   * - C8
+     - The write wordline closed only 1 to 3 ns ahead of the registered address at
+       ff_hot, and an address 10 ns early wrote the new row.
+     - medium
+     - WE_PH is formed in the custom clock driver from the clock's first stage, ahead of
+       the registers' clock-to-output delay.
+     - macro and patterns print wwl_lead_ns at every corner; the register bench over
+       mismatch
+   * - A1
+     - A kit flop at ss_cold, 0.45 V needs about 300 ns of setup for a rising D, so Q must
+       be valid 700 ns after the edge; at code 0 RBL and the sense amplifier took more.
+     - high
+     - The read budget reserves 300 ns for the capture; I_cell over I_mrg aimed near 4 at
+       every corner.
+     - access at ss_cold with the captured bit; margin at ss_cold at codes 0 and 3
+   * - A2
+     - A processor launches A, EN, WE and D at the rising edge that the macro's
+       registers sample; at ff_hot, 0.55 V a kit flop moves them about as soon as the
+       custom clock driver reaches the registers.
+     - high
+     - Each custom register delays its input past the clock driver's insertion delay.
+     - the register bench's hold margin at ff_hot 0.45 and 0.55 V and tt, 20 seeds; the
+       benches launch inputs from kit flops
+   * - A3
+     - READY, moved by a kit flop late in the cycle, cut a write or a read issued at the
+       CAL edge short.
+     - high
+     - EN and WE are gated with READY ahead of the command registers, which take RST_N,
+       so RE and WE_PH change only at clock edges.
+     - the logic's Icarus test (no access offered while a search starts or runs)
+   * - A4
+     - Every always-on mbias stack costs one cell current; four stacks of one that holds
+       its VDS would take 1.86 uW at tt.
+     - medium
+     - The mbias is budgeted at no more than four stacks.
+     - power at tt with the mbias current

@@ -26,8 +26,8 @@ dfflibmap -liberty $liberty
 abc -liberty $liberty
 opt -purge
 
-# Buffer the clock and the reset. At ss_cold 0.45 V a buf_1 needs about 300 ns to swing
-# the 34 flops' clock pins, and the flops then miss their edges.
+# Buffer the clock and the reset. At ss_cold 0.45 V a buf_1 took about 300 ns to swing
+# the 34 clock pins of the first control logic, and its flops missed their edges.
 setattr -set clkbuf_sink 1 =sg13g2_df*/w:CLK =sg13g2_df*/w:RESET_B
 clkbufmap -buf sg13g2_buf_8 X:A
 opt_clean

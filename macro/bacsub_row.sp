@@ -1,25 +1,21 @@
-* bacsub row level: the reduced macro that the benches simulate
-* Columns 1 to 15 are ordinary; column 0 is the critical column, built on the slice.
-* Rows 0 and 127 are real; the other rows are lumped cells and decoder load.
+* bacsub row level
 .subckt bacsub_row CLK RST_N EN WE CAL
 + A0 A1 A2 A3 A4 A5 A6
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + CAL_DONE CODE0 CODE1 CODE2 CODE3 VDD VSS
 
-* control and calibration search, synthesized to kit stdcells
-XCTRL CLK RST_N EN WE CAL REP_Q
+* access periphery
+XPER CLK RST_N EN WE CAL REP_Q
 + A0 A1 A2 A3 A4 A5 A6
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 AQ6
-+ DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
-+ RE WE_PH MRG_ENB AZ CAL_DONE CMPB0 CMPB1 CMPB2 CMPB3 CMPBR0 CMPBR1 CMPBR2 CMPBR3
-+ CODE0 CODE1 CODE2 CODE3 VDD VSS bacsub_ctrl
-
-* row decoder: predecoder, rows 0 and 127, the other rows' gate load
-XPRE AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 AQ6 RE WE_PH
 + PAR0 PAR1 PAR2 PAR3 PAW0 PAW1 PAW2 PAW3 PB0 PB1 PB2 PB3
-+ PC0 PC1 PC2 PC3 PC4 PC5 PC6 PC7 VDD VSS bacsub_predec
++ PC0 PC1 PC2 PC3 PC4 PC5 PC6 PC7
++ DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
++ CMPB0 CMPB1 CMPB2 CMPB3 CMPBR0 CMPBR1 CMPBR2 CMPBR3 MRG_ENB AZ
++ CAL_DONE CODE0 CODE1 CODE2 CODE3 VDD VSS bacsub_periph
+
+* row decoder: rows 0 and 127 real, the other rows as gate load
 XROW0 PAR0 PAW0 PB0 PC0 RWL0 WWL0 VDD VSS bacsub_rowdrv
 XROW127 PAR3 PAW3 PB3 PC7 RWL127 WWL127 VDD VSS bacsub_rowdrv
 * one load a line group; lines of rows 0 and 127 carry one real row each
@@ -41,7 +37,8 @@ XLOADC5W VSS VSS PC5 VDD VSS bacsub_rowload
 XLOADC6R VSS VSS PC6 VDD VSS bacsub_rowload
 XLOADC6W VSS VSS PC6 VDD VSS bacsub_rowload
 
-* critical column on the slice, with the replica's own bank lines
+* critical column on the slice, with the replica's own bank lines; the other 126 rows
+* of every column are lumped cells
 XCOL0 WWL0 RWL0 WWL127 RWL127 DQ0 CMPB0 CMPB1 CMPB2 CMPB3
 + CMPBR0 CMPBR1 CMPBR2 CMPBR3 MRG_ENB MBIAS Q0 RBLR VDD VSS bacsub_column_critical
 

@@ -84,8 +84,8 @@ def netlist(logic_build):
 
 def test_ports_in_rtl_order(netlist):
     ports = rtl_ports(RTL.read_text())
-    assert len(ports) == 69
-    assert ports[:8] == ["CLK", "RST_N", "EN", "WE", "CAL", "REP_Q", "A_0", "A_1"]
+    assert len(ports) == 18
+    assert ports[:8] == ["CLK", "RST_N", "EN", "WE", "CAL", "REP_Q", "RD_NEXT", "WR_NEXT"]
     assert subcircuits(netlist)["bacsub_ctrl"] == ports + ["VDD", "VSS"]
 
 
@@ -112,7 +112,7 @@ def test_replica_output_enters_one_flop(netlist, kit):
 def test_flop_count_stays_small(netlist, kit):
     flops = [cell for _, _, cell in instances(netlist) if "CLK" in kit[cell]]
     print(f"{len(flops)} flops")
-    assert 30 <= len(flops) <= 36
+    assert 8 <= len(flops) <= 12
 
 
 def test_checks_reject_a_second_load(kit):

@@ -76,4 +76,8 @@ def test_bench_catches_inverted_stop(tmp_path):
 
 
 def test_bench_catches_unreset_register(tmp_path):
-    assert failures_with(tmp_path, "DQ          <= '0;", "") > 0
+    assert failures_with(tmp_path, "done    <= 1'b0;\n            code    <= 4'd0;", "code    <= 4'd0;") > 0
+
+
+def test_bench_catches_ungated_access(tmp_path):
+    assert failures_with(tmp_path, "assign ready   = done & ~start;", "assign ready   = done;") > 0

@@ -12,13 +12,8 @@ module ctrl_search_tb;
     logic        WE = 1'b0;
     logic        CAL = 1'b0;
     logic        REP_Q = 1'b0;
-    logic [6:0]  A = '0;
-    logic [15:0] D = '0;
-    logic [6:0]  AQ;
-    logic [15:0] DQ;
-    logic [15:0] held_data = '0;
-    logic        RE, WE_PH, MRG_ENB, AZ, CAL_DONE;
-    logic [3:0]  CMPB, CMPB_R, CODE;
+    logic        RD_NEXT, WR_NEXT, AZ, CAL_DONE;
+    logic [3:0]  CMPB_R, CODE;
 
     int passed = 0;
     int failed = 0;
@@ -49,7 +44,7 @@ module ctrl_search_tb;
 
     // Reduce with XOR, because Icarus 13 gives $isunknown of a concatenation as 1
     function automatic bit outputs_known();
-        return (^{AQ, DQ, RE, WE_PH, MRG_ENB, AZ, CAL_DONE, CMPB, CMPB_R, CODE}) !== 1'bx;
+        return (^{RD_NEXT, WR_NEXT, AZ, CAL_DONE, CMPB_R, CODE}) !== 1'bx;
     endfunction
 
     // Pulse RST_N with the clock running
@@ -57,8 +52,8 @@ module ctrl_search_tb;
         wait_low_phase();
         RST_N = 1'b0;
         #10;
-        check(CAL_DONE === 1'b0 && CODE === 4'd0 && RE === 1'b0, "reset acts at once");
-        check(outputs_known() && DQ === '0 && AQ === '0, "every output known at once in reset");
+        check(CAL_DONE === 1'b0 && CODE === 4'd0, "reset acts at once");
+        check(outputs_known(), "every output known at once in reset");
         repeat (2) @(posedge CLK);
         wait_low_phase();
         RST_N = 1'b1;
@@ -68,8 +63,7 @@ module ctrl_search_tb;
         #10;
         check(outputs_known(), "no unknown output after reset");
         check(CAL_DONE === 1'b0 && CODE === 4'd0, "reset: CAL_DONE 0 and code 0");
-        check(CMPB_R === 4'hf && CMPB === 4'hf && MRG_ENB === 1'b1 && AZ === 1'b0,
-              "reset: banks off and no auto-zero");
+        check(CMPB_R === 4'hf && AZ === 1'b0, "reset: replica bank off and no auto-zero");
     endtask
 
     // Run one search on a replica that flips at code K; return the cycles counted
@@ -87,6 +81,10 @@ module ctrl_search_tb;
             #(PERIOD / 4);
             if (edges == 0) check(AZ === 1'b1 && CMPB_R === 4'hf, "start cycle applies code 0 in auto-zero");
             else            check(AZ === 1'b1 && (~CMPB_R) === CODE, "auto-zero in the high phase with the code");
+            EN = 1'b1;
+            #1;
+            check(RD_NEXT === 1'b0 && WR_NEXT === 1'b0, "no access offered while a search runs");
+            EN = 1'b0;
             #(PERIOD / 2);
             check(AZ === 1'b0, "replica released in the low phase");
             if (edges == 1) CAL = 1'b0;
@@ -109,32 +107,21 @@ module ctrl_search_tb;
         check(CMPB_R === 4'hf && AZ === 1'b0, "replica bank off after the search");
     endtask
 
-    // Issue one access and check the cycle it makes
-    task automatic access(input bit write, input logic [6:0] address, input logic [15:0] data,
-                          input bit accepted);
+    // Offer one access in the low phase, as the processor's flops hold it up to the
+    // edge that registers it, and check the gated command that the registers see
+    task automatic access(input bit write, input bit accepted);
         wait_low_phase();
         EN = 1'b1;
         WE = write;
-        A = address;
-        D = data;
+        #(PERIOD / 4);
+        check(RD_NEXT === (accepted && !write), "read offered to the registers when accepted");
+        check(WR_NEXT === (accepted && write), "write offered to the registers when accepted");
         @(posedge CLK);
         #10;
         EN = 1'b0;
         WE = 1'b0;
-        check(AQ === address, "address registered");
-        check(DQ === held_data, "write data held across the rising edge");
-        check(RE === (accepted && !write), "RE for the accepted read only");
-        check(MRG_ENB === !RE, "MRG_ENB follows RE");
-        check(CMPB === (RE ? ~CODE : 4'hf), "array bank carries the code in reads only");
-        check(WE_PH === 1'b0, "WE_PH low in the high phase");
-        #(PERIOD / 2);
-        check(WE_PH === (accepted && write), "WE_PH high in the low phase of an accepted write");
-        check(DQ === data, "write data on DQ in the low phase");
-        held_data = data;
-        check(RE === (accepted && !write), "RE held for the whole cycle");
-        @(posedge CLK);
         #10;
-        check(WE_PH === 1'b0 && RE === 1'b0, "idle cycle after the access");
+        check(RD_NEXT === 1'b0 && WR_NEXT === 1'b0, "nothing offered without EN");
     endtask
 
     initial begin
@@ -144,8 +131,8 @@ module ctrl_search_tb;
         reset_pulse();
 
         // Ignore accesses before calibration
-        access(1'b0, 7'd5, 16'h1234, 1'b0);
-        access(1'b1, 7'd6, 16'hbeef, 1'b0);
+        access(1'b0, 1'b0);
+        access(1'b1, 1'b0);
 
         // Search from reset for each flip code
         search(0, 0, 1'b0);
@@ -155,18 +142,18 @@ module ctrl_search_tb;
         search(15, 15, 1'b0);
 
         // Read and write after calibration
-        access(1'b0, 7'd0, 16'h0000, 1'b1);
-        access(1'b1, 7'd127, 16'haaaa, 1'b1);
-        access(1'b0, 7'd127, 16'h5555, 1'b1);
+        access(1'b0, 1'b1);
+        access(1'b1, 1'b1);
+        access(1'b0, 1'b1);
 
         // Search again after reads and a reset
         search(4, 4, 1'b0);
-        access(1'b0, 7'd3, 16'h0f0f, 1'b1);
-        access(1'b0, 7'd4, 16'hf0f0, 1'b1);
+        access(1'b0, 1'b1);
+        access(1'b0, 1'b1);
         reset_pulse();
-        access(1'b0, 7'd3, 16'h0f0f, 1'b0);
+        access(1'b0, 1'b0);
         search(14, 14, 1'b0);
-        access(1'b0, 7'd9, 16'h00ff, 1'b1);
+        access(1'b0, 1'b1);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -17,16 +17,19 @@ transistors.
 ## Block diagram
 
 ```
- CLK RST_N EN WE A D CAL        +-------------------- 16 columns ---------------------+
-   |                            | WWL/RWL[127:0] --> 128 x bacsub_cell (8T)            |
- +-v---------------+  AQ, RE    | WBL,WBLB <-- bacsub_wdrv <-- DQ                      |
- | bacsub_ctrl (SV)|----------->| RBL --+-- bacsub_cmp (code units + margin device)   |
- | registers,      | WE_PH      |       +-- bacsub_sa (skewed inverter) --> Q        |
- | search, code    |--+         +------------------------------------------------------+
- +--^-----+--------+  |  CMPB[3:0], MRG_ENB (read cycles)     MBIAS <-- bacsub_mbias
-    |     |           +--> bacsub_predec --> 128 x bacsub_rowdrv (NAND3 + RWL, WWL drivers)
-    |     +-- CMPB_R[3:0], AZ (search only) --+
-    +---- REP_Q <-- bacsub_sa (auto-zeroed) <-- RBLR -- bacsub_replica (127 stacks) + bacsub_cmp
+ CLK RST_N EN WE A D CAL
+  |    |    |  |  | |  |        +-------------------- 16 columns ---------------------+
+  |  +-v----v--v--|-|--v-----+  | WWL/RWL[127:0] --> 128 x bacsub_cell (8T)            |
+  |  | bacsub_ctrl (SV):      |  | WBL,WBLB <-- bacsub_wdrv <-- DQ                      |
+  |  | CAL sync, search, code |  | RBL --+-- bacsub_cmp (code units + margin device)   |
+  |  +--+---------+------+----+  |       +-- bacsub_sa (skewed inverter) --> Q        |
+  |     | RD/WR   | CODE | CMPB_R, AZ (search only)  ----------------------------------+
+  |     v  _NEXT  v      +--> RBLR bank: bacsub_replica (127 stacks) + bacsub_cmp
+  +--> bacsub_clkdrv --> CLKI/CLKIB, WE_PH      REP_Q --> bacsub_ctrl (one flop)
+       bacsub_dffr (RE, WR), bacsub_dff (A, D) --> bacsub_latch (D, open while CLK low)
+       bacsub_linedrv: CODE, RE --> CMPB[3:0], MRG_ENB (16 banks)
+       bacsub_predec --> 128 x bacsub_rowdrv (NAND3 + RWL, WWL drivers)
+       bacsub_mbias --> MBIAS (margin current, mirrored in every bank)
 ```
 
 The critical column (bit 0) is built on bacsub_slice: eight cells of the column, eight
@@ -98,11 +101,16 @@ at one corner (add `--samples 20` for mismatch, `--at vdd=0.55` for the supply).
 | CAL | in | a rising CAL while idle starts one calibration search |
 | CAL_DONE, CODE[3:0] | out | search finished, and the settled code |
 
-A read cycle raises the addressed RWL for the whole cycle, with the array bank's code
-and margin devices on. A write cycle drives the registered data onto the write
-bitlines at the rising edge and opens the addressed WWL in the CLK-low phase only, so it
-closes at the next edge before the registers move. The macro ignores EN until
-CAL_DONE is high, so you must run one search after reset.
+The processor launches A, EN, WE and D from its own flops at the rising edge that
+captures Q; the macro registers them at the next rising edge. Each custom register
+delays its input past the clock driver's insertion delay, so a kit flop's fastest
+clock-to-output at ff_hot, 0.55 V does not break hold. A read cycle raises the addressed
+RWL for the whole cycle, with the array bank's code and margin devices on. A write cycle
+passes the registered data through a latch that opens while CLK is low, and opens the
+addressed WWL in the CLK-low phase only (WE_PH), so it closes at the next edge before
+the registers move. The macro ignores EN until CAL_DONE is high, so you must run one
+search after reset. An access offered in the cycle in which a search starts is dropped
+whole, and one offered at the edge that raises CAL_DONE is done whole.
 
 One search step takes one clock cycle. In the high phase the replica's sense amplifier
 is auto-zeroed, its first inverter shorted so that the replica bitline parks at its
@@ -110,7 +118,15 @@ own trip, with the step's code on the replica's bank. In the low phase the repli
 bitline moves with the sign of code current minus leakage, and one flop samples the
 result at the next rising edge. The code steps ahead and backs off by one when the
 replica flips, so a code K settles after K + 2 cycles (16 at K = 14); the search stops
-at 15 without a flip.
+at 15 without a flip. For a replica that first flips at code 3, counting edges from the
+first one that samples CAL high, the values just after each edge are:
+
+| Edge | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| Code on the replica's bank in that cycle | 0 | 1 | 2 | 3 | 4 | off |
+| Sampled REP_Q | | 0 | 0 | 0 | 1 | 1 |
+| CODE | previous | 1 | 2 | 3 | 4 | 3 |
+| CAL_DONE | 1 after an earlier search, 0 after reset | 0 | 0 | 0 | 0 | 1 |
 
 ## Files
 
