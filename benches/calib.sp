@@ -70,16 +70,44 @@ CPC7 pc7 0 {c_predecode}
 CMRG mrg_enb 0 {c_wordline}
 CMB mbias 0 {c_wordline}
 
+* forcing paths to the replica's AZ and code lines: open (1e15 Ohm) in the transient,
+* 1 mOhm for the static operating points after it
+VFAZ force_az 0 0
+RFAZ force_az az 1e15
+* bank lines of code k (active low) from one swept level
+VCODE force_code 0 0
+BC0 force_c0 0 V={vdd}*(1 - floor(v(force_code) + 0.5) + 2*floor(v(force_code)/2 + 0.25))
+BC1 force_c1 0 V={vdd}*(1 - floor(v(force_code)/2 + 0.25) + 2*floor(v(force_code)/4 + 0.125))
+BC2 force_c2 0 V={vdd}*(1 - floor(v(force_code)/4 + 0.125) + 2*floor(v(force_code)/8 + 0.0625))
+BC3 force_c3 0 V={vdd}*(1 - floor(v(force_code)/8 + 0.0625))
+RFC0 force_c0 cmpbr0 1e15
+RFC1 force_c1 cmpbr1 1e15
+RFC2 force_c2 cmpbr2 1e15
+RFC3 force_c3 cmpbr3 1e15
+
 * every cell of the critical column stores 0
 .ic v(xcol0.xs.xc0.q)=0 v(xcol0.xs.xc0.qb)={vdd} v(xcol0.xs.xc7.q)=0 v(xcol0.xs.xc7.qb)={vdd}
 + v(xcol0.xcl.q)=0 v(xcol0.xcl.qb)={vdd}
 
 .control
 set num_threads=1
-save vdd clk cal_done az rblr code0 code1 code2 code3
-tran 5n 26.6u 0 20n
-let vhalf = 0.5*v(vdd)[0]
+save vdd clk cal_done az rblr rep_q code0 code1 code2 code3 cmpbr0 cmpbr1 cmpbr2 cmpbr3
+
+* results kept across analyses (vectors made before the first one live in const)
+let az_levels = vector(16)
+let released = vector(16)
+let vhalf = 0
+let supply = 0
 let ready = 1
+let cycles_first = 0
+let code_first = 0
+let cycles_second = 0
+let code_second = 0
+
+* cap the step at 10 ns: with 20 ns the run at ff_hot stopped on "timestep too small"
+tran 5n 26.6u 0 10n
+let supply = v(vdd)[0]
+let vhalf = 0.5*supply
 if vecmax(time) lt 26.59u
   let ready = 0
   echo "the transient stopped early"
@@ -97,7 +125,7 @@ while search < 2
     let ready = 0
     echo "search $&search: CAL_DONE did not rise in 10 cycles"
   else
-    meas tran t_done when v(cal_done)=vhalf rise=1 from=$&t_cal
+    meas tran t_done when v(cal_done)=$&vhalf rise=1 from=$&t_cal
     let cycles = floor((t_done - t_cal)/1u + 0.001)
     meas tran c0 find v(code0) at=$&t_code
     meas tran c1 find v(code1) at=$&t_code
@@ -116,45 +144,41 @@ while search < 2
   let search = search + 1
 end
 
-* auto-zero settling of the first search: each AZ pulse is found on the waveform (it
-* rises up to a few hundred ns after its clock edge at ss_cold); settling is the last
-* time RBLR is more than 2 mV from where the pulse leaves it, from the pulse's rise
-let settle = 0
-let phases = 0
-let k = 0
-while k < 10
-  let t_edge = 2.5u + k*1u
-  let pulse = (time gt t_edge) * (time lt t_edge + 0.9u) * (v(az) gt vhalf)
-  if vecmax(pulse) gt 0.5
-    let t_up = vecmin(time*pulse + 1*(1 - pulse))
-    let t_down = vecmax(time*pulse)
-    meas tran level find v(rblr) at=$&t_down
-    let outside = (time gt t_up) * (time lt t_down) * (abs(v(rblr) - level) gt 2m)
-    let last = vecmax(time*outside)
-    let phase_settle = 1e9*(last - t_up)
-    if last lt t_up
-      let phase_settle = 0
-    end
-    let width = 1e9*(t_down - t_up)
-    echo "AZ phase $&k: $&width ns wide, level $&level V, settled after $&phase_settle ns"
-    if phase_settle gt settle
-      let settle = phase_settle
-    end
-    let phases = phases + 1
-  end
-  let k = k + 1
-end
-if phases lt 1
-  let ready = 0
-  echo "no AZ pulse found in the first search"
+* waveform for measure/az_settle.py, from a whole run only
+if ready eq 1
+  set wr_singlescale
+  set wr_vecnames
+  wrdata calib_az.txt vdd clk cal_done az rblr cmpbr0 cmpbr1 cmpbr2 cmpbr3
 end
 
+* static operating points of the same replica at every code, AZ held on (the level
+* that auto-zero settles to) and held off (the static decision, code_static)
+if ready eq 1
+  alter RFAZ 1m
+  alter RFC0 1m
+  alter RFC1 1m
+  alter RFC2 1m
+  alter RFC3 1m
+  alter VFAZ dc = $&supply
+  dc VCODE 0 15 1
+  let az_levels = v(rblr)
+  alter VFAZ dc = 0
+  dc VCODE 0 15 1
+  let released = v(rep_q)
+  setplot new
+  let code = vector(16)
+  let az_level = const.az_levels
+  let released_q = const.released
+  setscale code
+  wrdata calib_levels.txt az_level released_q
+end
+
+* figures
 if ready eq 1
   echo "cycles = $&cycles_first"
   echo "code = $&code_first"
   echo "cycles = $&cycles_second"
   echo "code = $&code_second"
-  echo "az_settle_ns = $&settle"
 else
   echo "a search did not finish: no figure"
 end

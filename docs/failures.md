@@ -235,3 +235,68 @@
 - CI time (30 minutes on 8 cores), two attempts: the shared fixture with the search at
   the first edge (37.5 minutes in a full run), then patterns cut to one case of each
   kind from edge 8 with trtol 30 in macro and power (34 minutes, clean-clone CI run).
+
+## Replica auto-zero
+
+- The old settling figure could not fail: it took the last time RBLR was 2 mV from its
+  own value at the end of the pulse. measure/az_settle.py now judges each auto-zero
+  phase against the static auto-zero level of the same replica at the applied code
+  and prints the error at the end of the phase. On the one-finger replica the first
+  run of it gave 678 ns at ss_cold, with phases ending 2 to 4 mV from their level.
+- The first runs of the new measurement also counted two pulses that are not preset
+  phases. CAL rises as CLK falls, so AZ (gated by CAL) pulses for 12 to 116 ns before
+  the search. At the stop edge AZ stays high until the running flop falls, which at
+  ss_cold is 360 ns, past the fall of CLK. A phase now has to start while CLK is high,
+  contain the fall of CLK and contain no rise of CAL_DONE; the others are listed.
+- 40 fingers of the column's first stage, with the old switch (0.5 um at L = 0.13 um)
+  and its one-inverter driver: 514 ns at ss_cold, 33 ns at tt, 113 ns at sf_cold and
+  15 ns at fs_hot. At ss_cold a finger carries 0.68 nA at the trip, and its own gate
+  and drain capacitance set a time constant of about 40 ns that more fingers cannot
+  beat; with the 46 fF wire the loop's time constant was 100 ns.
+- 120 fingers with 8 um switches at L = 0.5 um: 397 ns at ss_cold. Three causes showed
+  on the internal nodes. X sits at a rail after an evaluation and its charge reached
+  RBLR only slowly, because the switch has 0.27 V of gate drive at the trip, so RBLR
+  overshot by 7 to 12 mV. The driver of the PMOS switch (L = 0.13 um) took about
+  200 ns at ss_cold, so the PMOS's charge arrived in the middle of the phase. The
+  switch gates on AZ slowed the control's nor2b_1 from 92 to 150 ns (10 to 90%).
+  Three driver stages at L = 0.3 and 0.5 um with 10 ns edges, opening the NMOS before
+  the PMOS, gave 169 ns at ss_cold.
+- Kept: 120 fingers (shared drains), 8 and 9 um switches, the three-stage driver and
+  three output stages. calib gives az_settle_ns 28 (tt), 150 (ss_cold), 8.3 (ff_hot),
+  84 (sf_cold) and 16 ns (fs_hot), every phase within 0.62 mV of its static level at
+  its end; codes 1, 4 then 3, 4, 1 and 6 against code_static 1, 1, 4, 1 and 5. The
+  sense inverter draws 120 times a finger's current while AZ is high, 19 uA at
+  ff_hot, during a search only.
+- Decision at ss_cold: with one output stage both searches ended at code 6 against a
+  static code of 1. AZ falls 240 ns before the sampling edge there and the search
+  flop's clock comes 143 ns after it, while a kit flop needs a rising D 312 ns before
+  its clock. REP_Q therefore has to be high within about 70 ns of the release, and
+  X moves only a few mV a code in that time. Three output stages (the first of four
+  first-stage fingers) make REP_Q a logic level and bring the searches to codes 4 and
+  3. The rest needs a longer evaluation from the control timing, which is not in the
+  replica.
+- Open: the two searches at ss_cold end at codes 4 and 3. RBLR and X follow the same
+  traces in both to 0.01 mV; REP_Q does not. For code 3 it rose 295 ns before the
+  search flop's clock in the first search (too late for the 312 ns it needs) and in
+  the auto-zero phase, 594 ns before, in the second. While AZ is high X sits within
+  1 mV of the output stages' trip, where their internal nodes move slowly at ss_cold
+  and still carry the previous cycles, and at ss_cold the flop captures that state
+  rather than the evaluation. A longer evaluation in the control timing removes both
+  effects.
+- 16 reference copies held in auto-zero and 16 released, each a whole replica with
+  the slice's stacks and a bank, added about 830 transistors and took the ss_cold run
+  to 10.5 minutes. They were replaced by DC sweeps of the same replica after the
+  transient, with its AZ and code lines forced through 1 mOhm paths that stay at
+  1e15 Ohm in the transient. The reference is then the very instance that settles,
+  with its own mismatch.
+- With the larger replica calib at ff_hot stopped on "timestep too small" in three of
+  four runs with the 20 ns step cap (at 3.5, 7.1 and 8.1 us). A 10 ns cap finished it
+  in 7.8 minutes with the machine loaded; 5 ns took 10.5 minutes at ss_cold.
+- RBLR's wire: macro/bacsub_column.sp puts a full bitline (46 fF) on RBLR. The replica
+  needs the column's leakage and junctions, which its 127 stacks bring, and not the
+  column's length: 119 of its stacks sit in bacsub_replica beside its sense amplifier,
+  and only the slice's eight stacks are in the array. Its wire is the run from the
+  slice to the replica block. The figures above carry the full 46 fF. Without it, in
+  a scratch bench of the kept replica with the ss_cold timing of calib, the worst phase
+  settled in 166 against 170 ns and the decisions did not change, because the
+  inverter's own 120 fingers now hold most of RBLR's capacitance.
