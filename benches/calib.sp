@@ -2,9 +2,10 @@ bacsub calib: two searches, from reset and after reads and a reset pulse
 .include macro/wires.sp
 .include macro/bacsub_column.sp
 .include macro/bacsub_rowload.sp
+.include macro/bacsub_periph.sp
 .include benches/fixture.sp
 
-* timing: edge k at (k+0.5) us; inputs move at k us, mid-way between edges
+* timing: edge k at (k+0.5) us
 .param tc=1u tr=20n
 
 VDD vdd 0 {vdd}
@@ -14,36 +15,29 @@ VRST rst_src 0 PWL(0 0 {tc} 0 {tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0 {15.2*tc}
 * CAL sampled at edges 2 and 16; each search has 10 cycles (codes up to 7)
 VCAL cal_src 0 PWL(0 0 {2*tc} 0 {2*tc+tr} {vdd} {3*tc} {vdd} {3*tc+tr} 0
 + {16*tc} 0 {16*tc+tr} {vdd} {17*tc} {vdd} {17*tc+tr} 0)
-* reads of rows 0 and 127 in cycles 13 and 14
-VEN en_src 0 PWL(0 0 {13*tc} 0 {13*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0)
-VA a_src 0 PWL(0 0 {14*tc} 0 {14*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0)
+* reads of rows 0 and 127 registered at edges 13 and 14, each launched one edge earlier
+VEN en_src 0 PWL(0 0 {12*tc} 0 {12*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0)
+VA a_src 0 PWL(0 0 {13*tc} 0 {13*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0)
 VLOW low_src 0 0
 
-* input buffers
-XBCLK clk clk_src vdd 0 drive_strong
-XBRST rst_n rst_src vdd 0 drive
-XBCAL cal cal_src vdd 0 drive
-XBEN en en_src vdd 0 drive
-XBWE we low_src vdd 0 drive
-XBD d low_src vdd 0 drive
-XBA0 a0 a_src vdd 0 drive
-XBA1 a1 a_src vdd 0 drive
-XBA2 a2 a_src vdd 0 drive
-XBA3 a3 a_src vdd 0 drive
-XBA4 a4 a_src vdd 0 drive
-XBA5 a5 a_src vdd 0 drive
-XBA6 a6 a_src vdd 0 drive
+* CLK, RST_N and CAL through kit buffers; EN and A from launch flops
+XBCLK clk clk_src vdd 0 sg13g2_buf_2
+XBRST rst_n rst_src vdd 0 sg13g2_buf_1
+XBCAL cal cal_src vdd 0 sg13g2_buf_1
+XBWE we low_src vdd 0 sg13g2_buf_1
+XBD low low_src vdd 0 sg13g2_buf_1
+XLEN en en_src clk rst_n vdd 0 launch
+XLA a a_src clk rst_n vdd 0 launch
 
-* logic, decoder path, critical column, replica and mbias, wired as in the row level
-XCTRL clk rst_n en we cal rep_q a0 a1 a2 a3 a4 a5 a6
-+ d d d d d d d d d d d d d d d d
-+ aq0 aq1 aq2 aq3 aq4 aq5 aq6
-+ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ re we_ph mrg_enb az cal_done cmpb0 cmpb1 cmpb2 cmpb3 cmpbr0 cmpbr1 cmpbr2 cmpbr3
-+ code0 code1 code2 code3 vdd 0 bacsub_ctrl
-XPRE aq0 aq1 aq2 aq3 aq4 aq5 aq6 re we_ph
+* access periphery, decoder path, critical column, replica and mbias, as in the row
+XPER clk rst_n en we cal rep_q
++ a a a a a a a
++ low low low low low low low low low low low low low low low low
 + par0 par1 par2 par3 paw0 paw1 paw2 paw3 pb0 pb1 pb2 pb3
-+ pc0 pc1 pc2 pc3 pc4 pc5 pc6 pc7 vdd 0 bacsub_predec
++ pc0 pc1 pc2 pc3 pc4 pc5 pc6 pc7
++ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
++ cmpb0 cmpb1 cmpb2 cmpb3 cmpbr0 cmpbr1 cmpbr2 cmpbr3 mrg_enb az
++ cal_done code0 code1 code2 code3 vdd 0 bacsub_periph
 XROW0 par0 paw0 pb0 pc0 rwl0 wwl0 vdd 0 bacsub_rowdrv
 XROW127 par3 paw3 pb3 pc7 rwl127 wwl127 vdd 0 bacsub_rowdrv
 XLOADR000 par0 pb0 pc0 vdd 0 bacsub_rowload

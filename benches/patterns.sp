@@ -20,20 +20,20 @@ VCLK clk_src 0 PULSE(0 {vdd} {0.5*tc-tr/2} {tr} {tr} {0.5*tc-tr} {tc})
 VRST rst_src 0 PWL(0 0 {0.05*tc} 0 {0.05*tc+tr} {vdd})
 * RST_N rises 450 ns and CAL 400 ns before edge 0, more than a kit flop's recovery and
 * setup at ss_cold (about 310 ns for a rising D); a search takes code + 2 cycles, so the
-* first access at edge 8 leaves room for codes up to 5 (calib found 1 to 5 at 0.45 V, 2 at
-* ff_hot and fs_hot 0.55 V; the bench checks CAL_DONE there)
+* first access at edge 9 leaves room for codes up to 6 (calib found up to 6, at fs_hot;
+* the bench checks CAL_DONE there)
 VCAL cal_src 0 PWL(0 0 {0.1*tc} 0 {0.1*tc+tr} {vdd} {tc} {vdd} {tc+tr} 0)
-* registered at edges 8 and 9: writes; 10 and 11: reads; flip 0 goes on with a write at
-* 12 and a read at 13 (each source moves one cycle ahead, for its launch flop)
-VEN en_src 0 PWL(0 0 {7*tc} 0 {7*tc+tr} {vdd} {(13-2*flip)*tc} {vdd} {(13-2*flip)*tc+tr} 0)
-VWE we_src 0 PWL(0 0 {7*tc} 0 {7*tc+tr} {vdd} {9*tc} {vdd} {9*tc+tr} 0
-+ {11*tc} 0 {11*tc+tr} {vdd} {12*tc} {vdd} {12*tc+tr} 0)
-* address: row 127 in cycles 9 and 10, row 0 in the others
-VA a_src 0 PWL(0 0 {8*tc} 0 {8*tc+tr} {vdd} {10*tc} {vdd} {10*tc+tr} 0)
-* data of cycles 8, 9 and 12 (even bits 1 0 1, odd bits 1 0 0), inverted by flip
-VDE d_even_src 0 PWL(0 {abs(flip-1)*vdd} {8*tc} {abs(flip-1)*vdd} {8*tc+tr} {abs(flip-0)*vdd}
-+ {11*tc} {abs(flip-0)*vdd} {11*tc+tr} {abs(flip-1)*vdd})
-VDO d_odd_src 0 PWL(0 {abs(flip-1)*vdd} {8*tc} {abs(flip-1)*vdd} {8*tc+tr} {abs(flip-0)*vdd})
+* registered at edges 9 and 10: writes; 11 and 12: reads; flip 0 goes on with a write at
+* 13 and a read at 14 (each source moves one cycle ahead, for its launch flop)
+VEN en_src 0 PWL(0 0 {8*tc} 0 {8*tc+tr} {vdd} {(14-2*flip)*tc} {vdd} {(14-2*flip)*tc+tr} 0)
+VWE we_src 0 PWL(0 0 {8*tc} 0 {8*tc+tr} {vdd} {10*tc} {vdd} {10*tc+tr} 0
++ {12*tc} 0 {12*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0)
+* address: row 127 in cycles 10 and 11, row 0 in the others
+VA a_src 0 PWL(0 0 {9*tc} 0 {9*tc+tr} {vdd} {11*tc} {vdd} {11*tc+tr} 0)
+* data of cycles 9, 10 and 13 (even bits 1 0 1, odd bits 1 0 0), inverted by flip
+VDE d_even_src 0 PWL(0 {abs(flip-1)*vdd} {9*tc} {abs(flip-1)*vdd} {9*tc+tr} {abs(flip-0)*vdd}
++ {12*tc} {abs(flip-0)*vdd} {12*tc+tr} {abs(flip-1)*vdd})
+VDO d_odd_src 0 PWL(0 {abs(flip-1)*vdd} {9*tc} {abs(flip-1)*vdd} {9*tc+tr} {abs(flip-0)*vdd})
 
 * inputs from the fixture's launch flops, every Q into a capture flop
 XIN clk_src rst_src cal_src en_src we_src a_src d_even_src d_odd_src
@@ -56,9 +56,9 @@ XCAPT clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 set num_threads=1
 save vdd clk cal_done xrow.xper.we_ph xrow.xper.aq0
 + cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 cap8 cap9 cap10 cap11 cap12 cap13 cap14 cap15
-* the words that the capture flops hold after edges 11, 12 and 14, judged where CLK falls
+* the words that the capture flops hold after edges 12, 13 and 15, judged where CLK falls
 * before the next edge
-compose t_read values 11.99u 12.99u 14.99u
+compose t_read values 12.99u 13.99u 15.99u
 * flip 0 reads row 127, row 0 and row 0 again; flip 1 the first two, inverted
 compose even_bit values 0 1 1
 compose odd_bit values 0 1 0
@@ -77,7 +77,7 @@ while f < 2
   alterparam lump_even = $&f
   alterparam lump_odd = $&f
   let reads = 3 - f
-  let t_stop = 15e-6 - 2e-6*f
+  let t_stop = 16e-6 - 2e-6*f
   reset
   * step cap 50 ns, as in the macro bench
   tran 5n $&t_stop 0 50n
@@ -90,7 +90,7 @@ while f < 2
   end
 
   * no figure unless CAL_DONE is high at the first access
-  meas tran done_at_access find v(cal_done) at=8.45u
+  meas tran done_at_access find v(cal_done) at=9.45u
   if done_at_access lt vhalf
     let ready = 0
     echo "run $&f: CAL_DONE low at the first access"
@@ -114,12 +114,12 @@ while f < 2
     let r = r + 1
   end
 
-  * write phase closing ahead of the address at edge 9 (row 0 written, row 127 next):
+  * write phase closing ahead of the address at edge 10 (row 0 written, row 127 next):
   * WE_PH 50% falling to the registered A0 50%; a failed measure leaves a negative lead
   let t_we = 1
   let t_a = -1
-  meas tran t_we when v(xrow.xper.we_ph)=vhalf fall=1 from=9.3u
-  meas tran t_a when v(xrow.xper.aq0)=vhalf cross=1 from=9.3u
+  meas tran t_we when v(xrow.xper.we_ph)=vhalf fall=1 from=10.3u
+  meas tran t_a when v(xrow.xper.aq0)=vhalf cross=1 from=10.3u
   let gap = 1e9*(t_a - t_we)
   if gap lt lead
     let lead = gap

@@ -111,11 +111,17 @@ let check_pairs_uw = -1e6*supply*i_pairs
 let check_idle_uw = -1e6*supply*i_idle
 echo "check: from current samples, pairs $&check_pairs_uw uW, idle $&check_idle_uw uW"
 
+* margin bias branch: its four always-on stacks at the end of the run
+let mbias_ua = 1e6*abs(@n.xrow.xmb.xra.nsg13_lv_nmos[ids])
+let mbias_uw = mbias_ua*supply
+
 * no figure from a transient that stopped early, or before CAL_DONE
 if complete and (done_at_access gt vhalf)
   echo "bit_errors = $&errors"
   echo "power_uw = $&power_uw"
   echo "leak_uw = $&leak_uw"
+  echo "mbias_ua = $&mbias_ua"
+  echo "mbias_uw = $&mbias_uw"
 else
   echo "transient stopped early or CAL_DONE low at the first access: no figure"
 end

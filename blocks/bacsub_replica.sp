@@ -2,7 +2,7 @@ bacsub_replica
 .subckt bacsub_replica RBLR AZ REP_Q VDD VSS
 
 * first stage of the column sense amplifier (XP1, XN1 in bacsub_sa.sp); keep them equal
-.param first_wp=0.6u first_lp=0.5u first_wn=1.2u first_ln=0.3u
+.param first_wp=1.2u first_lp=0.5u first_wn=1.2u first_ln=0.7u
 
 * 119 read stacks at maximum leakage (RWL off, RD on); the other 8 sit in the slice
 XRA RBLR VSS MID VSS sg13_lv_nmos w=0.3u l=0.3u m=119

@@ -162,8 +162,9 @@ docs/review.md.
    * - C7
      - Two patterns runs stopped with "timestep too small" and gave no figure.
      - medium
-     - The stop is a Newton iterate where a PSP device returns NaN; inputs are launched
-       by kit flops and buffers, and a deck whose transient stops prints no figure.
+     - Open. The stop is a Newton iterate where a PSP device returns NaN, which ngspice
+       does not leave; no solver setting tried cures it. A deck whose transient stops
+       prints no figure.
      - every patterns run prints bit_errors
    * - C8
      - The write wordline closed only 1 to 3 ns ahead of the registered address at
@@ -194,7 +195,8 @@ docs/review.md.
      - high
      - EN and WE are gated with READY ahead of the command registers, which take RST_N,
        so RE and WE_PH change only at clock edges.
-     - the logic's Icarus test (no access offered while a search starts or runs)
+     - the logic's Icarus test (no access offered while a search starts or runs); the
+       macro cases at ss_cold and ff_hot with accesses at the CAL edge are not built
    * - A4
      - Every always-on mbias stack costs one cell current; four stacks of one that holds
        its VDS would take 1.86 uW at tt.
