@@ -124,10 +124,14 @@ XCAP0 cap0 capn0 clk q0 rst_n vdd 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-save vdd clk cal_done q0 cap0 rwl0 rwl127 xcol0.rbl
+save vdd clk cal_done q0 cap0 rwl0 rwl127 xcol0.rbl xcol0.xs.xs
 let ready = 1
 let worst = 0
 let missed = 0
+let clk_to_rwl = 0
+let rwl_to_sense = 0
+let sense_to_q = 0
+let before_capture = 0
 
 * run 1: '1' after '0', every other row storing 0 (largest leakage)
 * run 2: '0' after '1', every other row storing 1 (least leakage)
@@ -162,6 +166,20 @@ while run < 2
     meas tran t_q when v(q0)=vhalf fall=1 from=13.3u
   end
   let t_acc = 1e9*(t_q - t_clk)
+
+  * read budget of the '1' read: CLK to RWL127, RWL127 to the sense stage's output at
+  * half supply, that to Q, and what is left before the capture edge
+  if b1 eq 1
+    let t_rwl = 1
+    let t_x = 1
+    meas tran t_rwl when v(rwl127)=vhalf rise=1 from=13.3u
+    meas tran t_x when v(xcol0.xs.xs)=vhalf fall=1 from=13.3u
+    let clk_to_rwl = 1e9*(t_rwl - t_clk)
+    let rwl_to_sense = 1e9*(t_x - t_rwl)
+    let sense_to_q = 1e9*(t_q - t_x)
+    let before_capture = 1e9*(t_clk + 1u - t_q)
+    echo "budget: CLK to RWL $&clk_to_rwl ns, RWL to sense $&rwl_to_sense ns, sense to Q $&sense_to_q ns, $&before_capture ns before the capture edge"
+  end
   meas tran got find v(cap0) at=14.99u
   echo "run $&run: access $&t_acc ns, captured $&got V"
   * a kit flop at the next edge needs its setup time on top of the access
@@ -178,6 +196,10 @@ end
 if ready eq 1
   echo "access_ns = $&worst"
   echo "capture_misses = $&missed"
+  echo "clk_to_rwl_ns = $&clk_to_rwl"
+  echo "rwl_to_sense_ns = $&rwl_to_sense"
+  echo "sense_to_q_ns = $&sense_to_q"
+  echo "before_capture_ns = $&before_capture"
 else
   echo "no access figure: a transient stopped early or CAL_DONE was low at the first read"
 end
