@@ -108,6 +108,28 @@ trip in about 240 ns of margin current alone. The margin bench gives 417 ns from
 Q at code 0 (nominal) with the old wordline open for the first 91 ns, and 497 ns over
 20 seeds.
 
+## Read access at ss_cold
+
+The access bench reads row 0 and then row 127 back to back on the critical column, with
+the other 15 columns' banks and access gates on every shared line, the inputs launched
+by kit flops and Q0 captured by a kit flop at the next edge. The '1' read after a '0'
+with the other rows at 0 is the slowest read. Each part below was measured in that
+run (`signoff sim signoff/bacsub.toml access --corner ss_cold`, schematic, code 3 from
+the search), from 50% to 50%; the capture setup is the kit flop's, from the design
+review's check of sg13g2_dfrbp_1 at ss_cold, 0.45 V.
+
+| Part | Planned (ns) | Measured (ns) |
+|---|---|---|
+| CLK to RWL127: clock driver, address register, predecoder, row driver | 200 | 156.1 |
+| RWL127 to the sense stage's output: RBL to the trip, then the first stage | 300 + part of 150 | 238.5 |
+| sense stage to Q | rest of 150 | 26.3 |
+| CLK to Q (access_ns) | 650 | 420.9 |
+| setup of the capturing kit flop for a rising D | 300 | about 312 |
+| reserve | 50 | about 267 |
+
+The capture flop held the right bit in both reads. The margin bench gives the spread
+of the part from RWL to Q over 20 seeds (read_mismatch_ss_cold).
+
 ## Active power
 
 benches/power.sp runs the reduced macro (bacsub_row with the synthesized control) at

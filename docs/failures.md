@@ -220,18 +220,43 @@
   a cure: each only moves the Newton steps. Open: a step cap small enough to keep the Newton steps away
   from the NaN costs about twice the run time, past the CI budget.
 
+- With the custom periphery and the 120-finger replica, 4 of the 11 patterns runs of a
+  full run stopped with "timestep too small" (fs_hot 0.45 V at 8.13 us, fs_hot 0.55 V at
+  4.07 us, ss_cold 0.55 V at 2.16 us, tt 0.55 V at 2.50 us), each during the search,
+  where the replica's large sense inverter and switches move every cycle. calib needed
+  a 10 ns step cap for the same replica. patterns at fs_hot 0.45 V with a 20 ns cap in
+  place of 50 ns finished with 0 bit errors in about 17 minutes on a loaded machine.
+  Open: the 20 ns cap is not yet in the deck, because its effect on the other ten runs
+  and on CI time is not measured.
+- Active power at tt rose from 2.85 to 4.41 uW with the 120-finger replica, and the idle
+  figure (leak_uw) from 1.89 to 3.41 uW, in a window that starts 10 cycles after the
+  search ends. The likely cause, not yet checked on the waveform: RBLR is left near the
+  inverter's trip after the last auto-zero and decays only by the stacks' nA of
+  leakage, so the 120 fingers conduct through their trip for tens of microseconds.
+  Open: park RBLR at a rail once the search ends.
+
 ## Attempts at missed limits
 
-- Read speed at ss_cold (patterns at ss_cold 0.45 V, read_mismatch_ss_cold): one attempt,
+- Read speed at ss_cold (patterns at ss_cold 0.45 V, read_mismatch_ss_cold). Attempt 1:
   the sense amplifier's input stage widened 4x at the same ratio, which gained 50 ns of
-  the 670 ns from RWL to Q in the column bench. Both rows stay missed.
-- replica_autozero_settling: no attempt yet; the cause (nA of bias at the inverter's
-  trip, a late code on CMPB_R at ss_cold) is recorded above.
-- compensation_bank at fs_hot: no attempt yet.
+  the 670 ns from RWL to Q in the column bench. Attempt 2: the custom access periphery
+  (registers, write-data latches, clock driver and line drivers at L near 0.3 um), the
+  four-stack mbias with its copied margin switch, the long-L sense amplifier and shared
+  RBL contacts (sections below). read_mismatch_ss_cold went from 679 to 1121 ns to 357
+  to 497 ns over 20 seeds (margin, signoff sim), the access bench with the full row's
+  line loads gives 420.9 ns with the bit captured, and patterns at ss_cold gives 0 bit
+  errors at 0.45 and 0.55 V on the captured words (signoff sim).
+- replica_autozero_settling. Attempt 1: 40 fingers of the column's first stage, 514 ns
+  at ss_cold. Attempt 2: 120 fingers with 8 um switches, 397 ns. Attempt 3: the
+  three-stage switch driver, 169 ns, and with the column's new first stage 106 ns at
+  ss_cold, 30.2 ns at sf_cold, 16.1 ns at fs_hot and 9.7 ns at ff_hot (calib, signoff
+  sim). Details under "Replica auto-zero".
+- compensation_bank at fs_hot: no attempt aimed at it yet. The read path's changes moved
+  it from -0.34 to 1.26 LSB to -0.07 to 1.54 LSB over 20 seeds.
 - patterns runs that give no figure (ngspice stop): the solver settings above are
-  attempts at the simulation, not at the limit. The cause is now known (a Newton
-  iterate where a PSP device gives NaN); in the clean-clone CI run only fs_hot 0.55 V
-  stopped.
+  attempts at the simulation, not at the limit. With the custom periphery, patterns at
+  fs_hot 0.45 V stopped at 8.13 us, 126 ns after a falling CLK edge (signoff sim), where
+  the run before it had finished.
 - CI time (30 minutes on 8 cores), two attempts: the shared fixture with the search at
   the first edge (37.5 minutes in a full run), then patterns cut to one case of each
   kind from edge 8 with trtol 30 in macro and power (34 minutes, clean-clone CI run).
