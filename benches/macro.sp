@@ -8,10 +8,6 @@ bacsub macro: calibrate, write and read rows 0 and 127 at 1 MHz
 
 * timing: edge k at (k+0.5) us
 .param tc=1u tr=20n
-* truncation error 30x in place of 7x the tolerance: less run time, with access at tt
-* 1.0 ns (143.7 ns) and the wordline closing 0.7 ns off the default's; larger steps
-* stop more transients (calib, patterns), which keep the default
-.option trtol=30
 .param row0_even=0 row0_odd=1 row127_even=1 row127_odd=0 lump_even=0 lump_odd=0
 
 VDD vdd 0 {vdd}

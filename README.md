@@ -46,7 +46,7 @@ with these circuits and benches (2026-12-22 23:40), as `make test` runs it. The 
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_tt: macro bit errors | 0 | 0 (code 1, 3 cycles, access 92.6 ns) | tt | met |
+| function_tt: macro bit errors | 0 | 0 (code 1, 3 cycles, access 95.6 ns; `signoff sim` on the macro deck with its default time-step tolerance) | tt | met |
 | patterns: bit errors on the captured words, 0.45 and 0.55 V | 0 | 0 at tt 0.45, ss_cold 0.45, ff_hot (both), sf_cold (both); no figure at fs_hot (both), ss_cold 0.55 and tt 0.55 (ngspice stops) | every corner | unmet |
 | patterns_0v40 (stretch) | 0 | 0 | tt, 0.40 V | met |
 | read_access, full row's line loads, bit captured | 1000 ns | 420.9 ns | ss_cold | met |
@@ -68,7 +68,7 @@ with these circuits and benches (2026-12-22 23:40), as `make test` runs it. The 
 | write_phase_lead (own row) | at least 20% | 35.6% | ss_cold, worst of every corner at 0.45 and 0.55 V | met |
 | data_latch_lead (own row) | at least 20% | 22.3% | ss_cold, worst of every corner at 0.45 and 0.55 V | met |
 
-All figures are from the full run. The currents table (bitline currents and C_RBL at
+The other figures are from the full run. The currents table (bitline currents and C_RBL at
 every corner and 0.55 V) and the read budget at ss_cold are in docs/currents.md. The
 open rows and their reasons are in signoff/pending.
 

@@ -228,6 +228,11 @@
   place of 50 ns finished with 0 bit errors in about 17 minutes on a loaded machine.
   Open: the 20 ns cap is not yet in the deck, because its effect on the other ten runs
   and on CI time is not measured.
+- The planted fault's macro run (read stack gated by Q) stopped with "timestep too small"
+  at 10.6 us in the full run, so the fault gave no value and the faults check failed.
+  With trtol = 30 and a 20 ns step cap it stopped at 10.0 us; with the default trtol
+  (50 ns cap, as the other decks) it ran through with 64 bit errors and the unfaulted
+  macro with 0. The macro deck now keeps the default trtol.
 - Active power at tt rose from 2.85 to 4.41 uW with the 120-finger replica, and the idle
   figure (leak_uw) from 1.89 to 3.41 uW, in a window that starts 10 cycles after the
   search ends. The likely cause, not yet checked on the waveform: RBLR is left near the
