@@ -4,7 +4,7 @@ CONFIG := signoff/bacsub.toml
 JOBS ?= $(shell nproc)
 KIT = $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all macro test pytest signoff currents tools clean
+.PHONY: all macro test pytest signoff currents crossings crossings-summary tools clean
 
 # Run the whole macro at typical: calibrate, write, read
 all: macro
@@ -29,6 +29,25 @@ signoff:
 # Print the currents table at every corner and both supply ends
 currents: tools
 	signoff sim $(CONFIG) currents --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.45,0.55
+
+# Run each block's shortest bench at the range's crossings, outside CI
+CROSSINGS := snm write decode wdrv linedrv regs currents margin calib
+
+# A failed run is kept and listed, so the loop goes on to the next bench.
+crossings: tools ctrl
+	@mkdir -p build/crossings
+	@for bench in $(CROSSINGS); do \
+		echo "crossings: $$bench at ss_cold and ff_hot, 0.45 and 0.55 V"; \
+		signoff sim -j 2 $(CONFIG) $$bench --corner ss_cold,ff_hot --at vdd=0.45,0.55 \
+			--samples 0 --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 \
+			|| echo "crossings: $$bench: signoff sim failed, see build/crossings/$$bench.log"; \
+	done
+	@$(MAKE) --no-print-directory crossings-summary
+
+# Gather every figure of the crossing runs into one table
+crossings-summary:
+	python3 measure/crossings.py build/crossings $(CROSSINGS) > build/crossings/summary.md
+	@cat build/crossings/summary.md
 
 # Stop early without the kit or a tool
 tools:

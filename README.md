@@ -84,6 +84,7 @@ failed stands in signoff/pending with its reason.
 | `make` | The main job: synthesizes the logic, then simulates the whole reduced macro at tt, 0.45 V, 27 C from reset (calibrate, write rows 0 and 127, read them back) and prints bit errors, code, cycles and access time. It takes about 5 minutes and stops with a message if the kit or a tool is missing. |
 | `make test` | The tests: pytest on the measurement scripts and the logic, then `signoff run signoff/bacsub.toml` (every bench at every corner of its rows, the currents table at every corner and both supply ends among them). This is what CI runs (`.ci/run`). In the last full run the rows took 33 minutes on 8 cores, with other jobs on the machine, and the planted fault's macro run came after them. |
 | `make currents` | The currents table alone, at every corner and both supply ends. |
+| `make crossings` | Each block's shortest bench at ss, 0 C and ff, 70 C, at 0.45 and 0.55 V, outside CI (about 23 minutes on two cores); the results are in docs/crossings.md. |
 | `make tables` | Regenerates the 0.45 V device tables in tables/ and docs/id_vs_l.png (needs matplotlib). |
 
 While designing, `signoff sim signoff/bacsub.toml BENCH --corner ss_cold` runs one bench
@@ -145,7 +146,7 @@ first one that samples CAL high, the values just after each edge are:
 
 The device lengths and the changes from the published cell are in docs/devices.md, the
 bitline currents in docs/currents.md, the design review in doc/design_review.rst and
-its status in docs/review.md, and each design failure with its cause and fix in
+its status in docs/review.md, the runs at the crossings of the ranges in docs/crossings.md, and each design failure with its cause and fix in
 docs/failures.md.
 
 ## Not built yet

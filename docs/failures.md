@@ -424,3 +424,21 @@
   a scratch bench of the kept replica with the ss_cold timing of calib, the worst phase
   settled in 166 against 170 ns and the decisions did not change, because the
   inverter's own 120 fingers now hold most of RBLR's capacitance.
+
+## Crossings
+
+- calib at ff_hot, 0.55 V (`make crossings`) stopped on "timestep too small" at 3.50 us,
+  on the rising clock edge inside the clock's sg13g2_buf_2 (xbclk.net1), and gave no
+  figure. It is the same numerical stop as the others at ff_hot and 0.55 V, not a
+  circuit fault. Capping the step at 5 ns in place of 10 ns finished the run (code 2
+  in both searches, code_static 2, 4 cycles, az_settle_ns 5.94) in 8.4 minutes. 10 kOhm
+  and 10 fF on the clock source only moved the stop to 5.31 us, and 1 fF of cshunt
+  stopped at the same 3.50 us. Fix: the 5 ns cap in the calib deck, at the cost of run
+  time at the cold corners.
+- margin at ss_cold, 0.45 V: the trim ended at code 0 and the array bank alone left
+  -0.0093 LSB on RBL, under the 0 that the row compensation_bank asks at its hot
+  corners. At code 0 the residual is minus the leakage (0.026 nA against a 2.78 nA
+  LSB), and REP_Q rose at code 0 on about 0.14 mV of leakage signal, so the trim's
+  choice between code 0 and 1 is arbitrary there. Both leave RBL within one LSB of
+  balance. No fix in the circuit; the row stays at ff_hot and fs_hot, where leakage
+  sets the code.
