@@ -118,6 +118,12 @@ Every block works at every crossing that gave figures. Two points need a word.
   clock source and its buffer stopped at 5.31 us, and one with 1 fF of shunt
   capacitance in place of 0.1 fF stopped at the same 3.50 us.
 
+The cell's two benches are short enough to run with their rows' 20 seeds as well (the
+same command without `--samples 0`). The worst hold SNM is 169.2 mV at ss_cold and
+156.9 mV at ff_hot at 0.45 V, 218.7 and 201.0 mV at 0.55 V. The worst write of a 1 and
+of a 0 takes 50.4 and 64.2 ns at ss_cold, 0.45 V, and at most 7.6 ns at the other three
+points, with no write error in the 80 runs.
+
 At ss_cold, 0.45 V the search ends at code 3 against a static code of 1, as at the
 locked corner (docs/review.md, R1). The margin current plus three LSB still leaves
 I_cell 3.3 times the current that a '0' read must sink (243 nA against 64.7 + 8.3 nA).
