@@ -54,8 +54,8 @@ out.
 ## Results
 
 Every figure is from the schematic, one nominal run a point. A row is applied at every
-crossing, also where its own corners or supplies do not name that point; the last
-column says so. The full list of figures is in build/crossings/summary.md after a run.
+crossing, also where its own corners or supplies do not name that point, which the
+row column then gives in parentheses. The full list of figures is in build/crossings/summary.md after a run.
 
 | Block | Bench | Corner | Supply (V) | Figures | Row or check, limit | Met |
 |---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ column says so. The full list of figures is in build/crossings/summary.md after 
 | replica, search logic | calib | ss_cold | 0.45 | cycles 5 and 5, code 3 and 3, az_settle_ns 106.2, code_static 1 | calibration_cycles at most 16; calibration_headroom at most 14; replica_autozero_settling at most 250 ns | yes |
 | replica, search logic | calib | ss_cold | 0.55 | cycles 3 and 3, code 1 and 1, az_settle_ns 45.9, code_static 1 | as above | yes |
 | replica, search logic | calib | ff_hot | 0.45 | cycles 6 and 6, code 4 and 4, az_settle_ns 9.7, code_static 4 | as above; calibration_code_ff_hot at least 1 | yes |
-| replica, search logic | calib | ff_hot | 0.55 | none: ngspice stopped at 3.50 us ("timestep too small" at xbclk.net1) | as above | not measured |
+| replica, search logic | calib | ff_hot | 0.55 | none: ngspice stopped at 3.50 us ("timestep too small" at xbclk.net1) | as above | not measured; met with a 5 ns step cap (below) |
 
 Every block works at every crossing that gave figures. Two points need a word.
 
