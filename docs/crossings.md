@@ -55,7 +55,8 @@ out.
 
 Every figure is from the schematic, one nominal run a point. A row is applied at every
 crossing, also where its own corners or supplies do not name that point, which the
-row column then gives in parentheses. The full list of figures is in build/crossings/summary.md after a run.
+row column then gives in parentheses. The full list of figures is in
+build/crossings/summary.md after a run.
 
 | Block | Bench | Corner | Supply (V) | Figures | Row or check, limit | Met |
 |---|---|---|---|---|---|---|
