@@ -1,21 +1,29 @@
 * bacsub bench fixture
 
+* source impedance: an ideal edge straight into a kit cell, or a kit buffer between
+* them, stopped transients with "timestep too small" on the buffer's nodes, so every
+* source drives its input through r and 10 fF
+.subckt source OUT SRC VSS r=10k
+R SRC OUT {r}
+C OUT VSS 10f
+.ends
+
 * processor output: a kit flop, reset with the macro, launches the input at the rising
-* CLK edge; a kit buffer keeps the ideal source off the flop's D
+* CLK edge
 .subckt launch OUT SRC CLK RST_N VDD VSS
-XB IN SRC VDD VSS sg13g2_buf_1
+XS IN SRC VSS source
 XF OUT OUT_N CLK IN RST_N VDD VSS sg13g2_dfrbp_1
 .ends
 
-* full-row inputs: CLK through a kit buffer; RST_N and CAL, which the macro synchronizes,
-* through kit buffers; one launch flop drives every A bit, one the even and one the odd
-* data bits, so a source set at k us is launched at edge k (k + 0.5 us) and registered
-* by the macro at edge k + 1
+* full-row inputs: CLK, and RST_N and CAL, which the macro synchronizes, straight from
+* their sources; one launch flop drives every A bit, one the even and one the odd data
+* bits, so a source set at k us is launched at edge k (k + 0.5 us) and registered by the
+* macro at edge k + 1
 .subckt row_inputs CLK_SRC RST_SRC CAL_SRC EN_SRC WE_SRC A_SRC D_EVEN_SRC D_ODD_SRC
 + CLK RST_N CAL EN WE A D_EVEN D_ODD VDD VSS
-XCLK CLK CLK_SRC VDD VSS sg13g2_buf_2
-XRST RST_N RST_SRC VDD VSS sg13g2_buf_1
-XCAL CAL CAL_SRC VDD VSS sg13g2_buf_1
+XSCLK CLK CLK_SRC VSS source r=1k
+XSRST RST_N RST_SRC VSS source
+XSCAL CAL CAL_SRC VSS source
 XEN EN EN_SRC CLK RST_N VDD VSS launch
 XWE WE WE_SRC CLK RST_N VDD VSS launch
 XA A A_SRC CLK RST_N VDD VSS launch

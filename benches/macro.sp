@@ -15,21 +15,22 @@ VCLK clk_src 0 PULSE(0 {vdd} {0.5*tc-tr/2} {tr} {tr} {0.5*tc-tr} {tc})
 VRST rst_src 0 PWL(0 0 {0.05*tc} 0 {0.05*tc+tr} {vdd})
 * RST_N rises 450 ns and CAL 400 ns before edge 0, more than a kit flop's recovery and
 * setup at ss_cold (about 310 ns for a rising D); a search takes code + 2 cycles, so the
-* first access at edge 10 leaves room for codes up to 7 (the bench checks CAL_DONE there)
+* first access at edge 6 leaves room for codes up to 3, against 1 at tt (the bench checks
+* CAL_DONE there)
 VCAL cal_src 0 PWL(0 0 {0.1*tc} 0 {0.1*tc+tr} {vdd} {tc} {vdd} {tc+tr} 0)
-* registered at edges 10 and 11: writes; 12 and 13: reads; 14 and 15: writes; 16 and
-* 17: reads (each source moves one cycle ahead, for its launch flop)
-VEN en_src 0 PWL(0 0 {9*tc} 0 {9*tc+tr} {vdd} {17*tc} {vdd} {17*tc+tr} 0)
-VWE we_src 0 PWL(0 0 {9*tc} 0 {9*tc+tr} {vdd} {11*tc} {vdd} {11*tc+tr} 0
-+ {13*tc} 0 {13*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0)
+* registered at edges 6 and 7: writes; 8 and 9: reads; 10 and 11: writes; 12 and 13:
+* reads (each source moves one cycle ahead, for its launch flop)
+VEN en_src 0 PWL(0 0 {5*tc} 0 {5*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0)
+VWE we_src 0 PWL(0 0 {5*tc} 0 {5*tc+tr} {vdd} {7*tc} {vdd} {7*tc+tr} 0
++ {9*tc} 0 {9*tc+tr} {vdd} {11*tc} {vdd} {11*tc+tr} 0)
 * address: row 0 in even-numbered cycles, row 127 in odd-numbered ones
-VA a_src 0 PWL(0 0 {10*tc} 0 {10*tc+tr} {vdd} {11*tc} {vdd} {11*tc+tr} 0
-+ {12*tc} 0 {12*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0
-+ {14*tc} 0 {14*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0
-+ {16*tc} 0 {16*tc+tr} {vdd} {17*tc} {vdd} {17*tc+tr} 0)
+VA a_src 0 PWL(0 0 {6*tc} 0 {6*tc+tr} {vdd} {7*tc} {vdd} {7*tc+tr} 0
++ {8*tc} 0 {8*tc+tr} {vdd} {9*tc} {vdd} {9*tc+tr} 0
++ {10*tc} 0 {10*tc+tr} {vdd} {11*tc} {vdd} {11*tc+tr} 0
++ {12*tc} 0 {12*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0)
 * data: 5555 to row 0, AAAA to row 127, then the inverse
-VDE d_even_src 0 PWL(0 {vdd} {10*tc} {vdd} {10*tc+tr} 0 {14*tc} 0 {14*tc+tr} {vdd})
-VDO d_odd_src 0 PWL(0 0 {10*tc} 0 {10*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0)
+VDE d_even_src 0 PWL(0 {vdd} {6*tc} {vdd} {6*tc+tr} 0 {10*tc} 0 {10*tc+tr} {vdd})
+VDO d_odd_src 0 PWL(0 0 {6*tc} 0 {6*tc+tr} {vdd} {10*tc} {vdd} {10*tc+tr} 0)
 
 * inputs from the fixture's launch flops, every Q into a capture flop
 XIN clk_src rst_src cal_src en_src we_src a_src d_even_src d_odd_src
@@ -56,23 +57,23 @@ save vdd clk cal_done code0 code1 code2 code3 xrow.wwl0 xrow.wwl127
 + xrow.xcol0.rbl xrow.rblr xrow.rep_q xrow.az xrow.rwl0 xrow.rwl127
 + xrow.xper.we_ph xrow.xper.aq0 xrow.dq0
 * step cap 50 ns: a 1 ns cap gave 1000 points a microsecond and a 20-minute run
-tran 5n 19u 0 50n
+tran 5n 15u 0 50n
 let vhalf = 0.5*v(vdd)[0]
-let complete = vecmax(time) gt 18.99u
+let complete = vecmax(time) gt 14.99u
 
 * the macro ignores EN until CAL_DONE: no figure without it at the first access
-meas tran done_at_access find v(cal_done) at=10.45u
+meas tran done_at_access find v(cal_done) at=6.45u
 meas tran t_done when v(cal_done)=vhalf rise=1
 let cycles = floor((t_done - 0.5u)/1u + 0.001)
-meas tran c0 find v(code0) at=10.4u
-meas tran c1 find v(code1) at=10.4u
-meas tran c2 find v(code2) at=10.4u
-meas tran c3 find v(code3) at=10.4u
+meas tran c0 find v(code0) at=6.4u
+meas tran c1 find v(code1) at=6.4u
+meas tran c2 find v(code2) at=6.4u
+meas tran c3 find v(code3) at=6.4u
 let code = (c0 gt vhalf) + 2*(c1 gt vhalf) + 4*(c2 gt vhalf) + 8*(c3 gt vhalf)
 
-* the words that the capture flops hold after edges 13, 14, 17 and 18, judged where CLK
+* the words that the capture flops hold after edges 9, 10, 13 and 14, judged where CLK
 * falls before the next edge; expected even bits 1 0 0 1
-compose t_read values 13.99u 14.99u 17.99u 18.99u
+compose t_read values 9.99u 10.99u 13.99u 14.99u
 compose even_bit values 1 0 0 1
 let errors = 0
 let r = 0
@@ -92,25 +93,25 @@ while r < 4
   let r = r + 1
 end
 
-* access of the read in cycle 13 (row 127 after row 0): Q1 rises, Q0 falls
-meas tran t_clk when v(clk)=vhalf rise=1 from=13.3u
-meas tran t_rise when v(q1)=vhalf rise=1 from=13.3u
-meas tran t_fall when v(q0)=vhalf fall=1 from=13.3u
+* access of the read in cycle 9 (row 127 after row 0): Q1 rises, Q0 falls
+meas tran t_clk when v(clk)=vhalf rise=1 from=9.3u
+meas tran t_rise when v(q1)=vhalf rise=1 from=9.3u
+meas tran t_fall when v(q0)=vhalf fall=1 from=9.3u
 let t_acc = t_rise
 if t_fall gt t_acc
   let t_acc = t_fall
 end
 let t_acc = 1e9*(t_acc - t_clk)
 
-* unaddressed write wordline: row 127 through cycle 10 and the high phase of cycle 11,
-* where the address moves while WE_PH falls; row 0 in the write phase of cycle 11
-meas tran g1 max v(xrow.wwl127) from=10.5u to=11.95u
-meas tran g2 max v(xrow.wwl0) from=12.0u to=12.5u
-meas tran g3 max v(xrow.wwl127) from=14.5u to=15.95u
-meas tran g4 max v(xrow.wwl0) from=16.0u to=16.5u
-* row 0's write wordline closing at edge 11, while the new data reach the bitlines
-meas tran t_edge when v(clk)=vhalf rise=1 from=11.3u
-meas tran t_closed when v(xrow.wwl0)=0.1*v(vdd)[0] fall=1 from=11.3u
+* unaddressed write wordline: row 127 through cycle 6 and the high phase of cycle 7,
+* where the address moves while WE_PH falls; row 0 in the write phase of cycle 7
+meas tran g1 max v(xrow.wwl127) from=6.5u to=7.95u
+meas tran g2 max v(xrow.wwl0) from=8.0u to=8.5u
+meas tran g3 max v(xrow.wwl127) from=10.5u to=11.95u
+meas tran g4 max v(xrow.wwl0) from=12.0u to=12.5u
+* row 0's write wordline closing at edge 7, while the new data reach the bitlines
+meas tran t_edge when v(clk)=vhalf rise=1 from=7.3u
+meas tran t_closed when v(xrow.wwl0)=0.1*v(vdd)[0] fall=1 from=7.3u
 let wwl_close = 1e9*(t_closed - t_edge)
 let glitch = g1
 if g2 gt glitch
@@ -124,10 +125,10 @@ if g4 gt glitch
 end
 let glitch = 1000*glitch
 
-* write phase closing ahead of the address at the edges that end a write (11, 12, 15
-* and 16): WE_PH 50% falling to the registered A0 50%; a failed measure leaves a
+* write phase closing ahead of the address at the edges that end a write (7, 8, 11
+* and 12): WE_PH 50% falling to the registered A0 50%; a failed measure leaves a
 * negative lead
-compose t_write_end values 11.3u 12.3u 15.3u 16.3u
+compose t_write_end values 7.3u 8.3u 11.3u 12.3u
 let lead = 1
 let w = 0
 while w < 4
