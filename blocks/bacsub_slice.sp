@@ -11,9 +11,24 @@ XC5 VSS VSS WBL WBLB RBL VDD VSS bacsub_cell
 XC6 VSS VSS WBL WBLB RBL VDD VSS bacsub_cell
 XC7 WWL127 RWL127 WBL WBLB RBL VDD VSS bacsub_cell
 
-* eight replica stacks beside them, same orientation
-XRA RBLR VSS RMID VSS sg13_lv_nmos w=0.3u l=0.3u m=8
-XRD RMID VDD VSS VSS sg13_lv_nmos w=0.3u l=0.3u m=8
+* eight replica stacks beside them, same orientation; one stack a cell, each with its
+* own middle node as drawn
+XRA0 RBLR VSS RMID0 VSS sg13_lv_nmos w=0.3u l=0.3u
+XRD0 RMID0 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+XRA1 RBLR VSS RMID1 VSS sg13_lv_nmos w=0.3u l=0.3u
+XRD1 RMID1 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+XRA2 RBLR VSS RMID2 VSS sg13_lv_nmos w=0.3u l=0.3u
+XRD2 RMID2 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+XRA3 RBLR VSS RMID3 VSS sg13_lv_nmos w=0.3u l=0.3u
+XRD3 RMID3 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+XRA4 RBLR VSS RMID4 VSS sg13_lv_nmos w=0.3u l=0.3u
+XRD4 RMID4 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+XRA5 RBLR VSS RMID5 VSS sg13_lv_nmos w=0.3u l=0.3u
+XRD5 RMID5 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+XRA6 RBLR VSS RMID6 VSS sg13_lv_nmos w=0.3u l=0.3u
+XRD6 RMID6 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+XRA7 RBLR VSS RMID7 VSS sg13_lv_nmos w=0.3u l=0.3u
+XRD7 RMID7 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 
 * column bank, and the replica bank with its margin device held off
 XBC CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS RBL VDD VSS bacsub_cmp

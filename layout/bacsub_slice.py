@@ -246,14 +246,270 @@ def column(top):
     return ports
 
 
+# bank row below the column: code units in y (L along y), one row in x
+UNIT_PITCH = 0.88
+UNIT_X = 2.0
+GATE_TOP = -1.5
+GATE_BOTTOM = GATE_TOP - CODE_UNIT[1]
+RAIL = (GATE_BOTTOM - 0.90, GATE_BOTTOM - 0.56)
+RBL_BUS = (GATE_TOP + 0.12, GATE_TOP + 0.32)
+RBLR_BUS = (GATE_TOP + 0.625, GATE_TOP + 0.825)
+STACK_Y = GATE_TOP + 0.725
+MARGIN_X = -0.62
+MARGIN_Y = GATE_TOP + 0.3 - 5.58
+BUS_TOP = GATE_BOTTOM - 1.4
+BUS_PITCH = 0.45
+BUSES = ["CMPB3", "CMPBR3", "CMPB2", "CMPBR2", "CMPB1", "CMPBR1", "CMPB0", "CMPBR0", "MBIAS", "MRG_ENB"]
+
+
+def bus_y(name):
+    return BUS_TOP - 0.1 - BUS_PITCH * BUSES.index(name)
+
+
+def gate_stub(canvas, x, y, bus):
+    """Via from a gate pad's M1 down an M2 stub to its M3 bus."""
+    canvas.via1(x, y)
+    canvas.box(METAL2, x - 0.1, bus_y(bus) - 0.145, x + 0.1, y + 0.145)
+    canvas.via2(x, bus_y(bus))
+
+
+def via_stack(canvas, x, y):
+    """M1 to M3 at one point, on an M2 pad."""
+    canvas.via1(x, y)
+    canvas.box(METAL2, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+    canvas.via2(x, y)
+
+
+def code_unit(canvas, x, kind, bit=None):
+    """One unit: source at the bottom on the VDD rail, drain at the top. kind: column, replica or dummy."""
+    width, length = CODE_UNIT
+    canvas.box(ACTIV, x, GATE_BOTTOM - 0.07, x + width, GATE_TOP + 0.07)
+    canvas.box(ACTIV, x - 0.075, GATE_BOTTOM - 0.37, x + 0.225, GATE_BOTTOM - 0.07)
+    canvas.box(ACTIV, x - 0.075, GATE_TOP + 0.07, x + 0.225, GATE_TOP + 0.37)
+    canvas.cont(x + 0.075, GATE_BOTTOM - 0.22)
+    canvas.cont(x + 0.075, GATE_TOP + 0.22)
+    canvas.box(POLY, x - POLY_ENDCAP, GATE_BOTTOM, x + width + POLY_ENDCAP, GATE_TOP)
+    canvas.box(POLY, x - 0.37, GATE_BOTTOM + 0.2, x, GATE_BOTTOM + 0.5)
+    pad = (x - 0.22, GATE_BOTTOM + 0.35)
+    canvas.cont(*pad)
+    canvas.box(METAL1, x - 0.325, GATE_BOTTOM + 0.13, x - 0.115, GATE_BOTTOM + 0.57)
+
+    # source to the rail
+    canvas.box(METAL1, x - 0.005, RAIL[0], x + 0.155, GATE_BOTTOM - 0.09)
+    # drain
+    canvas.box(METAL1, x - 0.08, GATE_TOP + 0.07, x + 0.23, GATE_TOP + 0.37)
+    if kind == "dummy":
+        canvas.box(METAL1, x - 0.325, RAIL[0], x + 0.155, GATE_BOTTOM - 0.09)
+        canvas.box(METAL1, x - 0.325, RAIL[0], x - 0.115, GATE_BOTTOM + 0.57)
+        return
+    if kind == "column":
+        canvas.via1(x + 0.075, GATE_TOP + 0.22)
+        gate_stub(canvas, *pad, f"CMPB{bit}")
+    else:
+        canvas.box(METAL1, x - 0.03, GATE_TOP + 0.07, x + 0.18, STACK_Y + 0.145)
+        via_stack(canvas, x + 0.075, STACK_Y)
+        gate_stub(canvas, *pad, f"CMPBR{bit}")
+
+
+def margin_strip(canvas, x, y, replica):
+    """Margin device (four fingers, gate MBIAS) and its switch (two fingers) in one strip in y.
+    Slots from the bottom: VDD, MS, VDD, MS, RBL, MS, VDD; gates M M M S S M."""
+    width, length, _ = MARGIN_DEVICE
+    slots = [("VDD", 0.15), ("MS", 1.03), ("VDD", 1.91), ("MS", 2.79), ("RBL", 3.67), ("MS", 4.55), ("VDD", 5.43)]
+    gates = [("M", 0.34), ("M", 1.22), ("M", 2.10), ("S", 2.98), ("S", 3.86), ("M", 4.74)]
+    canvas.box(ACTIV, x, y, x + width, y + 5.58)
+    for net, cy in slots:
+        for cx in (0.16, 0.5, 0.84):
+            canvas.cont(x + cx, y + cy)
+        if net == "VDD":
+            canvas.box(METAL1, x, y + cy - 0.08, x + 2.1, y + cy + 0.08)
+        else:
+            canvas.box(METAL1, x, y + cy - 0.145, x + width, y + cy + 0.145)
+        if net == "MS":
+            canvas.via1(x + 0.15, y + cy)
+    for kind, y0 in gates:
+        if kind == "M":
+            canvas.box(POLY, x - 0.66, y + y0, x + width + POLY_ENDCAP, y + y0 + length)
+        else:
+            canvas.box(POLY, x - POLY_ENDCAP, y + y0, x + 1.66, y + y0 + length)
+    canvas.box(POLY, x - 0.66, y + 0.34, x - 0.36, y + 5.24)
+    canvas.box(POLY, x + 1.36, y + 2.98, x + 1.66, y + 4.36)
+
+    # MS node on M2 over the strip's left edge
+    canvas.box(METAL2, x + 0.05, y + 0.885, x + 0.25, y + 4.695)
+    # margin gate on the left spine
+    canvas.cont(x - 0.51, y + 0.59)
+    canvas.box(METAL1, x - 0.67, y + 0.44, x - 0.36, y + 0.75)
+    gate_stub(canvas, x - 0.51, y + 0.59, "MBIAS")
+    # switch gate on the right spine: MRG_ENB, or VDD in the replica's bank
+    canvas.cont(x + 1.51, y + 3.23)
+    if replica:
+        canvas.box(METAL1, x + 1.355, y + 3.075, x + 2.1, y + 3.385)
+    else:
+        canvas.box(METAL1, x + 1.355, y + 3.075, x + 1.665, y + 3.385)
+        gate_stub(canvas, x + 1.51, y + 3.23, "MRG_ENB")
+    # switch output on an M2 riser
+    canvas.via1(x + 0.75, y + 3.67)
+    top = STACK_Y + 0.195 if replica else RBL_BUS[1]
+    canvas.box(METAL2, x + 0.65, y + 3.525, x + 0.85, top)
+    if replica:
+        canvas.via2(x + 0.75, STACK_Y)
+    # VDD in y, down to the rail
+    canvas.box(METAL1, x + 1.9, RAIL[0], x + 2.1, y + 5.51)
+
+
+def unit_kinds():
+    """Unit order in x: dummies, interleaved column and replica units, dummies."""
+    order = [("dummy", None)] * DUMMIES
+    for pair, bit in enumerate(UNIT_ORDER):
+        units = [("column", bit), ("replica", bit)]
+        order += units if pair % 2 == 0 else units[::-1]
+    return order + [("dummy", None)] * DUMMIES
+
+
+def bank_row(top):
+    canvas = Canvas(top)
+    kinds = unit_kinds()
+    xs = [UNIT_X + UNIT_PITCH * i for i in range(len(kinds))]
+    for x, (kind, bit) in zip(xs, kinds):
+        code_unit(canvas, x, kind, bit)
+    columns = [x for x, (kind, _) in zip(xs, kinds) if kind == "column"]
+    replicas = [x for x, (kind, _) in zip(xs, kinds) if kind == "replica"]
+
+    # dummies tied to VDD: drains joined over the row's ends and down to the rail
+    left, right = xs[0], xs[-1]
+    canvas.box(METAL1, left - 0.72, GATE_TOP + 0.07, xs[DUMMIES - 1] + 0.23, GATE_TOP + 0.37)
+    canvas.box(METAL1, left - 0.72, RAIL[0], left - 0.52, STACK_Y + 0.145)
+    canvas.box(METAL1, xs[-DUMMIES] - 0.08, GATE_TOP + 0.07, right + 0.65, GATE_TOP + 0.37)
+    canvas.box(METAL1, right + 0.45, RAIL[0], right + 0.65, GATE_TOP + 0.37)
+
+    # margin devices: the column's at the left end, the replica's at the right
+    replica_x = right + 1.56
+    margin_strip(canvas, MARGIN_X, MARGIN_Y, replica=False)
+    margin_strip(canvas, replica_x, MARGIN_Y, replica=True)
+
+    # bitline buses over the drains: RBL on M2, RBLR on M3
+    canvas.box(METAL2, MARGIN_X + 0.65, RBL_BUS[0], columns[-1] + 0.225, RBL_BUS[1])
+    canvas.box(METAL3, replicas[0] - 0.12, RBLR_BUS[0], replica_x + 0.95, RBLR_BUS[1])
+
+    # rail, well tie, implant and well
+    west, east = MARGIN_X - 0.8, replica_x + 2.2
+    canvas.box(METAL1, west + 0.1, RAIL[0], east, RAIL[1])
+    canvas.box(ACTIV, west + 0.2, GATE_BOTTOM - 0.88, east - 0.1, GATE_BOTTOM - 0.58)
+    x = west + 0.4
+    while x < east - 0.3:
+        canvas.cont(x, GATE_BOTTOM - 0.73)
+        x += 0.5
+    canvas.box(PSD, MARGIN_X - 0.3, GATE_BOTTOM - 0.55, replica_x + 1.3, GATE_TOP + 0.55)
+    canvas.box(NWELL, west - 0.1, GATE_BOTTOM - 1.12, east + 0.2, GATE_TOP + 0.68)
+
+    # gate buses
+    for name in BUSES:
+        y = bus_y(name)
+        canvas.box(METAL3, west - 0.6, y - 0.1, replica_x + 0.2, y + 0.1)
+        canvas.label(METAL3, name, west - 0.4, y)
+    return {"rbl_riser": None, "east": east}
+
+
+# sense amplifier right of the column: NMOS on the column's VSS rail, PMOS above
+SA_X = 6.2
+SA_NMOS_Y = 0.5
+SA_PMOS_Y = 2.7
+
+
+def sense_amplifier(top):
+    canvas = Canvas(top)
+    x, yn, yp = SA_X, SA_NMOS_Y, SA_PMOS_Y
+    w1, l1 = SA_N1
+    wp1, lp1 = SA_P1
+    wp2, lp2 = SA_P2
+    gate_rbl = x + 0.34
+    gate_x = 8.16
+
+    # first stage: N1 and P1, drains on X at the left, gates on RBL
+    canvas.box(ACTIV, x, yn, gate_rbl + l1 + 0.34, yn + w1)
+    canvas.box(ACTIV, x, yp, gate_rbl + lp1 + 0.34, yp + wp1)
+    for y in (0.15, 0.6, 1.05):
+        canvas.cont(x + 0.15, yn + y)
+        canvas.cont(gate_rbl + l1 + 0.19, yn + y)
+        canvas.cont(x + 0.15, yp + y)
+        canvas.cont(gate_rbl + lp1 + 0.19, yp + y)
+    canvas.box(POLY, gate_rbl, yn - POLY_ENDCAP, gate_rbl + l1, yn + w1 + POLY_ENDCAP)
+    canvas.box(POLY, gate_rbl, yn + w1, gate_rbl + lp1, yp + wp1 + POLY_ENDCAP)
+    canvas.box(POLY, gate_rbl + 0.1, 2.30, gate_rbl + 0.4, 2.60)
+    canvas.cont(gate_rbl + 0.25, 2.45)
+
+    # output stage: N2 with contact heads, P2; gates on X
+    canvas.box(ACTIV, 7.79, 1.025, 8.83, 1.175)
+    canvas.box(ACTIV, 7.79, 0.95, 8.09, 1.25)
+    canvas.box(ACTIV, 8.53, 0.95, 8.83, 1.25)
+    canvas.cont(7.94, 1.10)
+    canvas.cont(8.68, 1.10)
+    canvas.box(ACTIV, 7.82, yp, 8.80, yp + wp2)
+    canvas.cont(7.97, yp + 0.3)
+    canvas.cont(8.65, yp + 0.3)
+    canvas.box(POLY, gate_x, 1.025 - POLY_ENDCAP, gate_x + lp2, yp + wp2 + POLY_ENDCAP)
+    canvas.box(POLY, 8.06, 1.86, 8.36, 2.16)
+    canvas.cont(8.21, 2.01)
+
+    # implant, well and its tie under the VDD rail
+    canvas.box(PSD, x - 0.18, yp - 0.3, 8.98, yp + wp1 + 0.3)
+    canvas.box(ACTIV, x, 4.25, 8.8, 4.55)
+    for cx in (6.4, 6.9, 7.4, 7.9, 8.4):
+        canvas.cont(cx, 4.40)
+    canvas.box(NWELL, 5.89, 2.2, 9.11, 4.8)
+
+    # X, Q, supplies
+    canvas.box(METAL1, 6.27, 0.52, 6.43, yp + 1.18)
+    canvas.box(METAL1, 6.27, 1.93, 8.34, 2.09)
+    canvas.box(METAL1, 8.57, 0.97, 8.76, yp + 0.43)
+    canvas.box(METAL1, 7.35, -0.1, 7.51, yn + 1.18)
+    canvas.box(METAL1, 7.86, -0.1, 8.02, 1.23)
+    canvas.box(METAL1, TAP_X, -0.1, 9.0, 0.3)
+    canvas.box(METAL1, 7.15, yp + 0.02, 7.31, 4.58)
+    canvas.box(METAL1, 7.89, yp + 0.17, 8.05, 4.58)
+    canvas.box(METAL1, 6.0, 4.22, 9.0, 4.58)
+
+    # RBL: pad, riser from the bank's bus
+    canvas.box(METAL1, 6.615, 2.30, 6.98, 2.60)
+    canvas.via1(6.79, 2.45)
+    canvas.box(METAL2, 6.69, RBL_BUS[0], 6.89, 2.595)
+    # VDD over M3 to the replica's VDD line
+    via_stack(canvas, 6.2, 4.4)
+    canvas.box(METAL3, REPLICA_X - 0.51, 4.3, 6.345, 4.5)
+    canvas.via2(REPLICA_X - 0.31, 4.4)
+    return (8.665, 2.0)
+
+
+def joins(top):
+    """Column to bank: bitlines down to their buses, VDD lines to the bank's rail."""
+    canvas = Canvas(top)
+    canvas.box(METAL2, READ_X + 0.05, RBL_BUS[0], READ_X + 0.25, 0)
+    canvas.box(METAL2, REPLICA_X + 0.05, STACK_Y, REPLICA_X + 0.25, 0)
+    canvas.box(METAL2, 1.36, -0.745, 1.56, 0)
+    canvas.box(METAL1, UNIT_X - 0.72, -0.8, 1.60, -0.4)
+    canvas.via1(1.46, -0.6)
+    canvas.box(METAL2, REPLICA_X - 0.41, -0.35, REPLICA_X - 0.21, 0)
+    canvas.via2(1.46, -0.2)
+    canvas.via2(REPLICA_X - 0.31, -0.2)
+    canvas.box(METAL3, 1.31, -0.3, REPLICA_X - 0.15, -0.1)
+
+
 def main():
     out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/bacsub_slice.gds")
     library = gdstk.Library("bacsub", unit=1e-6, precision=1e-9)
     top = library.new_cell("bacsub_slice")
     ports = column(top)
+    bank_row(top)
+    ports["Q"] = sense_amplifier(top)
+    joins(top)
     labels = Canvas(top)
     for name, (x, y) in ports.items():
         labels.label(METAL1, name, x, y)
+    for name, x in (("WBL", 0.15), ("WBLB", 2.77), ("RBL", READ_X + 0.15), ("RBLR", REPLICA_X + 0.15)):
+        labels.label(METAL2, name, x, 1.0)
+    labels.label(METAL1, "VSS", TAP_X + 0.15, 1.0)
+    labels.label(METAL1, "VDD", UNIT_X, RAIL[0] + 0.17)
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
     print(f"layout: wrote {out}")
