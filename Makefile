@@ -3,8 +3,10 @@
 CONFIG := signoff/bacsub.toml
 JOBS ?= $(shell nproc)
 KIT = $(PDK_ROOT)/ihp-sg13g2
+LAYOUT = build/layout/bacsub_slice.gds
+PYTHON_EXE ?= python3
 
-.PHONY: all macro test pytest signoff currents tools clean
+.PHONY: all macro test pytest signoff layout layout-png currents tools clean
 
 # Run the whole macro at typical: calibrate, write, read
 all: macro
@@ -23,8 +25,19 @@ test: tools ctrl pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
-	signoff run -j $(JOBS) $(CONFIG)
+# Run every configuration in signoff/ (the limits files are included by them)
+signoff: layout
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff: $$config"; signoff run -j $(JOBS) $$config || status=1; \
+	done; exit $$status
+
+# Draw the slice's layout
+layout:
+	python3 layout/bacsub_slice.py $(LAYOUT)
+
+# Redraw the committed picture of the slice
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) docs/slice_layout.png
 
 # Print the currents table at every corner and both supply ends
 currents: tools

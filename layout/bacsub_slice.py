@@ -229,6 +229,10 @@ def column(top):
         base = (row + 1) * h if flip else row * h
         canvas = Canvas(top, 0, base, flip=flip)
         pins = bit_cell(canvas, tied=row not in (0, 7))
+        # latch nodes named as in the schematic, so that benches can set the stored bit
+        instance = f"xc{row}"
+        ports[instance + "/q"] = canvas.point(1.3, NMOS_Y + 0.54)
+        ports[instance + "/qb"] = canvas.point(2.5, NMOS_Y + 0.88)
         if row in (0, 7):
             name = "0" if row == 0 else "127"
             ports["WWL" + name] = canvas.point(*pins["wwl"])
