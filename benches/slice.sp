@@ -55,8 +55,8 @@ XCAP qcap qcapn low_src q vdd vdd 0 sg13g2_dfrbp_1
 CRBL rbl 0 {c_bitline - c_bitline_slice}
 CRBLR rblr 0 {c_bitline - c_bitline_slice}
 
-* RBL held for the trip sweep, released otherwise
-VF force 0 {vforce}
+* RBL held for the trip sweep and the capacitance, released otherwise
+VF force 0 {vforce} ac 1
 RF force rbl {rforce}
 
 .ic v(rbl)={rbl_start} v(rblr)={rblr_start}
@@ -69,10 +69,20 @@ RF force rbl {rforce}
 + v(xs.xc6.q)={bit_other*vdd} v(xs.xc6.qb)={(1-bit_other)*vdd}
 + v(xs.xc7.q)={bit_other*vdd} v(xs.xc7.qb)={(1-bit_other)*vdd}
 + v(xcl.q)={bit_other*vdd} v(xcl.qb)={(1-bit_other)*vdd}
+* the same data for operating points that have no .ic (the capacitance)
+.nodeset v(xs.xc0.q)={bit0*vdd} v(xs.xc0.qb)={(1-bit0)*vdd}
++ v(xs.xc1.q)={bit_other*vdd} v(xs.xc1.qb)={(1-bit_other)*vdd}
++ v(xs.xc2.q)={bit_other*vdd} v(xs.xc2.qb)={(1-bit_other)*vdd}
++ v(xs.xc3.q)={bit_other*vdd} v(xs.xc3.qb)={(1-bit_other)*vdd}
++ v(xs.xc4.q)={bit_other*vdd} v(xs.xc4.qb)={(1-bit_other)*vdd}
++ v(xs.xc5.q)={bit_other*vdd} v(xs.xc5.qb)={(1-bit_other)*vdd}
++ v(xs.xc6.q)={bit_other*vdd} v(xs.xc6.qb)={(1-bit_other)*vdd}
++ v(xs.xc7.q)={bit_other*vdd} v(xs.xc7.qb)={(1-bit_other)*vdd}
++ v(xcl.q)={bit_other*vdd} v(xcl.qb)={(1-bit_other)*vdd}
 
 .control
 set num_threads=1
-save vdd rbl rblr q rwl0
+save vdd rbl rblr q rwl0 vf#branch
 
 * results kept across analyses (vectors made before the first one live in const)
 let complete = 1
@@ -87,6 +97,7 @@ let level_one = 0
 let level_zero = 0
 let t_level = 0
 let trip_ns = 0
+let c_rbl = 0
 
 * trip of the slice's own sense amplifier: RBL held, Q at half the supply
 op
@@ -155,6 +166,21 @@ let t_level = t_rwl_zero + 1u
 meas tran rbl_zero find v(rbl) at=$&t_level
 let level_zero = rbl_zero
 
+* C_RBL of the whole column: RBL held at VSS and at the trip, the larger at 100 MHz
+alterparam rforce = 1m
+alterparam vforce = 0
+reset
+ac lin 1 100meg 100meg
+let c_rbl = abs(imag(i(VF)))/(2*pi*100e6)
+alterparam vforce = $&trip
+reset
+ac lin 1 100meg 100meg
+let c_trip = abs(imag(i(VF)))/(2*pi*100e6)
+if c_trip gt c_rbl
+  let c_rbl = c_trip
+end
+let c_rbl_ff = 1e15*c_rbl
+
 let margin1 = 1000*(level_one - trip)
 let margin0 = 1000*(trip - level_zero)
 let margin = margin1
@@ -173,6 +199,7 @@ if complete eq 1
   echo "margin0_mv = $&margin0"
   echo "margin_mv = $&margin"
   echo "rbl_trip_ns = $&trip_ns"
+  echo "c_rbl_ff = $&c_rbl_ff"
 else
   echo "slice: a transient stopped early, so no figure is printed"
 end
