@@ -1,4 +1,5 @@
 # bacsub slice layout
+import math
 import pathlib
 import sys
 
@@ -50,6 +51,19 @@ def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
+def snap_up(value):
+    return round(math.ceil(round(value / GRID, 6)) * GRID, 4)
+
+
+def contact_rows(width):
+    """Contact centres across a diffusion of this width, 0.15 um in from both edges."""
+    count = max(1, int((width - 0.3) / 0.34 + 1e-9) + 1)
+    if count == 1:
+        return [width / 2]
+    step = (width - 0.3) / (count - 1)
+    return [0.15 + step * k for k in range(count)]
+
+
 class Canvas:
     """Draws into one cell at an offset, mirrored in y or with x and y swapped."""
 
@@ -90,134 +104,189 @@ class Canvas:
 
 
 # 8T cell: mirrored pairs share the VSS boundary (y = 0) and the VDD and RBL boundary
-# (y = CELL_HEIGHT); the read stack runs in y beside the 6T
-NMOS_Y = 0.58
-PMOS_Y = NMOS_Y + 1.12
-CELL_HEIGHT = PMOS_Y + 0.71
-READ_X = 3.17
-REPLICA_X = READ_X + 1.3
-TAP_X = 5.30
-DRIVE_GATE = (1.43, 1.73)
-ACCESS_GATE = (1.91, 2.21)
+# (y = CELL_HEIGHT); the read stack runs in y beside the 6T. Every place below follows
+# from the sizes at the top and the rules.
+END_SLOT = 0.34      # contact 0.07 from the diffusion's end and 0.11 from the gate
+MID_SLOT = 0.38      # contact between two gates
+HEAD_SLOT = 0.44     # contact between two contact heads, each 0.07 off its gate
+
+N_WIDTH = CELL_ACCESS[0]
+assert CELL_PULLDOWN[0] == N_WIDTH, "the access and pull-down devices share one diffusion"
+P_WIDTH, P_LENGTH = CELL_PULLUP
+P_HEAD = max(P_WIDTH, 0.3)
+READ_W, READ_L = READ_STACK
+
+# NMOS row along x: WBL, access, Q, pull-down, VSS, pull-down, QB, access, WBLB. The Q and
+# QB slots widen when a long pull-up would push the PMOS row past the write bitlines.
+ACCESS_Q = (END_SLOT, END_SLOT + CELL_ACCESS[1])
+DRAIN_SLOT = max(MID_SLOT, P_LENGTH + 0.74 - CELL_PULLDOWN[1] - ACCESS_Q[1])
+PULLDOWN_Q = (ACCESS_Q[1] + DRAIN_SLOT, ACCESS_Q[1] + DRAIN_SLOT + CELL_PULLDOWN[1])
+PULLDOWN_QB = (PULLDOWN_Q[1] + HEAD_SLOT, PULLDOWN_Q[1] + HEAD_SLOT + CELL_PULLDOWN[1])
+ACCESS_QB = (PULLDOWN_QB[1] + DRAIN_SLOT, PULLDOWN_QB[1] + DRAIN_SLOT + CELL_ACCESS[1])
+N_END = ACCESS_QB[1] + END_SLOT
+N_CONTACTS = {"wbl": 0.15, "q": ACCESS_Q[1] + DRAIN_SLOT / 2, "vss": (PULLDOWN_Q[1] + PULLDOWN_QB[0]) / 2,
+              "qb": PULLDOWN_QB[1] + DRAIN_SLOT / 2, "wblb": N_END - 0.15}
+# PMOS row: each pull-up ends where its pull-down ends, on one gate
+PULLUP_Q = (PULLDOWN_Q[1] - P_LENGTH, PULLDOWN_Q[1])
+PULLUP_QB = (PULLDOWN_QB[0], PULLDOWN_QB[0] + P_LENGTH)
+P_START = PULLUP_Q[0] - 0.37
+P_END = PULLUP_QB[1] + 0.37
+P_CONTACTS = {"q": PULLUP_Q[0] - 0.22, "vdd": (PULLUP_Q[1] + PULLUP_QB[0]) / 2, "qb": PULLUP_QB[1] + 0.22}
+P_HEADS = [(P_START, PULLUP_Q[0] - 0.07), (PULLUP_Q[1] + 0.07, PULLUP_QB[0] - 0.07), (PULLUP_QB[1] + 0.07, P_END)]
+QB_GATE_X = sum(PULLDOWN_Q) / 2
+Q_GATE_X = sum(PULLDOWN_QB) / 2
+QB_JOG = Q_GATE_X + 0.13 + 0.18 + 0.08
+
+# rows in y: wordline bar, NMOS, the Q and QB wires, PMOS, VDD rail
+WWL_BAR = (0.09, 0.22)
+NMOS_Y = WWL_BAR[1] + POLY_SPACE + POLY_ENDCAP
+CY_N = NMOS_Y + N_WIDTH / 2
+Q_WIRE = NMOS_Y + max(N_WIDTH / 2 + 0.31, N_WIDTH + 0.14) + 0.08
+QB_WIRE = Q_WIRE + 0.34
+PMOS_Y = QB_WIRE + 0.24
+CY_P = PMOS_Y + P_HEAD / 2
+CHANNEL = (CY_P - P_WIDTH / 2, CY_P + P_WIDTH / 2)
+PULL_LOW = NMOS_Y - POLY_ENDCAP
+PULL_HIGH = CHANNEL[1] + POLY_ENDCAP
+PSD_Y = (min(CHANNEL[0] - 0.3, PMOS_Y - 0.18), max(CHANNEL[1] + 0.3, PMOS_Y + P_HEAD + 0.18))
+CELL_HEIGHT = snap_up(max(PSD_Y[1] + 0.185, PMOS_Y + P_HEAD + 0.36, CY_P + 0.51))
+NWELL_BOTTOM = NMOS_Y + N_WIDTH + 0.37
+assert NWELL_BOTTOM <= PMOS_Y - 0.31
+
+# read stack beside the 6T, the replica stack beside it, then the substrate tie
+READ_X = snap_up(max(P_END + 0.62, N_END + 0.21))
+REPLICA_X = READ_X + READ_W + 1.0
+TAP_X = REPLICA_X + READ_W + 0.53
+ACCESS_GATE = (CELL_HEIGHT - 0.2 - READ_L, CELL_HEIGHT - 0.2)
+DRIVE_GATE = (ACCESS_GATE[0] - POLY_SPACE - READ_L, ACCESS_GATE[0] - POLY_SPACE)
 
 
-def read_strip(canvas, x, drive_pad, access_pad):
+def read_strip(canvas, x):
     """One read stack in y: VSS contact at 0, drive gate, access gate, bitline contact at the top."""
-    width, length = READ_STACK
-    canvas.box(ACTIV, x, 0, x + width, CELL_HEIGHT)
-    canvas.cont(x + width / 2, 0)
-    canvas.cont(x + width / 2, CELL_HEIGHT)
-    # drive gate, pad on the left
-    canvas.box(POLY, x - 0.37, DRIVE_GATE[0], x + width + POLY_ENDCAP, DRIVE_GATE[1])
-    canvas.cont(x - 0.22, sum(DRIVE_GATE) / 2)
-    # access gate, pad on the right
-    canvas.box(POLY, x - POLY_ENDCAP, ACCESS_GATE[0], x + width + 0.37, ACCESS_GATE[1])
-    canvas.cont(x + width + 0.22, sum(ACCESS_GATE) / 2)
+    canvas.box(ACTIV, x, 0, x + READ_W, CELL_HEIGHT)
+    for cx in contact_rows(READ_W):
+        canvas.cont(x + cx, 0)
+        canvas.cont(x + cx, CELL_HEIGHT)
     drive = (x - 0.22, sum(DRIVE_GATE) / 2)
-    access = (x + width + 0.22, sum(ACCESS_GATE) / 2)
+    access = (x + READ_W + 0.22, sum(ACCESS_GATE) / 2)
+    # drive gate, pad on the left
+    canvas.box(POLY, x - 0.37, DRIVE_GATE[0], x + READ_W + POLY_ENDCAP, DRIVE_GATE[1])
+    canvas.box(POLY, x - 0.37, drive[1] - 0.15, x - 0.07, drive[1] + 0.15)
+    canvas.cont(*drive)
+    # access gate, pad on the right
+    canvas.box(POLY, x - POLY_ENDCAP, ACCESS_GATE[0], x + READ_W + 0.37, ACCESS_GATE[1])
+    canvas.box(POLY, x + READ_W + 0.07, access[1] - 0.15, x + READ_W + 0.37, access[1] + 0.15)
+    canvas.cont(*access)
     return drive, access
+
+
+def bitline_contact(canvas, x):
+    """The read stack's shared bitline contact: M1, via and the M2 bitline."""
+    h = CELL_HEIGHT
+    centre = x + READ_W / 2
+    canvas.box(METAL1, x - 0.02, h - 0.17, x + READ_W - 0.045, h)
+    canvas.via1(centre, h)
+    canvas.box(METAL2, centre - 0.1, 0, centre + 0.1, h)
 
 
 def bit_cell(canvas, tied):
     """One 8T cell and the replica stack beside it. tied: WWL and RWL held at VSS."""
     h = CELL_HEIGHT
-    yn, yp = NMOS_Y, PMOS_Y
-    cy_n = yn + 0.15
-    cy_p = yp + 0.15
+    nc, pc = N_CONTACTS, P_CONTACTS
 
-    # NMOS row: WBL, access, Q, pull-down, VSS, pull-down, QB, access, WBLB
-    canvas.box(ACTIV, 0, yn, 2.92, yn + 0.3)
-    for x in (0.15, 0.92, 1.465, 2.00, 2.77):
-        canvas.cont(x, cy_n)
+    # NMOS row
+    canvas.box(ACTIV, 0, NMOS_Y, N_END, NMOS_Y + N_WIDTH)
+    for x in nc.values():
+        for cy in contact_rows(N_WIDTH):
+            canvas.cont(x, NMOS_Y + cy)
 
-    # PMOS row, W = 0.15 um with contact heads
-    canvas.box(ACTIV, 0.37, yp + 0.075, 2.55, yp + 0.225)
-    for x0, x1 in ((0.37, 0.67), (1.31, 1.61), (2.25, 2.55)):
-        canvas.box(ACTIV, x0, yp, x1, yp + 0.3)
-    for x in (0.52, 1.46, 2.40):
-        canvas.cont(x, cy_p)
-    canvas.box(PSD, 0.19, yp - 0.225, 2.73, yp + 0.525)
-    canvas.box(NWELL, 0.06, 1.25, 2.86, h)
+    # PMOS row with contact heads
+    canvas.box(ACTIV, P_START, CHANNEL[0], P_END, CHANNEL[1])
+    for x0, x1 in P_HEADS:
+        canvas.box(ACTIV, x0, PMOS_Y, x1, PMOS_Y + P_HEAD)
+    for x in pc.values():
+        canvas.cont(x, CY_P)
+    canvas.box(PSD, P_START - 0.18, PSD_Y[0], P_END + 0.18, PSD_Y[1])
+    canvas.box(NWELL, P_START - 0.31, NWELL_BOTTOM, P_END + 0.31, h)
 
     # well tie under the VDD rail, shared with the mirrored cell
-    canvas.box(ACTIV, 0.5, h - 0.15, 2.4, h)
-    for x in (0.7, 1.1, 1.8, 2.2):
-        canvas.cont(x, h)
+    tie = (P_START + 0.13, P_END - 0.15)
+    canvas.box(ACTIV, tie[0], h - 0.15, tie[1], h)
+    x = tie[0] + 0.2
+    while x <= tie[1] - 0.2:
+        if abs(x - pc["vdd"]) > 0.3:
+            canvas.cont(x, h)
+        x += 0.4
 
     # gates: QB drives the Q-side pull-down and pull-up, Q the QB side
-    pull_low = yn - POLY_ENDCAP
-    pull_high = yp + 0.225 + POLY_ENDCAP
-    canvas.box(POLY, 1.11, pull_low, 1.24, pull_high)
-    canvas.box(POLY, 0.74, yp - 0.105, 1.24, pull_high)
-    canvas.box(POLY, 1.025, yn + 0.73, 1.325, yn + 1.03)
-    canvas.cont(1.175, yn + 0.88)
-    canvas.box(POLY, 1.68, pull_low, 1.81, pull_high)
-    canvas.box(POLY, 1.68, yp - 0.105, 2.18, pull_high)
-    canvas.box(POLY, 1.595, yn + 0.39, 1.895, yn + 0.69)
-    canvas.cont(1.745, yn + 0.54)
+    canvas.box(POLY, PULLDOWN_Q[0], PULL_LOW, PULLDOWN_Q[1], PULL_HIGH)
+    canvas.box(POLY, PULLUP_Q[0], CHANNEL[0] - POLY_ENDCAP, PULLUP_Q[1], PULL_HIGH)
+    canvas.box(POLY, QB_GATE_X - 0.15, QB_WIRE - 0.15, QB_GATE_X + 0.15, QB_WIRE + 0.15)
+    canvas.cont(QB_GATE_X, QB_WIRE)
+    canvas.box(POLY, PULLDOWN_QB[0], PULL_LOW, PULLDOWN_QB[1], PULL_HIGH)
+    canvas.box(POLY, PULLUP_QB[0], CHANNEL[0] - POLY_ENDCAP, PULLUP_QB[1], PULL_HIGH)
+    canvas.box(POLY, Q_GATE_X - 0.15, Q_WIRE - 0.15, Q_GATE_X + 0.15, Q_WIRE + 0.15)
+    canvas.cont(Q_GATE_X, Q_WIRE)
 
     # write wordline: both access gates and a bar below the row
-    canvas.box(POLY, 0.34, 0.09, 0.73, yn + 0.3 + POLY_ENDCAP)
-    canvas.box(POLY, 2.19, 0.09, 2.58, yn + 0.3 + POLY_ENDCAP)
-    canvas.box(POLY, -0.5, 0.09, 2.58, 0.22)
-    canvas.box(POLY, -0.5, 0.09, -0.2, 0.39)
-    canvas.cont(-0.35, 0.24)
-    canvas.box(METAL1, -0.52, 0.08, -0.2, 0.39)
+    for x0, x1 in (ACCESS_Q, ACCESS_QB):
+        canvas.box(POLY, x0, WWL_BAR[0], x1, NMOS_Y + N_WIDTH + POLY_ENDCAP)
+    canvas.box(POLY, -0.5, WWL_BAR[0], ACCESS_QB[1], WWL_BAR[1])
+    canvas.box(POLY, -0.5, WWL_BAR[0], -0.2, WWL_BAR[0] + 0.3)
+    canvas.cont(-0.35, WWL_BAR[0] + 0.15)
+    canvas.box(METAL1, -0.52, WWL_BAR[0] - 0.01, -0.2, WWL_BAR[0] + 0.3)
 
     # Q: drain contacts and the QB-side gate
-    canvas.box(METAL1, 0.84, yn + 0.02, 1.00, yn + 0.62)
-    canvas.box(METAL1, 0.44, yn + 0.46, 1.875, yn + 0.62)
-    canvas.box(METAL1, 0.44, yn + 0.46, 0.60, yp + 0.28)
+    canvas.box(METAL1, nc["q"] - 0.08, CY_N - 0.13, nc["q"] + 0.08, Q_WIRE + 0.08)
+    canvas.box(METAL1, pc["q"] - 0.08, Q_WIRE - 0.08, Q_GATE_X + 0.13, Q_WIRE + 0.08)
+    canvas.box(METAL1, pc["q"] - 0.08, Q_WIRE - 0.08, pc["q"] + 0.08, CY_P + 0.13)
     # QB: drain contacts, the Q-side gate and the read stack's drive gate
-    canvas.box(METAL1, 1.92, yn + 0.02, 2.24, yn + 0.28)
-    canvas.box(METAL1, 2.08, yn + 0.02, 2.24, yn + 0.96)
-    canvas.box(METAL1, 1.045, yn + 0.80, 3.08, yn + 0.96)
-    canvas.box(METAL1, 2.08, yn + 0.80, 2.48, yp + 0.28)
-    canvas.box(METAL1, 2.82, yn + 0.80, 3.08, DRIVE_GATE[1] - 0.02)
+    canvas.box(METAL1, nc["qb"] - 0.08, CY_N - 0.13, QB_JOG + 0.08, CY_N + 0.13)
+    canvas.box(METAL1, QB_JOG - 0.08, CY_N - 0.13, QB_JOG + 0.08, QB_WIRE + 0.08)
+    canvas.box(METAL1, QB_GATE_X - 0.13, QB_WIRE - 0.08, READ_X - 0.09, QB_WIRE + 0.08)
+    canvas.box(METAL1, QB_JOG - 0.08, QB_WIRE - 0.08, pc["qb"] + 0.08, CY_P + 0.13)
+    drive_y = sum(DRIVE_GATE) / 2
+    canvas.box(METAL1, READ_X - 0.35, min(QB_WIRE, drive_y) - 0.08, READ_X - 0.09, drive_y + 0.13)
 
     # supplies
-    canvas.box(METAL1, 1.385, 0, 1.545, yn + 0.28)
-    canvas.box(METAL1, 1.38, yp + 0.02, 1.54, h)
-    canvas.box(METAL1, 0.0, h - 0.2, 2.90, h)
-    canvas.via1(1.46, h)
-    canvas.box(METAL2, 1.36, 0, 1.56, h)
+    canvas.box(METAL1, nc["vss"] - 0.08, 0, nc["vss"] + 0.08, CY_N + 0.13)
+    canvas.box(METAL1, pc["vdd"] - 0.08, CY_P - 0.13, pc["vdd"] + 0.08, h)
+    canvas.box(METAL1, 0.0, h - 0.2, READ_X - 0.27, h)
+    canvas.via1(pc["vdd"], h)
+    canvas.box(METAL2, pc["vdd"] - 0.1, 0, pc["vdd"] + 0.1, h)
     canvas.box(METAL1, -0.52 if tied else 0.0, 0, TAP_X + 0.3, 0.1)
 
     # write bitlines
-    canvas.box(METAL1, 0.0, yn - 0.005, 0.31, yn + 0.305)
-    canvas.via1(0.15, cy_n)
-    canvas.box(METAL2, 0.05, 0, 0.25, h)
-    canvas.box(METAL1, 2.615, yn - 0.005, 2.925, yn + 0.305)
-    canvas.via1(2.77, cy_n)
-    canvas.box(METAL2, 2.67, 0, 2.87, h)
+    for x in (nc["wbl"], nc["wblb"]):
+        canvas.box(METAL1, x - 0.155, NMOS_Y - 0.005, x + 0.155, NMOS_Y + N_WIDTH + 0.005)
+        canvas.via1(x, CY_N)
+        canvas.box(METAL2, x - 0.1, 0, x + 0.1, h)
 
     # read stack and its bitline
-    drive, access = read_strip(canvas, READ_X, None, None)
-    canvas.box(METAL1, READ_X - 0.02, h - 0.17, READ_X + 0.255, h)
-    canvas.via1(READ_X + 0.15, h)
-    canvas.box(METAL2, READ_X + 0.05, 0, READ_X + 0.25, h)
-    canvas.box(METAL1, access[0] - 0.085, ACCESS_GATE[0] - 0.06, access[0] + 0.175, ACCESS_GATE[1] - 0.01)
+    drive, access = read_strip(canvas, READ_X)
+    bitline_contact(canvas, READ_X)
+    canvas.box(METAL1, access[0] - 0.085, access[1] - 0.21, access[0] + 0.175, access[1] + 0.14)
     if tied:
-        canvas.box(METAL1, access[0] - 0.08, 0, access[0] + 0.08, ACCESS_GATE[1] - 0.02)
-        canvas.box(METAL1, -0.52, 0.0, -0.2, 0.39)
+        canvas.box(METAL1, access[0] - 0.08, 0, access[0] + 0.08, access[1] + 0.13)
+        canvas.box(METAL1, -0.52, 0.0, -0.2, WWL_BAR[0] + 0.3)
 
     # replica stack: access gate on VSS, drive gate on VDD
-    drive_r, access_r = read_strip(canvas, REPLICA_X, None, None)
-    canvas.box(METAL1, REPLICA_X - 0.02, h - 0.17, REPLICA_X + 0.255, h)
-    canvas.via1(REPLICA_X + 0.15, h)
-    canvas.box(METAL2, REPLICA_X + 0.05, 0, REPLICA_X + 0.25, h)
-    canvas.box(METAL1, drive_r[0] - 0.2, DRIVE_GATE[0] - 0.01, drive_r[0] + 0.085, DRIVE_GATE[1] + 0.01)
+    drive_r, access_r = read_strip(canvas, REPLICA_X)
+    bitline_contact(canvas, REPLICA_X)
+    canvas.box(METAL1, drive_r[0] - 0.2, drive_r[1] - 0.16, drive_r[0] + 0.085, drive_r[1] + 0.16)
     canvas.via1(drive_r[0] - 0.09, drive_r[1])
     canvas.box(METAL2, drive_r[0] - 0.19, 0, drive_r[0] + 0.01, h)
-    canvas.box(METAL1, access_r[0] - 0.08, ACCESS_GATE[0] + 0.02, TAP_X + 0.3, ACCESS_GATE[1] - 0.02)
+    canvas.box(METAL1, access_r[0] - 0.08, access_r[1] - 0.13, TAP_X + 0.3, access_r[1] + 0.13)
 
     # substrate tie, VSS in y
     canvas.box(ACTIV, TAP_X, 0, TAP_X + 0.3, h)
     canvas.box(PSD, TAP_X - 0.03, 0, TAP_X + 0.33, h)
     canvas.box(METAL1, TAP_X, 0, TAP_X + 0.3, h)
-    for y in (0.0, 0.6, 1.2, 1.8):
+    y = 0.0
+    while y < h - 0.4:
         canvas.cont(TAP_X + 0.15, y)
-    return {"wwl": (-0.36, 0.235), "rwl": access}
+        y += 0.6
+    return {"wwl": (-0.36, WWL_BAR[0] + 0.145), "rwl": access}
 
 
 def column(top):
@@ -231,8 +300,8 @@ def column(top):
         pins = bit_cell(canvas, tied=row not in (0, 7))
         # latch nodes named as in the schematic, so that benches can set the stored bit
         instance = f"xc{row}"
-        ports[instance + "/q"] = canvas.point(1.3, NMOS_Y + 0.54)
-        ports[instance + "/qb"] = canvas.point(2.5, NMOS_Y + 0.88)
+        ports[instance + "/q"] = canvas.point((P_CONTACTS["q"] + Q_GATE_X) / 2, Q_WIRE)
+        ports[instance + "/qb"] = canvas.point(P_CONTACTS["qb"] + 0.1, QB_WIRE)
         if row in (0, 7):
             name = "0" if row == 0 else "127"
             ports["WWL" + name] = canvas.point(*pins["wwl"])
@@ -241,8 +310,9 @@ def column(top):
     # column ends: the outer halves of the VSS rail and contacts
     edge = Canvas(top)
     for y0, y1 in ((-0.15, 0), (8 * h, 8 * h + 0.15)):
-        for x in (READ_X, REPLICA_X, TAP_X):
-            edge.box(ACTIV, x, y0, x + 0.3, y1)
+        for x in (READ_X, REPLICA_X):
+            edge.box(ACTIV, x, y0, x + READ_W, y1)
+        edge.box(ACTIV, TAP_X, y0, TAP_X + 0.3, y1)
         edge.box(PSD, TAP_X - 0.03, y0 - 0.03 * (y0 < 0), TAP_X + 0.33, y1 + 0.03 * (y1 > 0))
     for y0, y1 in ((-0.1, 0), (8 * h, 8 * h + 0.1)):
         edge.box(METAL1, 0.0, y0, TAP_X + 0.3, y1)
@@ -251,19 +321,28 @@ def column(top):
 
 
 # bank row below the column: code units in y (L along y), one row in x
-UNIT_PITCH = 0.88
+UNIT_W, UNIT_L = CODE_UNIT
+UNIT_HEAD = max(UNIT_W, 0.3)
+UNIT_PITCH = UNIT_W + POLY_ENDCAP + POLY_SPACE + 0.37
 UNIT_X = 2.0
 GATE_TOP = -1.5
-GATE_BOTTOM = GATE_TOP - CODE_UNIT[1]
+GATE_BOTTOM = GATE_TOP - UNIT_L
 RAIL = (GATE_BOTTOM - 0.90, GATE_BOTTOM - 0.56)
 RBL_BUS = (GATE_TOP + 0.12, GATE_TOP + 0.32)
 RBLR_BUS = (GATE_TOP + 0.625, GATE_TOP + 0.825)
 STACK_Y = GATE_TOP + 0.725
-MARGIN_X = -0.62
-MARGIN_Y = GATE_TOP + 0.3 - 5.58
 BUS_TOP = GATE_BOTTOM - 1.4
 BUS_PITCH = 0.45
 BUSES = ["CMPB3", "CMPBR3", "CMPB2", "CMPBR2", "CMPB1", "CMPBR1", "CMPB0", "CMPBR0", "MBIAS", "MRG_ENB"]
+
+# margin strip: device and switch fingers share one diffusion, so one width
+MARGIN_W, MARGIN_L, _ = MARGIN_DEVICE
+assert MARGIN_SWITCH[:2] == (MARGIN_W, MARGIN_L), "the margin device and switch share one strip"
+MARGIN_SLOTS = ["VDD", "MS", "VDD", "MS", "RBL", "MS", "VDD"]
+MARGIN_GATES = ["M", "M", "M", "S", "S", "M"]
+MARGIN_HEIGHT = 2 * END_SLOT + 5 * MID_SLOT + 6 * MARGIN_L
+MARGIN_X = UNIT_X - 0.72 - MARGIN_W - 0.9
+MARGIN_Y = GATE_TOP + 0.3 - MARGIN_HEIGHT
 
 
 def bus_y(name):
@@ -286,80 +365,97 @@ def via_stack(canvas, x, y):
 
 def code_unit(canvas, x, kind, bit=None):
     """One unit: source at the bottom on the VDD rail, drain at the top. kind: column, replica or dummy."""
-    width, length = CODE_UNIT
-    canvas.box(ACTIV, x, GATE_BOTTOM - 0.07, x + width, GATE_TOP + 0.07)
-    canvas.box(ACTIV, x - 0.075, GATE_BOTTOM - 0.37, x + 0.225, GATE_BOTTOM - 0.07)
-    canvas.box(ACTIV, x - 0.075, GATE_TOP + 0.07, x + 0.225, GATE_TOP + 0.37)
-    canvas.cont(x + 0.075, GATE_BOTTOM - 0.22)
-    canvas.cont(x + 0.075, GATE_TOP + 0.22)
-    canvas.box(POLY, x - POLY_ENDCAP, GATE_BOTTOM, x + width + POLY_ENDCAP, GATE_TOP)
+    centre = x + UNIT_W / 2
+    head = (centre - UNIT_HEAD / 2, centre + UNIT_HEAD / 2)
+    canvas.box(ACTIV, x, GATE_BOTTOM - 0.07, x + UNIT_W, GATE_TOP + 0.07)
+    canvas.box(ACTIV, head[0], GATE_BOTTOM - 0.37, head[1], GATE_BOTTOM - 0.07)
+    canvas.box(ACTIV, head[0], GATE_TOP + 0.07, head[1], GATE_TOP + 0.37)
+    canvas.cont(centre, GATE_BOTTOM - 0.22)
+    canvas.cont(centre, GATE_TOP + 0.22)
+    canvas.box(POLY, x - POLY_ENDCAP, GATE_BOTTOM, x + UNIT_W + POLY_ENDCAP, GATE_TOP)
     canvas.box(POLY, x - 0.37, GATE_BOTTOM + 0.2, x, GATE_BOTTOM + 0.5)
     pad = (x - 0.22, GATE_BOTTOM + 0.35)
     canvas.cont(*pad)
     canvas.box(METAL1, x - 0.325, GATE_BOTTOM + 0.13, x - 0.115, GATE_BOTTOM + 0.57)
 
     # source to the rail
-    canvas.box(METAL1, x - 0.005, RAIL[0], x + 0.155, GATE_BOTTOM - 0.09)
+    canvas.box(METAL1, centre - 0.08, RAIL[0], centre + 0.08, GATE_BOTTOM - 0.09)
     # drain
-    canvas.box(METAL1, x - 0.08, GATE_TOP + 0.07, x + 0.23, GATE_TOP + 0.37)
+    canvas.box(METAL1, centre - 0.155, GATE_TOP + 0.07, centre + 0.155, GATE_TOP + 0.37)
     if kind == "dummy":
-        canvas.box(METAL1, x - 0.325, RAIL[0], x + 0.155, GATE_BOTTOM - 0.09)
+        canvas.box(METAL1, x - 0.325, RAIL[0], centre + 0.08, GATE_BOTTOM - 0.09)
         canvas.box(METAL1, x - 0.325, RAIL[0], x - 0.115, GATE_BOTTOM + 0.57)
         return
     if kind == "column":
-        canvas.via1(x + 0.075, GATE_TOP + 0.22)
+        canvas.via1(centre, GATE_TOP + 0.22)
         gate_stub(canvas, *pad, f"CMPB{bit}")
     else:
-        canvas.box(METAL1, x - 0.03, GATE_TOP + 0.07, x + 0.18, STACK_Y + 0.145)
-        via_stack(canvas, x + 0.075, STACK_Y)
+        canvas.box(METAL1, centre - 0.105, GATE_TOP + 0.07, centre + 0.105, STACK_Y + 0.145)
+        via_stack(canvas, centre, STACK_Y)
         gate_stub(canvas, *pad, f"CMPBR{bit}")
 
 
 def margin_strip(canvas, x, y, replica):
-    """Margin device (four fingers, gate MBIAS) and its switch (two fingers) in one strip in y.
+    """Margin device (gate MBIAS) and its switch in one strip in y.
     Slots from the bottom: VDD, MS, VDD, MS, RBL, MS, VDD; gates M M M S S M."""
-    width, length, _ = MARGIN_DEVICE
-    slots = [("VDD", 0.15), ("MS", 1.03), ("VDD", 1.91), ("MS", 2.79), ("RBL", 3.67), ("MS", 4.55), ("VDD", 5.43)]
-    gates = [("M", 0.34), ("M", 1.22), ("M", 2.10), ("S", 2.98), ("S", 3.86), ("M", 4.74)]
-    canvas.box(ACTIV, x, y, x + width, y + 5.58)
+    width, length = MARGIN_W, MARGIN_L
+    right = x + width
+    slots, gates = [], []
+    edge = y
+    for k, net in enumerate(MARGIN_SLOTS):
+        size = END_SLOT if k in (0, len(MARGIN_SLOTS) - 1) else MID_SLOT
+        centre = edge + (0.15 if k == 0 else size - 0.15 if k == len(MARGIN_SLOTS) - 1 else size / 2)
+        slots.append((net, centre))
+        edge += size
+        if k < len(MARGIN_GATES):
+            gates.append((MARGIN_GATES[k], edge))
+            edge += length
+    canvas.box(ACTIV, x, y, right, edge)
     for net, cy in slots:
-        for cx in (0.16, 0.5, 0.84):
-            canvas.cont(x + cx, y + cy)
+        for cx in contact_rows(width):
+            canvas.cont(x + cx, cy)
         if net == "VDD":
-            canvas.box(METAL1, x, y + cy - 0.08, x + 2.1, y + cy + 0.08)
+            canvas.box(METAL1, x, cy - 0.08, right + 1.1, cy + 0.08)
         else:
-            canvas.box(METAL1, x, y + cy - 0.145, x + width, y + cy + 0.145)
+            canvas.box(METAL1, x, cy - 0.145, right, cy + 0.145)
         if net == "MS":
-            canvas.via1(x + 0.15, y + cy)
+            canvas.via1(x + 0.15, cy)
     for kind, y0 in gates:
         if kind == "M":
-            canvas.box(POLY, x - 0.66, y + y0, x + width + POLY_ENDCAP, y + y0 + length)
+            canvas.box(POLY, x - 0.66, y0, right + POLY_ENDCAP, y0 + length)
         else:
-            canvas.box(POLY, x - POLY_ENDCAP, y + y0, x + 1.66, y + y0 + length)
-    canvas.box(POLY, x - 0.66, y + 0.34, x - 0.36, y + 5.24)
-    canvas.box(POLY, x + 1.36, y + 2.98, x + 1.66, y + 4.36)
+            canvas.box(POLY, x - POLY_ENDCAP, y0, right + 0.66, y0 + length)
+    margin_gates = [y0 for kind, y0 in gates if kind == "M"]
+    switch_gates = [y0 for kind, y0 in gates if kind == "S"]
+    canvas.box(POLY, x - 0.66, margin_gates[0], x - 0.36, margin_gates[-1] + length)
+    canvas.box(POLY, right + 0.36, switch_gates[0], right + 0.66, switch_gates[-1] + length)
 
     # MS node on M2 over the strip's left edge
-    canvas.box(METAL2, x + 0.05, y + 0.885, x + 0.25, y + 4.695)
+    ms = [cy for net, cy in slots if net == "MS"]
+    canvas.box(METAL2, x + 0.05, ms[0] - 0.145, x + 0.25, ms[-1] + 0.145)
     # margin gate on the left spine
-    canvas.cont(x - 0.51, y + 0.59)
-    canvas.box(METAL1, x - 0.67, y + 0.44, x - 0.36, y + 0.75)
-    gate_stub(canvas, x - 0.51, y + 0.59, "MBIAS")
+    margin_pad = (x - 0.51, margin_gates[0] + length / 2)
+    canvas.cont(*margin_pad)
+    canvas.box(METAL1, x - 0.67, margin_pad[1] - 0.155, x - 0.36, margin_pad[1] + 0.155)
+    gate_stub(canvas, *margin_pad, "MBIAS")
     # switch gate on the right spine: MRG_ENB, or VDD in the replica's bank
-    canvas.cont(x + 1.51, y + 3.23)
+    switch_pad = (right + 0.51, switch_gates[0] + length / 2)
+    canvas.cont(*switch_pad)
     if replica:
-        canvas.box(METAL1, x + 1.355, y + 3.075, x + 2.1, y + 3.385)
+        canvas.box(METAL1, right + 0.355, switch_pad[1] - 0.155, right + 1.1, switch_pad[1] + 0.155)
     else:
-        canvas.box(METAL1, x + 1.355, y + 3.075, x + 1.665, y + 3.385)
-        gate_stub(canvas, x + 1.51, y + 3.23, "MRG_ENB")
+        canvas.box(METAL1, right + 0.355, switch_pad[1] - 0.155, right + 0.665, switch_pad[1] + 0.155)
+        gate_stub(canvas, *switch_pad, "MRG_ENB")
     # switch output on an M2 riser
-    canvas.via1(x + 0.75, y + 3.67)
+    output = (right - 0.25, next(cy for net, cy in slots if net == "RBL"))
+    canvas.via1(*output)
     top = STACK_Y + 0.195 if replica else RBL_BUS[1]
-    canvas.box(METAL2, x + 0.65, y + 3.525, x + 0.85, top)
+    canvas.box(METAL2, output[0] - 0.1, output[1] - 0.145, output[0] + 0.1, top)
     if replica:
-        canvas.via2(x + 0.75, STACK_Y)
+        canvas.via2(output[0], STACK_Y)
     # VDD in y, down to the rail
-    canvas.box(METAL1, x + 1.9, RAIL[0], x + 2.1, y + 5.51)
+    canvas.box(METAL1, right + 0.9, RAIL[0], right + 1.1, slots[-1][1] + 0.08)
+    return output
 
 
 def unit_kinds():
@@ -377,14 +473,14 @@ def bank_row(top):
     xs = [UNIT_X + UNIT_PITCH * i for i in range(len(kinds))]
     for x, (kind, bit) in zip(xs, kinds):
         code_unit(canvas, x, kind, bit)
-    columns = [x for x, (kind, _) in zip(xs, kinds) if kind == "column"]
-    replicas = [x for x, (kind, _) in zip(xs, kinds) if kind == "replica"]
+    columns = [x + UNIT_W / 2 for x, (kind, _) in zip(xs, kinds) if kind == "column"]
+    replicas = [x + UNIT_W / 2 for x, (kind, _) in zip(xs, kinds) if kind == "replica"]
 
     # dummies tied to VDD: drains joined over the row's ends and down to the rail
     left, right = xs[0], xs[-1]
-    canvas.box(METAL1, left - 0.72, GATE_TOP + 0.07, xs[DUMMIES - 1] + 0.23, GATE_TOP + 0.37)
+    canvas.box(METAL1, left - 0.72, GATE_TOP + 0.07, xs[DUMMIES - 1] + UNIT_W / 2 + 0.155, GATE_TOP + 0.37)
     canvas.box(METAL1, left - 0.72, RAIL[0], left - 0.52, STACK_Y + 0.145)
-    canvas.box(METAL1, xs[-DUMMIES] - 0.08, GATE_TOP + 0.07, right + 0.65, GATE_TOP + 0.37)
+    canvas.box(METAL1, xs[-DUMMIES] + UNIT_W / 2 - 0.155, GATE_TOP + 0.07, right + 0.65, GATE_TOP + 0.37)
     canvas.box(METAL1, right + 0.45, RAIL[0], right + 0.65, GATE_TOP + 0.37)
 
     # margin devices: the column's at the left end, the replica's at the right
@@ -393,18 +489,18 @@ def bank_row(top):
     margin_strip(canvas, replica_x, MARGIN_Y, replica=True)
 
     # bitline buses over the drains: RBL on M2, RBLR on M3
-    canvas.box(METAL2, MARGIN_X + 0.65, RBL_BUS[0], columns[-1] + 0.225, RBL_BUS[1])
-    canvas.box(METAL3, replicas[0] - 0.12, RBLR_BUS[0], replica_x + 0.95, RBLR_BUS[1])
+    canvas.box(METAL2, MARGIN_X + MARGIN_W - 0.35, RBL_BUS[0], columns[-1] + 0.15, RBL_BUS[1])
+    canvas.box(METAL3, replicas[0] - 0.195, RBLR_BUS[0], replica_x + MARGIN_W - 0.05, RBLR_BUS[1])
 
     # rail, well tie, implant and well
-    west, east = MARGIN_X - 0.8, replica_x + 2.2
+    west, east = MARGIN_X - 0.8, replica_x + MARGIN_W + 1.2
     canvas.box(METAL1, west + 0.1, RAIL[0], east, RAIL[1])
     canvas.box(ACTIV, west + 0.2, GATE_BOTTOM - 0.88, east - 0.1, GATE_BOTTOM - 0.58)
     x = west + 0.4
     while x < east - 0.3:
         canvas.cont(x, GATE_BOTTOM - 0.73)
         x += 0.5
-    canvas.box(PSD, MARGIN_X - 0.3, GATE_BOTTOM - 0.55, replica_x + 1.3, GATE_TOP + 0.55)
+    canvas.box(PSD, MARGIN_X - 0.3, GATE_BOTTOM - 0.55, replica_x + MARGIN_W + 0.3, GATE_TOP + 0.55)
     canvas.box(NWELL, west - 0.1, GATE_BOTTOM - 1.12, east + 0.2, GATE_TOP + 0.68)
 
     # gate buses
@@ -412,13 +508,20 @@ def bank_row(top):
         y = bus_y(name)
         canvas.box(METAL3, west - 0.6, y - 0.1, replica_x + 0.2, y + 0.1)
         canvas.label(METAL3, name, west - 0.4, y)
-    return {"rbl_riser": None, "east": east}
+    return replicas[0]
 
 
 # sense amplifier right of the column: NMOS on the column's VSS rail, PMOS above
-SA_X = 6.2
+SA_X = TAP_X + 0.9
 SA_NMOS_Y = 0.5
-SA_PMOS_Y = 2.7
+SA_X_WIRE = SA_NMOS_Y + max(SA_N1[0], SA_N2[0]) + 0.31
+SA_RBL_PAD = SA_X_WIRE + 0.44
+SA_PMOS_Y = SA_RBL_PAD + 0.25
+
+
+def sa_contacts(canvas, x, y, width):
+    for cy in contact_rows(width):
+        canvas.cont(x, y + cy)
 
 
 def sense_amplifier(top):
@@ -426,77 +529,98 @@ def sense_amplifier(top):
     x, yn, yp = SA_X, SA_NMOS_Y, SA_PMOS_Y
     w1, l1 = SA_N1
     wp1, lp1 = SA_P1
+    w2, l2 = SA_N2
     wp2, lp2 = SA_P2
-    gate_rbl = x + 0.34
-    gate_x = 8.16
+    gate_rbl = x + END_SLOT
+    n1_end = gate_rbl + l1 + END_SLOT
+    p1_end = gate_rbl + lp1 + END_SLOT
+    gate_x = n1_end + 0.21 + 0.37
+    head2 = max(w2, 0.3)
+    cy2 = yn + w1 / 2
+    p2 = (gate_x - END_SLOT, gate_x + lp2 + END_SLOT)
+    right = max(p2[1], gate_x + l2 + 0.37)
 
     # first stage: N1 and P1, drains on X at the left, gates on RBL
-    canvas.box(ACTIV, x, yn, gate_rbl + l1 + 0.34, yn + w1)
-    canvas.box(ACTIV, x, yp, gate_rbl + lp1 + 0.34, yp + wp1)
-    for y in (0.15, 0.6, 1.05):
-        canvas.cont(x + 0.15, yn + y)
-        canvas.cont(gate_rbl + l1 + 0.19, yn + y)
-        canvas.cont(x + 0.15, yp + y)
-        canvas.cont(gate_rbl + lp1 + 0.19, yp + y)
+    canvas.box(ACTIV, x, yn, n1_end, yn + w1)
+    canvas.box(ACTIV, x, yp, p1_end, yp + wp1)
+    sa_contacts(canvas, x + 0.15, yn, w1)
+    sa_contacts(canvas, n1_end - 0.15, yn, w1)
+    sa_contacts(canvas, x + 0.15, yp, wp1)
+    sa_contacts(canvas, p1_end - 0.15, yp, wp1)
     canvas.box(POLY, gate_rbl, yn - POLY_ENDCAP, gate_rbl + l1, yn + w1 + POLY_ENDCAP)
-    canvas.box(POLY, gate_rbl, yn + w1, gate_rbl + lp1, yp + wp1 + POLY_ENDCAP)
-    canvas.box(POLY, gate_rbl + 0.1, 2.30, gate_rbl + 0.4, 2.60)
-    canvas.cont(gate_rbl + 0.25, 2.45)
+    canvas.box(POLY, gate_rbl, yp - POLY_ENDCAP, gate_rbl + lp1, yp + wp1 + POLY_ENDCAP)
+    canvas.box(POLY, gate_rbl, yn + w1, gate_rbl + min(l1, lp1), yp)
+    canvas.box(POLY, gate_rbl + 0.1, SA_RBL_PAD - 0.15, gate_rbl + 0.4, SA_RBL_PAD + 0.15)
+    canvas.cont(gate_rbl + 0.25, SA_RBL_PAD)
 
     # output stage: N2 with contact heads, P2; gates on X
-    canvas.box(ACTIV, 7.79, 1.025, 8.83, 1.175)
-    canvas.box(ACTIV, 7.79, 0.95, 8.09, 1.25)
-    canvas.box(ACTIV, 8.53, 0.95, 8.83, 1.25)
-    canvas.cont(7.94, 1.10)
-    canvas.cont(8.68, 1.10)
-    canvas.box(ACTIV, 7.82, yp, 8.80, yp + wp2)
-    canvas.cont(7.97, yp + 0.3)
-    canvas.cont(8.65, yp + 0.3)
-    canvas.box(POLY, gate_x, 1.025 - POLY_ENDCAP, gate_x + lp2, yp + wp2 + POLY_ENDCAP)
-    canvas.box(POLY, 8.06, 1.86, 8.36, 2.16)
-    canvas.cont(8.21, 2.01)
+    canvas.box(ACTIV, gate_x - 0.37, cy2 - w2 / 2, gate_x + l2 + 0.37, cy2 + w2 / 2)
+    canvas.box(ACTIV, gate_x - 0.37, cy2 - head2 / 2, gate_x - 0.07, cy2 + head2 / 2)
+    canvas.box(ACTIV, gate_x + l2 + 0.07, cy2 - head2 / 2, gate_x + l2 + 0.37, cy2 + head2 / 2)
+    canvas.cont(gate_x - 0.22, cy2)
+    canvas.cont(gate_x + l2 + 0.22, cy2)
+    canvas.box(ACTIV, p2[0], yp, p2[1], yp + wp2)
+    sa_contacts(canvas, p2[0] + 0.15, yp, wp2)
+    sa_contacts(canvas, p2[1] - 0.15, yp, wp2)
+    canvas.box(POLY, gate_x, cy2 - w2 / 2 - POLY_ENDCAP, gate_x + l2, cy2 + w2 / 2 + POLY_ENDCAP)
+    canvas.box(POLY, gate_x, yp - POLY_ENDCAP, gate_x + lp2, yp + wp2 + POLY_ENDCAP)
+    canvas.box(POLY, gate_x, cy2, gate_x + min(l2, lp2), yp)
+    canvas.box(POLY, gate_x - 0.1, SA_X_WIRE - 0.15, gate_x + 0.2, SA_X_WIRE + 0.15)
+    canvas.cont(gate_x + 0.05, SA_X_WIRE)
 
     # implant, well and its tie under the VDD rail
-    canvas.box(PSD, x - 0.18, yp - 0.3, 8.98, yp + wp1 + 0.3)
-    canvas.box(ACTIV, x, 4.25, 8.8, 4.55)
-    for cx in (6.4, 6.9, 7.4, 7.9, 8.4):
-        canvas.cont(cx, 4.40)
-    canvas.box(NWELL, 5.89, 2.2, 9.11, 4.8)
+    top_p = yp + max(wp1, wp2)
+    tie_y = top_p + 0.35
+    canvas.box(PSD, x - 0.18, yp - 0.3, right + 0.18, top_p + 0.3)
+    canvas.box(ACTIV, x, tie_y, right, tie_y + 0.3)
+    cx = x + 0.2
+    while cx < right - 0.15:
+        canvas.cont(cx, tie_y + 0.15)
+        cx += 0.5
+    canvas.box(NWELL, x - 0.31, yp - 0.5, right + 0.31, tie_y + 0.55)
 
     # X, Q, supplies
-    canvas.box(METAL1, 6.27, 0.52, 6.43, yp + 1.18)
-    canvas.box(METAL1, 6.27, 1.93, 8.34, 2.09)
-    canvas.box(METAL1, 8.57, 0.97, 8.76, yp + 0.43)
-    canvas.box(METAL1, 7.35, -0.1, 7.51, yn + 1.18)
-    canvas.box(METAL1, 7.86, -0.1, 8.02, 1.23)
-    canvas.box(METAL1, TAP_X, -0.1, 9.0, 0.3)
-    canvas.box(METAL1, 7.15, yp + 0.02, 7.31, 4.58)
-    canvas.box(METAL1, 7.89, yp + 0.17, 8.05, 4.58)
-    canvas.box(METAL1, 6.0, 4.22, 9.0, 4.58)
+    q_x = (gate_x + l2 + 0.22, p2[1] - 0.15)
+    canvas.box(METAL1, x + 0.07, yn + 0.02, x + 0.23, yp + wp1 - 0.02)
+    canvas.box(METAL1, x + 0.07, SA_X_WIRE - 0.08, gate_x + 0.18, SA_X_WIRE + 0.08)
+    canvas.box(METAL1, min(q_x) - 0.08, cy2 - 0.13, max(q_x) + 0.08, yp + wp2 - 0.02)
+    canvas.box(METAL1, n1_end - 0.23, -0.1, n1_end - 0.07, yn + w1 - 0.02)
+    canvas.box(METAL1, gate_x - 0.3, -0.1, gate_x - 0.14, cy2 + 0.13)
+    canvas.box(METAL1, TAP_X, -0.1, right + 0.2, 0.3)
+    canvas.box(METAL1, p1_end - 0.23, yp + 0.02, p1_end - 0.07, tie_y + 0.33)
+    canvas.box(METAL1, p2[0] + 0.07, yp + 0.02, p2[0] + 0.23, tie_y + 0.33)
+    canvas.box(METAL1, x - 0.2, tie_y - 0.03, right + 0.2, tie_y + 0.33)
 
     # RBL: pad, riser from the bank's bus
-    canvas.box(METAL1, 6.615, 2.30, 6.98, 2.60)
-    canvas.via1(6.79, 2.45)
-    canvas.box(METAL2, 6.69, RBL_BUS[0], 6.89, 2.595)
+    riser = gate_rbl + 0.25
+    canvas.box(METAL1, gate_rbl + 0.075, SA_RBL_PAD - 0.15, gate_rbl + 0.44, SA_RBL_PAD + 0.15)
+    canvas.via1(riser, SA_RBL_PAD)
+    canvas.box(METAL2, riser - 0.1, RBL_BUS[0], riser + 0.1, SA_RBL_PAD + 0.145)
     # VDD over M3 to the replica's VDD line
-    via_stack(canvas, 6.2, 4.4)
-    canvas.box(METAL3, REPLICA_X - 0.51, 4.3, 6.345, 4.5)
-    canvas.via2(REPLICA_X - 0.31, 4.4)
-    return (8.665, 2.0)
+    via_stack(canvas, x, tie_y + 0.15)
+    canvas.box(METAL3, REPLICA_VDD_X - 0.2, tie_y + 0.05, x + 0.145, tie_y + 0.25)
+    canvas.via2(REPLICA_VDD_X, tie_y + 0.15)
+    return (sum(q_x) / 2, SA_X_WIRE)
 
 
-def joins(top):
+REPLICA_VDD_X = REPLICA_X - 0.31
+
+
+def joins(top, first_replica):
     """Column to bank: bitlines down to their buses, VDD lines to the bank's rail."""
     canvas = Canvas(top)
-    canvas.box(METAL2, READ_X + 0.05, RBL_BUS[0], READ_X + 0.25, 0)
-    canvas.box(METAL2, REPLICA_X + 0.05, STACK_Y, REPLICA_X + 0.25, 0)
-    canvas.box(METAL2, 1.36, -0.745, 1.56, 0)
-    canvas.box(METAL1, UNIT_X - 0.72, -0.8, 1.60, -0.4)
-    canvas.via1(1.46, -0.6)
-    canvas.box(METAL2, REPLICA_X - 0.41, -0.35, REPLICA_X - 0.21, 0)
-    canvas.via2(1.46, -0.2)
-    canvas.via2(REPLICA_X - 0.31, -0.2)
-    canvas.box(METAL3, 1.31, -0.3, REPLICA_X - 0.15, -0.1)
+    vdd = P_CONTACTS["vdd"]
+    rbl, rblr = READ_X + READ_W / 2, REPLICA_X + READ_W / 2
+    canvas.box(METAL2, rbl - 0.1, RBL_BUS[0], rbl + 0.1, 0)
+    canvas.box(METAL2, rblr - 0.1, STACK_Y, rblr + 0.1, 0)
+    canvas.box(METAL2, min(rblr, first_replica) - 0.1, STACK_Y - 0.1, max(rblr, first_replica) + 0.1, STACK_Y + 0.1)
+    canvas.box(METAL2, vdd - 0.1, -0.745, vdd + 0.1, 0)
+    canvas.box(METAL1, UNIT_X - 0.72, -0.8, vdd + 0.14, -0.4)
+    canvas.via1(vdd, -0.6)
+    canvas.box(METAL2, REPLICA_VDD_X - 0.1, -0.35, REPLICA_VDD_X + 0.1, 0)
+    canvas.via2(vdd, -0.2)
+    canvas.via2(REPLICA_VDD_X, -0.2)
+    canvas.box(METAL3, vdd - 0.15, -0.3, REPLICA_VDD_X + 0.15, -0.1)
 
 
 def main():
@@ -504,13 +628,15 @@ def main():
     library = gdstk.Library("bacsub", unit=1e-6, precision=1e-9)
     top = library.new_cell("bacsub_slice")
     ports = column(top)
-    bank_row(top)
+    first_replica = bank_row(top)
     ports["Q"] = sense_amplifier(top)
-    joins(top)
+    joins(top, first_replica)
     labels = Canvas(top)
     for name, (x, y) in ports.items():
         labels.label(METAL1, name, x, y)
-    for name, x in (("WBL", 0.15), ("WBLB", 2.77), ("RBL", READ_X + 0.15), ("RBLR", REPLICA_X + 0.15)):
+    bitlines = (("WBL", N_CONTACTS["wbl"]), ("WBLB", N_CONTACTS["wblb"]),
+                ("RBL", READ_X + READ_W / 2), ("RBLR", REPLICA_X + READ_W / 2))
+    for name, x in bitlines:
         labels.label(METAL2, name, x, 1.0)
     labels.label(METAL1, "VSS", TAP_X + 0.15, 1.0)
     labels.label(METAL1, "VDD", UNIT_X, RAIL[0] + 0.17)
