@@ -459,11 +459,15 @@ def margin_strip(canvas, x, y, replica):
 
 
 def unit_kinds():
-    """Unit order in x: dummies, interleaved column and replica units, dummies."""
+    """Unit order in x: dummies, interleaved column and replica units, dummies.
+    Each bit's pairs alternate column-replica and replica-column, so both banks' units
+    of that bit share one centroid."""
     order = [("dummy", None)] * DUMMIES
-    for pair, bit in enumerate(UNIT_ORDER):
+    seen = {bit: 0 for bit in CODE_BITS}
+    for bit in UNIT_ORDER:
         units = [("column", bit), ("replica", bit)]
-        order += units if pair % 2 == 0 else units[::-1]
+        order += units if seen[bit] % 2 == 0 else units[::-1]
+        seen[bit] += 1
     return order + [("dummy", None)] * DUMMIES
 
 
@@ -508,7 +512,7 @@ def bank_row(top):
         y = bus_y(name)
         canvas.box(METAL3, west - 0.6, y - 0.1, replica_x + 0.2, y + 0.1)
         canvas.label(METAL3, name, west - 0.4, y)
-    return replicas[0]
+    return replicas
 
 
 # sense amplifier right of the column: NMOS on the column's VSS rail, PMOS above
@@ -524,7 +528,7 @@ def sa_contacts(canvas, x, y, width):
         canvas.cont(x, y + cy)
 
 
-def sense_amplifier(top):
+def sense_amplifier(top, replicas):
     canvas = Canvas(top)
     x, yn, yp = SA_X, SA_NMOS_Y, SA_PMOS_Y
     w1, l1 = SA_N1
@@ -591,11 +595,17 @@ def sense_amplifier(top):
     canvas.box(METAL1, p2[0] + 0.07, yp + 0.02, p2[0] + 0.23, tie_y + 0.33)
     canvas.box(METAL1, x - 0.2, tie_y - 0.03, right + 0.2, tie_y + 0.33)
 
-    # RBL: pad, riser from the bank's bus
+    # RBL: pad, and a riser from the bank's bus that passes the replica units' stacks in
+    # a gap between two of them, then turns under the column's bottom edge
     riser = gate_rbl + 0.25
     canvas.box(METAL1, gate_rbl + 0.075, SA_RBL_PAD - 0.15, gate_rbl + 0.44, SA_RBL_PAD + 0.15)
     canvas.via1(riser, SA_RBL_PAD)
-    canvas.box(METAL2, riser - 0.1, RBL_BUS[0], riser + 0.1, SA_RBL_PAD + 0.145)
+    gaps = [(a + b) / 2 for a, b in zip(replicas, replicas[1:]) if b - a >= 1.01 and (a + b) / 2 > REPLICA_X + 0.8]
+    passing = min(gaps, key=lambda x: abs(x - riser))
+    turn = -0.25
+    canvas.box(METAL2, passing - 0.1, RBL_BUS[0], passing + 0.1, turn + 0.1)
+    canvas.box(METAL2, min(passing, riser) - 0.1, turn - 0.1, max(passing, riser) + 0.1, turn + 0.1)
+    canvas.box(METAL2, riser - 0.1, turn - 0.1, riser + 0.1, SA_RBL_PAD + 0.145)
     # VDD over M3 to the replica's VDD line
     via_stack(canvas, x, tie_y + 0.15)
     canvas.box(METAL3, REPLICA_VDD_X - 0.2, tie_y + 0.05, x + 0.145, tie_y + 0.25)
@@ -628,9 +638,9 @@ def main():
     library = gdstk.Library("bacsub", unit=1e-6, precision=1e-9)
     top = library.new_cell("bacsub_slice")
     ports = column(top)
-    first_replica = bank_row(top)
-    ports["Q"] = sense_amplifier(top)
-    joins(top, first_replica)
+    replicas = bank_row(top)
+    ports["Q"] = sense_amplifier(top, replicas)
+    joins(top, replicas[0])
     labels = Canvas(top)
     for name, (x, y) in ports.items():
         labels.label(METAL1, name, x, y)
