@@ -424,3 +424,41 @@
   a scratch bench of the kept replica with the ss_cold timing of calib, the worst phase
   settled in 166 against 170 ns and the decisions did not change, because the
   inverter's own 120 fingers now hold most of RBLR's capacitance.
+
+## Slice layout
+
+- First DRC of the column: the shared RBL and RBLR contact pads (0.21 by 0.29 um) and the
+  replica's drive-gate pad were under the 0.09 um2 minimum Metal1 area (M1.d). The pads
+  were widened, and the replica's VDD line moved 10 nm so that its via keeps 0.01 um of
+  Metal1 around it.
+- Margin strip: the first slot's contacts sat 0.09 um from the first gate (Cnt.f, 0.11).
+  End-slot contacts are now placed 0.15 um from the diffusion's end, which leaves 0.11 um.
+- Wires that ended on a via (the RBLR bus on the replica's margin riser, the column's VDD
+  line on the bank rail) broke the endcap rules M3.c1, M2.c1 and V2.c1. Each such wire
+  now runs 0.05 um past its via.
+- Sense amplifier: the RBL poly contact sat 0.12 um from P1's diffusion (Cnt.e, 0.14). It
+  moved 50 nm down, and its Metal1 pad was widened in x to keep 0.21 um from the X wire.
+- The six cells with tied wordlines are interchangeable, so the extraction named their
+  latch nodes by position and a bench could not set them with .ic. Each latch node now
+  carries a label with its schematic name (xc1/q), which the extraction keeps.
+- Slice bench: a figure computed after the first analysis was lost when the next
+  analysis made a new plot ("no such variable"). Every kept vector is now made before
+  the first analysis.
+- With bacsub_cell and bacsub_mbias listed as cells, signoff judged slice_margin "on the
+  schematic" and failed it, because neither block is drawn. Including their files in the
+  deck instead failed in ngspice: a block file opens with a plain title line, and
+  bacsub_mbias's title was read as a B source. The deck now runs through
+  benches/slice_deck.py, which inlines both blocks with their titles made comments.
+- Bank interleave, first order: the pairs alternated column-first and replica-first by
+  pair index, so every pair of bit 3 was column-first and each bit's two centroids were
+  one pitch (0.88 um) apart. The order now alternates within each bit, and bits 1 to 3
+  have one centroid for both banks.
+- After that reordering the sense amplifier's RBL riser came 0.02 um from a replica
+  unit's Metal2 pad (M2.b). The riser now passes the replica stacks in a gap found from
+  the unit positions and turns under the column's bottom edge.
+- Open: the extracted C_RBL is 98.8 fF at tt against 91.3 fF estimated, mostly from the
+  bank's 29 um RBL bus. The '1' read at ss_cold reaches the trip 287 ns after RWL0
+  against 222 ns on the schematic. Two common-centroid rows of units would halve the bus.
+- Open: writing the replica as eight stacks (XRA0 to XRA7) removes the device
+  xs.xra that benches/currents.sp probes for i_rep (its line 147), so that bench stops
+  with "no such device" until the probe sums the eight stacks.
