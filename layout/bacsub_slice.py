@@ -349,8 +349,13 @@ def bus_y(name):
     return BUS_TOP - 0.1 - BUS_PITCH * BUSES.index(name)
 
 
+# where each bus is tapped, so that it ends at its last stub
+BUS_TAPS = {name: [] for name in BUSES}
+
+
 def gate_stub(canvas, x, y, bus):
     """Via from a gate pad's M1 down an M2 stub to its M3 bus."""
+    BUS_TAPS[bus].append(canvas.point(x, y)[0])
     canvas.via1(x, y)
     canvas.box(METAL2, x - 0.1, bus_y(bus) - 0.145, x + 0.1, y + 0.145)
     canvas.via2(x, bus_y(bus))
@@ -507,10 +512,10 @@ def bank_row(top):
     canvas.box(PSD, MARGIN_X - 0.3, GATE_BOTTOM - 0.55, replica_x + MARGIN_W + 0.3, GATE_TOP + 0.55)
     canvas.box(NWELL, west - 0.1, GATE_BOTTOM - 1.12, east + 0.2, GATE_TOP + 0.68)
 
-    # gate buses
+    # gate buses, each from the row's west end to its last stub
     for name in BUSES:
         y = bus_y(name)
-        canvas.box(METAL3, west - 0.6, y - 0.1, replica_x + 0.2, y + 0.1)
+        canvas.box(METAL3, west - 0.6, y - 0.1, max(BUS_TAPS[name]) + 0.15, y + 0.1)
         canvas.label(METAL3, name, west - 0.4, y)
     return replicas
 

@@ -456,9 +456,13 @@
 - After that reordering the sense amplifier's RBL riser came 0.02 um from a replica
   unit's Metal2 pad (M2.b). The riser now passes the replica stacks in a gap found from
   the unit positions and turns under the column's bottom edge.
+- Extracted '1' read at ss_cold: RBL reached the trip 287 ns after RWL0, against 222 ns
+  on the schematic, though C_RBL grew only 12%. MRG_ENB fell 40 ns later than on the
+  schematic, because its M3 bus ran the whole 37 um row (9.5 fF) while only the column's
+  margin strip at the left end uses it. Each gate bus now ends at its last tap: MRG_ENB
+  carries 2.7 fF, the slice's wiring fell from 157.5 to 136.5 fF and the read takes 261 ns.
 - Open: the extracted C_RBL is 98.8 fF at tt against 91.3 fF estimated, mostly from the
-  bank's 29 um RBL bus. The '1' read at ss_cold reaches the trip 287 ns after RWL0
-  against 222 ns on the schematic. Two common-centroid rows of units would halve the bus.
+  bank's 29 um RBL bus. Two rows of units that face one RBL bus would halve that bus.
 - Open: writing the replica as eight stacks (XRA0 to XRA7) removes the device
   xs.xra that benches/currents.sp probes for i_rep (its line 147), so that bench stops
   with "no such device" until the probe sums the eight stacks.

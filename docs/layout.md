@@ -101,7 +101,7 @@ the same, since all eight middle nodes sit at one potential.
 |---|---|
 | drc | no marker, main and extra rules of the kit's deck |
 | lvs | matched |
-| pex | 157.5 fF of wiring (bacsub_slice.wiring_fF, extracted) |
+| pex | 136.5 fF of wiring (bacsub_slice.wiring_fF, extracted) |
 | spec | slice_margin met at tt, ss_cold and ff_hot, extracted |
 | faults | slice_contact caught by lvs |
 
@@ -131,8 +131,8 @@ Extracted, from `signoff sim signoff/bacsub_slice.toml slice --corner tt,ss_cold
 
 | Corner | Trim code | Trip (mV) | '1' level (mV) | '0' level (mV) | margin_mv | RWL0 to trip, '1' read (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1 | 165.5 | 449.6 | 20.2 | 145.3 | 60 |
-| ss_cold | 0 | 170.5 | 449.9 | 12.4 | 158.1 | 287 |
+| tt | 1 | 165.5 | 449.6 | 20.2 | 145.3 | 58 |
+| ss_cold | 0 | 170.5 | 449.9 | 12.4 | 158.1 | 261 |
 | ff_hot | 4 | 160.6 | 438.4 | 33.4 | 127.2 | 24 |
 
 The limit is 40 mV. With `--schematic` the same bench gives 145.3, 157.5 and 127.2 mV,
@@ -150,7 +150,7 @@ current, so the levels do not depend on it.
 | C_RBL, ss_cold and ff_hot | 97.8 and 99.8 fF | 90.4 and 92.1 fF | docs/currents.md |
 | Slice wiring on RBL | 11.4 fF | 2.9 fF | c_bitline_slice in macro/wires.sp (8/128 of 46 fF) |
 | Slice wiring on RBLR | 11.0 fF | 2.9 fF | the same share of c_bitline in macro/bacsub_column.sp |
-| All wiring of the slice | 157.5 fF | none | |
+| All wiring of the slice | 136.5 fF | none | |
 
 C_RBL is the c_rbl_ff figure of the slice bench: the imaginary part of the holding
 source's current over 2 pi f at 100 MHz, the larger of RBL at VSS and at the trip, with
@@ -163,5 +163,10 @@ bacsub_slice`; the total is the pex check's bacsub_slice.wiring_fF.
 The drawn RBL carries 7.5 fF more than the estimate. Most of it is the bank's RBL bus,
 29 um of Metal2 from the column's margin strip to the last column unit, and the contact
 heads that each 0.15 um unit needs for its contacts. The column's own run over the eight
-cells is 19.3 um, against the 14.4 um that the estimate's cell pitch of 1.8 um gives. In the '1' read at ss_cold RBL reaches the trip 287 ns after RWL0 against
-222 ns on the schematic in the same bench.
+cells is 19.3 um, against the 14.4 um that the estimate's cell pitch of 1.8 um gives.
+
+In the '1' read at ss_cold RBL reaches the trip 261 ns after RWL0, against 222 ns on the
+schematic in the same bench. The larger C_RBL accounts for about 26 ns and the trimmed
+code (0 against 1, one LSB less) for about 10 ns. Each gate bus ends at its last tap:
+when every bus ran the whole row, MRG_ENB alone carried 9.5 fF of wire, the bench's
+buffer turned the margin switch on 40 ns later, and the same read took 287 ns.
