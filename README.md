@@ -34,7 +34,8 @@ SystemVerilog synthesized to sg13g2_stdcell and simulated as the stdcells' trans
 
 The critical column (bit 0) is built on bacsub_slice: eight cells of the column, eight
 replica stacks, the column's and the replica's banks and the column's sense amplifier.
-That slice is the core that will be drawn and extracted.
+That slice is drawn by layout/bacsub_slice.py, DRC clean and LVS matched, and judged
+alone, extracted, in signoff/bacsub_slice.toml; docs/layout.md describes it.
 
 ## Results
 
@@ -82,7 +83,8 @@ failed stands in signoff/pending with its reason.
 | Command | What it does |
 |---|---|
 | `make` | The main job: synthesizes the logic, then simulates the whole reduced macro at tt, 0.45 V, 27 C from reset (calibrate, write rows 0 and 127, read them back) and prints bit errors, code, cycles and access time. It takes about 5 minutes and stops with a message if the kit or a tool is missing. |
-| `make test` | The tests: pytest on the measurement scripts and the logic, then `signoff run signoff/bacsub.toml` (every bench at every corner of its rows, the currents table at every corner and both supply ends among them). This is what CI runs (`.ci/run`). In the last full run the rows took 33 minutes on 8 cores, with other jobs on the machine, and the planted fault's macro run came after them. |
+| `make test` | The tests: pytest on the measurement scripts and the logic, then `make layout` and `signoff run` on every configuration in signoff/: signoff/bacsub.toml (every bench at every corner of its rows, the currents table at every corner and both supply ends among them) and signoff/bacsub_slice.toml (the drawn slice, under a minute). This is what CI runs (`.ci/run`). In the last full run the rows took 33 minutes on 8 cores, with other jobs on the machine, and the planted fault's macro run came after them. |
+| `make layout` | Draws the slice into build/layout/bacsub_slice.gds; `make layout-png` redraws docs/slice_layout.png. |
 | `make currents` | The currents table alone, at every corner and both supply ends. |
 | `make tables` | Regenerates the 0.45 V device tables in tables/ and docs/id_vs_l.png (needs matplotlib). |
 
@@ -151,5 +153,5 @@ docs/failures.md.
 ## Not built yet
 
 The real-number SystemVerilog model, the logic's self-checking bench, reset test and
-OpenROAD flow, the drawn and extracted slice, and the datasheet come next. Every row,
+OpenROAD flow, the extracted slice in the macro's benches, and the datasheet come next. Every row,
 cell and fault not built or not met stands in signoff/pending, which CI prints.
