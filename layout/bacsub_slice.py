@@ -23,6 +23,7 @@ CODE_BITS = {0: 1, 1: 2, 2: 4, 3: 8}
 # interleaved order of the units' bits, centred on bit 0; each entry is a column and a replica unit
 UNIT_ORDER = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
 DUMMIES = 2
+assert all(UNIT_ORDER.count(bit) == count for bit, count in CODE_BITS.items())
 
 # layers
 ACTIV = (1, 0)
@@ -39,8 +40,6 @@ METAL3 = (30, 0)
 # rules used below (SG13G2 layout rules)
 CONT_SIZE = 0.16
 VIA_SIZE = 0.19
-GATE_TO_CONT = 0.11
-ACTIV_ENCLOSES_CONT = 0.07
 POLY_ENDCAP = 0.18
 POLY_SPACE = 0.18
 
@@ -263,7 +262,7 @@ def bit_cell(canvas, tied):
         canvas.box(METAL2, x - 0.1, 0, x + 0.1, h)
 
     # read stack and its bitline
-    drive, access = read_strip(canvas, READ_X)
+    _, access = read_strip(canvas, READ_X)
     bitline_contact(canvas, READ_X)
     canvas.box(METAL1, access[0] - 0.085, access[1] - 0.21, access[0] + 0.175, access[1] + 0.14)
     if tied:
@@ -340,6 +339,7 @@ MARGIN_W, MARGIN_L, _ = MARGIN_DEVICE
 assert MARGIN_SWITCH[:2] == (MARGIN_W, MARGIN_L), "the margin device and switch share one strip"
 MARGIN_SLOTS = ["VDD", "MS", "VDD", "MS", "RBL", "MS", "VDD"]
 MARGIN_GATES = ["M", "M", "M", "S", "S", "M"]
+assert (MARGIN_GATES.count("M"), MARGIN_GATES.count("S")) == (MARGIN_DEVICE[2], MARGIN_SWITCH[2])
 MARGIN_HEIGHT = 2 * END_SLOT + 5 * MID_SLOT + 6 * MARGIN_L
 MARGIN_X = UNIT_X - 0.72 - MARGIN_W - 0.9
 MARGIN_Y = GATE_TOP + 0.3 - MARGIN_HEIGHT
