@@ -466,3 +466,9 @@
 - Open: writing the replica as eight stacks (XRA0 to XRA7) removes the device
   xs.xra that benches/currents.sp probes for i_rep (its line 147), so that bench stops
   with "no such device" until the probe sums the eight stacks.
+- Open: in a scratch copy of signoff/bacsub.toml with the slice's layout key, the margin
+  bench stopped at ff_hot on ".ic syntax error". signoff renames a probe into an
+  extracted cell (xs.xc0.q to xs.xc0_q) only where the deck instantiates that cell
+  itself, and benches reach the slice through xcol0 in macro/bacsub_column.sp, so
+  v(xcol0.xs.xc0.q) names no node. access, calib, currents, margin and row_data probe the
+  slice that way.
