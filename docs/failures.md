@@ -442,3 +442,51 @@
   choice between code 0 and 1 is arbitrary there. Both leave RBL within one LSB of
   balance. No fix in the circuit; the row stays at ff_hot and fs_hot, where leakage
   sets the code.
+
+## Slice layout
+
+- First DRC of the column: the shared RBL and RBLR contact pads (0.21 by 0.29 um) and the
+  replica's drive-gate pad were under the 0.09 um2 minimum Metal1 area (M1.d). The pads
+  were widened, and the replica's VDD line moved 10 nm so that its via keeps 0.01 um of
+  Metal1 around it.
+- Margin strip: the first slot's contacts sat 0.09 um from the first gate (Cnt.f, 0.11).
+  End-slot contacts are now placed 0.15 um from the diffusion's end, which leaves 0.11 um.
+- Wires that ended on a via (the RBLR bus on the replica's margin riser, the column's VDD
+  line on the bank rail) broke the endcap rules M3.c1, M2.c1 and V2.c1. Each such wire
+  now runs 0.05 um past its via.
+- Sense amplifier: the RBL poly contact sat 0.12 um from P1's diffusion (Cnt.e, 0.14). It
+  moved 50 nm down, and its Metal1 pad was widened in x to keep 0.21 um from the X wire.
+- The six cells with tied wordlines are interchangeable, so the extraction named their
+  latch nodes by position and a bench could not set them with .ic. Each latch node now
+  carries a label with its schematic name (xc1/q), which the extraction keeps.
+- Slice bench: a figure computed after the first analysis was lost when the next
+  analysis made a new plot ("no such variable"). Every kept vector is now made before
+  the first analysis.
+- With bacsub_cell and bacsub_mbias listed as cells, signoff judged slice_margin "on the
+  schematic" and failed it, because neither block is drawn. Including their files in the
+  deck instead failed in ngspice: a block file opens with a plain title line, and
+  bacsub_mbias's title was read as a B source. The deck now runs through
+  benches/slice_deck.py, which inlines both blocks with their titles made comments.
+- Bank interleave, first order: the pairs alternated column-first and replica-first by
+  pair index, so every pair of bit 3 was column-first and each bit's two centroids were
+  one pitch (0.88 um) apart. The order now alternates within each bit, and bits 1 to 3
+  have one centroid for both banks.
+- After that reordering the sense amplifier's RBL riser came 0.02 um from a replica
+  unit's Metal2 pad (M2.b). The riser now passes the replica stacks in a gap found from
+  the unit positions and turns under the column's bottom edge.
+- Extracted '1' read at ss_cold: RBL reached the trip 287 ns after RWL0, against 222 ns
+  on the schematic, though C_RBL grew only 12%. MRG_ENB fell 40 ns later than on the
+  schematic, because its M3 bus ran the whole 37 um row (9.5 fF) while only the column's
+  margin strip at the left end uses it. Each gate bus now ends at its last tap: MRG_ENB
+  carries 2.7 fF, the slice's wiring fell from 157.5 to 136.5 fF and the read takes 261 ns.
+- Open: the extracted C_RBL is 98.8 fF at tt against 91.3 fF estimated, mostly from the
+  bank's 29 um RBL bus. Two rows of units that face one RBL bus would halve that bus.
+- Open: writing the replica as eight stacks (XRA0 to XRA7) removes the device
+  xs.xra that benches/currents.sp probes for i_rep (its line 147), so that bench stops
+  with "no such device" until the probe sums the eight stacks.
+- Open: in a scratch copy of signoff/bacsub.toml with the slice's layout key, the margin
+  bench stopped at ff_hot on ".ic syntax error". signoff renames a probe into an
+  extracted cell (xs.xc0.q to xs.xc0_q) only where the deck instantiates that cell
+  itself, and benches reach the slice through xcol0 in macro/bacsub_column.sp, so
+  v(xcol0.xs.xc0.q) names no node. access, calib, currents, margin and row_data probe the
+  slice that way.
