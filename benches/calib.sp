@@ -80,7 +80,7 @@ RFC2 force_c2 cmpbr2 1e15
 RFC3 force_c3 cmpbr3 1e15
 
 * every cell of the critical column stores 0
-.ic v(xcol0.xs.xc0.q)=0 v(xcol0.xs.xc0.qb)={vdd} v(xcol0.xs.xc7.q)=0 v(xcol0.xs.xc7.qb)={vdd}
+.ic v(xcol0.xs.xc0_q)=0 v(xcol0.xs.xc0_qb)={vdd} v(xcol0.xs.xc7_q)=0 v(xcol0.xs.xc7_qb)={vdd}
 + v(xcol0.xcl.q)=0 v(xcol0.xcl.qb)={vdd}
 
 .control

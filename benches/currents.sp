@@ -33,9 +33,9 @@ XBCMPBR3 cmpbr3 rep_code_src vdd 0 sg13g2_buf_1
 XBMRG mrg_enb mrg_enb_src vdd 0 sg13g2_buf_1
 XBAZ az az_src vdd 0 sg13g2_buf_1
 
-* critical column, ordinary column, replica, margin bias
-XCOLC wwl0 rwl0 wwl127 rwl127 d cmpb0 cmpb1 cmpb2 cmpb3
-+ cmpbr0 cmpbr1 cmpbr2 cmpbr3 mrg_enb mbias qc rblr vdd 0 bacsub_column_critical
+* one column, replica, margin bias; the critical column's slice holds the same cells,
+* bank and sense amplifier, and the extraction adds capacitance only, so its currents
+* are the column's
 XCOL wwl0 rwl0 wwl127 rwl127 d cmpb0 cmpb1 cmpb2 cmpb3 mrg_enb mbias qo vdd 0 bacsub_column
 XREP rblr az rep_q vdd 0 bacsub_replica
 XMB mbias vdd vdd 0 bacsub_mbias
@@ -43,9 +43,7 @@ CMBIAS mbias 0 {c_wordline}
 
 * bitline forcing, 1 mOhm forces and 1e15 Ohm releases
 VFORCE_RBL force_rbl 0 dc 0 ac 1
-RFORCE_RBL force_rbl xcolc.rbl 1e15
-VFORCE_RBLO force_rblo 0 0
-RFORCE_RBLO force_rblo xcol.rbl 1e15
+RFORCE_RBL force_rbl xcol.rbl 1e15
 VFORCE_RBLR force_rblr 0 0
 RFORCE_RBLR force_rblr rblr 1e15
 
@@ -54,26 +52,8 @@ VROW0_Q row0_q 0 0
 VROW0_QB row0_qb 0 {vdd}
 VOTHER_Q other_q 0 0
 VOTHER_QB other_qb 0 {vdd}
-RC0Q row0_q xcolc.xs.xc0.q 1e-3
-RC0QB row0_qb xcolc.xs.xc0.qb 1e-3
 RO0Q row0_q xcol.xc0.q 1e-3
 RO0QB row0_qb xcol.xc0.qb 1e-3
-RC1Q other_q xcolc.xs.xc1.q 1e-3
-RC1QB other_qb xcolc.xs.xc1.qb 1e-3
-RC2Q other_q xcolc.xs.xc2.q 1e-3
-RC2QB other_qb xcolc.xs.xc2.qb 1e-3
-RC3Q other_q xcolc.xs.xc3.q 1e-3
-RC3QB other_qb xcolc.xs.xc3.qb 1e-3
-RC4Q other_q xcolc.xs.xc4.q 1e-3
-RC4QB other_qb xcolc.xs.xc4.qb 1e-3
-RC5Q other_q xcolc.xs.xc5.q 1e-3
-RC5QB other_qb xcolc.xs.xc5.qb 1e-3
-RC6Q other_q xcolc.xs.xc6.q 1e-3
-RC6QB other_qb xcolc.xs.xc6.qb 1e-3
-RC7Q other_q xcolc.xs.xc7.q 1e-3
-RC7QB other_qb xcolc.xs.xc7.qb 1e-3
-RCLQ other_q xcolc.xcl.q 1e-3
-RCLQB other_qb xcolc.xcl.qb 1e-3
 RO127Q other_q xcol.xc127.q 1e-3
 RO127QB other_qb xcol.xc127.qb 1e-3
 ROLQ other_q xcol.xcl.q 1e-3
@@ -89,23 +69,19 @@ set supply = $&supply
 * find the trip of the column SA
 alter rforce_rbl = 1e-3
 dc vforce_rbl 0 $supply 0.5m
-meas dc trip when v(xcolc.xs.xs)=v(xcolc.rbl)
+meas dc trip when v(xcol.xs)=v(xcol.rbl)
 set trip = $&trip
 
 * hold every bitline at the trip
 alter vforce_rbl dc = $trip
-alter vforce_rblo = $trip
 alter vforce_rblr = $trip
-alter rforce_rblo = 1e-3
 alter rforce_rblr = 1e-3
 
 * read a 0 on row 0
 alter vrwl0 = $supply
 op
-let x = @n.xcolc.xs.xc0.xread_access.nsg13_lv_nmos[ids]
-set i_cell = $&x
 let x = @n.xcol.xc0.xread_access.nsg13_lv_nmos[ids]
-set i_cell_ordinary = $&x
+set i_cell = $&x
 let x = -i(vforce_rbl)
 set i_force_read = $&x
 alter vrwl0 = 0
@@ -117,7 +93,7 @@ set i_mbias = $&x
 * margin alone, codes off
 alter vmrg = 0
 op
-let x = abs(@n.xcolc.xs.xbc.xs1.nsg13_lv_pmos[ids])
+let x = abs(@n.xcol.xb.xs1.nsg13_lv_pmos[ids])
 set i_mrg = $&x
 let x = i(vforce_rbl)
 set i_force_mrg = $&x
@@ -126,25 +102,17 @@ alter vmrg = $supply
 * one code unit
 alter vcmpb0 = 0
 op
-let x = abs(@n.xcolc.xs.xbc.xu0.nsg13_lv_pmos[ids])
+let x = abs(@n.xcol.xb.xu0.nsg13_lv_pmos[ids])
 set lsb = $&x
 alter vcmpb0 = $supply
 
 * leakage, every other row storing 0
 op
-let x = @n.xcolc.xs.xc1.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc2.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc3.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc4.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc5.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc6.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc7.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xcl.xread_access.nsg13_lv_nmos[ids]
-set i_leak_max = $&x
 let x = @n.xcol.xc127.xread_access.nsg13_lv_nmos[ids]
 + + @n.xcol.xcl.xread_access.nsg13_lv_nmos[ids]
-set i_leak_ordinary = $&x
-let x = @n.xrep.xra.nsg13_lv_nmos[ids] + @n.xcolc.xs.xra.nsg13_lv_nmos[ids]
+set i_leak_max = $&x
+* the replica's 119 stacks and the slice's 8, all at the same bias
+let x = @n.xrep.xra.nsg13_lv_nmos[ids]*127/119
 set i_rep = $&x
 let x = -i(vforce_rbl)
 set i_force_leak = $&x
@@ -152,14 +120,8 @@ set i_force_leak = $&x
 * same leakage with RBL at VDD
 alter vforce_rbl dc = $supply
 op
-let x = @n.xcolc.xs.xc1.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc2.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc3.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc4.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc5.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc6.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc7.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xcl.xread_access.nsg13_lv_nmos[ids]
+let x = @n.xcol.xc127.xread_access.nsg13_lv_nmos[ids]
++ + @n.xcol.xcl.xread_access.nsg13_lv_nmos[ids]
 set i_leak_max_vdd = $&x
 alter vforce_rbl dc = $trip
 
@@ -167,14 +129,8 @@ alter vforce_rbl dc = $trip
 alter vother_q = $supply
 alter vother_qb = 0
 op
-let x = @n.xcolc.xs.xc1.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc2.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc3.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc4.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc5.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc6.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xs.xc7.xread_access.nsg13_lv_nmos[ids]
-+ + @n.xcolc.xcl.xread_access.nsg13_lv_nmos[ids]
+let x = @n.xcol.xc127.xread_access.nsg13_lv_nmos[ids]
++ + @n.xcol.xcl.xread_access.nsg13_lv_nmos[ids]
 set i_leak_min = $&x
 alter vother_q = 0
 alter vother_qb = $supply
@@ -211,8 +167,6 @@ let cell_to_margin = $i_cell/$i_mrg
 let i_rep_na = 1e9*$i_rep
 let i_mbias_na = 1e9*$i_mbias
 let i_leak_max_vdd_na = 1e9*$i_leak_max_vdd
-let i_cell_ordinary_na = 1e9*$i_cell_ordinary
-let i_leak_ordinary_na = 1e9*$i_leak_ordinary
 echo "trip_mv = $&trip_mv"
 echo "i_cell_na = $&i_cell_na"
 echo "i_mrg_na = $&i_mrg_na"
@@ -224,7 +178,5 @@ echo "cell_to_margin = $&cell_to_margin"
 echo "i_leak_max_vdd_na = $&i_leak_max_vdd_na"
 echo "i_rep_na = $&i_rep_na"
 echo "i_mbias_na = $&i_mbias_na"
-echo "i_cell_ordinary_na = $&i_cell_ordinary_na"
-echo "i_leak_ordinary_na = $&i_leak_ordinary_na"
 .endc
 .end

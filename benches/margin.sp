@@ -59,15 +59,15 @@ CRWL1 rwl127 0 {c_wordline+15*0.6f}
 VF force 0 {vforce}
 RF force xcol0.rbl {rforce}
 
-.ic v(xcol0.xs.xc0.q)={bit0*vdd} v(xcol0.xs.xc0.qb)={(1-bit0)*vdd}
-+ v(xcol0.xs.xc7.q)={bit127*vdd} v(xcol0.xs.xc7.qb)={(1-bit127)*vdd}
+.ic v(xcol0.xs.xc0_q)={bit0*vdd} v(xcol0.xs.xc0_qb)={(1-bit0)*vdd}
++ v(xcol0.xs.xc7_q)={bit127*vdd} v(xcol0.xs.xc7_qb)={(1-bit127)*vdd}
 + v(xcol0.xcl.q)={bit_other*vdd} v(xcol0.xcl.qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc1.q)={bit_other*vdd} v(xcol0.xs.xc1.qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc2.q)={bit_other*vdd} v(xcol0.xs.xc2.qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc3.q)={bit_other*vdd} v(xcol0.xs.xc3.qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc4.q)={bit_other*vdd} v(xcol0.xs.xc4.qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc5.q)={bit_other*vdd} v(xcol0.xs.xc5.qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc6.q)={bit_other*vdd} v(xcol0.xs.xc6.qb)={(1-bit_other)*vdd}
++ v(xcol0.xs.xc1_q)={bit_other*vdd} v(xcol0.xs.xc1_qb)={(1-bit_other)*vdd}
++ v(xcol0.xs.xc2_q)={bit_other*vdd} v(xcol0.xs.xc2_qb)={(1-bit_other)*vdd}
++ v(xcol0.xs.xc3_q)={bit_other*vdd} v(xcol0.xs.xc3_qb)={(1-bit_other)*vdd}
++ v(xcol0.xs.xc4_q)={bit_other*vdd} v(xcol0.xs.xc4_qb)={(1-bit_other)*vdd}
++ v(xcol0.xs.xc5_q)={bit_other*vdd} v(xcol0.xs.xc5_qb)={(1-bit_other)*vdd}
++ v(xcol0.xs.xc6_q)={bit_other*vdd} v(xcol0.xs.xc6_qb)={(1-bit_other)*vdd}
 
 .control
 set num_threads=1

@@ -2,8 +2,8 @@
 * needs XROW and the parameters row0_even, row0_odd, row127_even, row127_odd, lump_even
 * and lump_odd; the slice's six unselected cells hold the lumped rows' data
 .ic
-+ v(xrow.xcol0.xs.xc0.q)={row0_even*vdd} v(xrow.xcol0.xs.xc0.qb)={(1-row0_even)*vdd}
-+ v(xrow.xcol0.xs.xc7.q)={row127_even*vdd} v(xrow.xcol0.xs.xc7.qb)={(1-row127_even)*vdd}
++ v(xrow.xcol0.xs.xc0_q)={row0_even*vdd} v(xrow.xcol0.xs.xc0_qb)={(1-row0_even)*vdd}
++ v(xrow.xcol0.xs.xc7_q)={row127_even*vdd} v(xrow.xcol0.xs.xc7_qb)={(1-row127_even)*vdd}
 + v(xrow.xcol0.xcl.q)={lump_even*vdd} v(xrow.xcol0.xcl.qb)={(1-lump_even)*vdd}
 + v(xrow.xcol1.xc0.q)={row0_odd*vdd} v(xrow.xcol1.xc0.qb)={(1-row0_odd)*vdd}
 + v(xrow.xcol1.xc127.q)={row127_odd*vdd} v(xrow.xcol1.xc127.qb)={(1-row127_odd)*vdd}
@@ -50,9 +50,9 @@
 + v(xrow.xcol15.xc0.q)={row0_odd*vdd} v(xrow.xcol15.xc0.qb)={(1-row0_odd)*vdd}
 + v(xrow.xcol15.xc127.q)={row127_odd*vdd} v(xrow.xcol15.xc127.qb)={(1-row127_odd)*vdd}
 + v(xrow.xcol15.xcl.q)={lump_odd*vdd} v(xrow.xcol15.xcl.qb)={(1-lump_odd)*vdd}
-+ v(xrow.xcol0.xs.xc1.q)={lump_even*vdd} v(xrow.xcol0.xs.xc1.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol0.xs.xc2.q)={lump_even*vdd} v(xrow.xcol0.xs.xc2.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol0.xs.xc3.q)={lump_even*vdd} v(xrow.xcol0.xs.xc3.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol0.xs.xc4.q)={lump_even*vdd} v(xrow.xcol0.xs.xc4.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol0.xs.xc5.q)={lump_even*vdd} v(xrow.xcol0.xs.xc5.qb)={(1-lump_even)*vdd}
-+ v(xrow.xcol0.xs.xc6.q)={lump_even*vdd} v(xrow.xcol0.xs.xc6.qb)={(1-lump_even)*vdd}
++ v(xrow.xcol0.xs.xc1_q)={lump_even*vdd} v(xrow.xcol0.xs.xc1_qb)={(1-lump_even)*vdd}
++ v(xrow.xcol0.xs.xc2_q)={lump_even*vdd} v(xrow.xcol0.xs.xc2_qb)={(1-lump_even)*vdd}
++ v(xrow.xcol0.xs.xc3_q)={lump_even*vdd} v(xrow.xcol0.xs.xc3_qb)={(1-lump_even)*vdd}
++ v(xrow.xcol0.xs.xc4_q)={lump_even*vdd} v(xrow.xcol0.xs.xc4_qb)={(1-lump_even)*vdd}
++ v(xrow.xcol0.xs.xc5_q)={lump_even*vdd} v(xrow.xcol0.xs.xc5_qb)={(1-lump_even)*vdd}
++ v(xrow.xcol0.xs.xc6_q)={lump_even*vdd} v(xrow.xcol0.xs.xc6_qb)={(1-lump_even)*vdd}

@@ -23,9 +23,9 @@ XS WWL0 RWL0 WWL127 RWL127 WBL WBLB RBL Q RBLR CMPB0 CMPB1 CMPB2 CMPB3
 + CMPBR0 CMPBR1 CMPBR2 CMPBR3 MRG_ENB MBIAS VDD VSS bacsub_slice
 XCL VSS VSS WBL WBLB RBL VDD VSS bacsub_cell n=120
 
-* wire loads; the slice has none of its own until it is drawn
-CRBL RBL VSS {c_bitline}
-CWBL WBL VSS {c_bitline}
-CWBLB WBLB VSS {c_bitline}
-CRBLR RBLR VSS {c_bitline}
+* wire loads; the drawn slice's extraction carries its own share of each bitline
+CRBL RBL VSS {c_bitline - c_bitline_slice}
+CWBL WBL VSS {c_bitline - c_bitline_slice}
+CWBLB WBLB VSS {c_bitline - c_bitline_slice}
+CRBLR RBLR VSS {c_bitline - c_bitline_slice}
 .ends

@@ -8,9 +8,11 @@ because that is the level where the read is decided.
 
 ## Currents bench
 
-benches/currents.sp is a DC and AC deck on the blocks themselves: the critical column
-(bacsub_column_critical, built on the slice), one ordinary bacsub_column, bacsub_replica
-and bacsub_mbias, as they are connected in the row. Wordlines and bank lines come from
+benches/currents.sp is a DC and AC deck on the blocks themselves: one bacsub_column,
+bacsub_replica and bacsub_mbias, as they are connected in the row. The critical column's
+slice holds the same cell, bank and sense amplifier, and its extraction adds
+capacitance only, so its currents are the column's; the extracted C_RBL of the critical
+column is printed by the slice bench (docs/layout.md). Wordlines and bank lines come from
 bench sources through sg13g2_buf_1. RBL is held by a bench resistor to a DC source
 that is switched between 1 mOhm (held) and 1e15 Ohm (released). The latch nodes of
 every cell are held the same way, so the stored data are fixed in every operating point.
@@ -25,12 +27,11 @@ every cell are held the same way, so the stored data are fixed in every operatin
 | c_rbl_ff | imaginary part of the holding source's current over 2 pi f at 100 MHz, the larger of RBL at VSS and at the trip |
 | cell_to_margin | i_cell_na / i_mrg_na |
 | i_leak_max_vdd_na | i_leak_max_na with RBL at VDD, the bias of the device tables |
-| i_rep_na | the replica's 127 stacks (119 in bacsub_replica, 8 in the slice) at the trip |
+| i_rep_na | the replica's 127 stacks at the trip: bacsub_replica's 119, scaled by 127/119 for the slice's 8 at the same bias |
 | i_mbias_na | current of the four always-on stacks in bacsub_mbias |
 
-The deck also prints i_cell_ordinary_na and i_leak_ordinary_na for the ordinary
-column. They equal the critical column's figures at every corner, so the lumped cell and
-the slice give the same currents.
+Before the slice was drawn, the deck also measured the critical column on the
+schematic slice, and its figures equalled the ordinary column's at every corner.
 
 `signoff run signoff/bacsub.toml` runs it at every corner and at both supply ends (0.45
 and 0.55 V), because the project's own row cell_to_margin (I_cell / I_mrg at least 3)
