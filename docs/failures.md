@@ -256,8 +256,23 @@
   three-stage switch driver, 169 ns, and with the column's new first stage 106 ns at
   ss_cold, 30.2 ns at sf_cold, 16.1 ns at fs_hot and 9.7 ns at ff_hot (calib, signoff
   sim). Details under "Replica auto-zero".
-- compensation_bank at fs_hot: no attempt aimed at it yet. The read path's changes moved
-  it from -0.34 to 1.26 LSB to -0.07 to 1.54 LSB over 20 seeds.
+- compensation_bank (margin.bank_residual_lsb, 20 seeds at ff_hot and fs_hot). Before
+  the attempts: 0.26 to 1.59 LSB at ff_hot (3 outside) and 0.07 to 1.54 LSB at fs_hot
+  (13 outside). Each attempt was run with `signoff sim -j 2 signoff/bacsub.toml margin
+  --corner ff_hot --samples 20 --out build/signoff/aN_ff` and the same with fs_hot
+  (aN_fs). The causes are under "Compensation bank residual".
+  1. The replica's auto-zero PMOS switch from 9 to 22 um, which moves the decision point
+     from 4 nA above the replica's leakage to 2 nA below it. ff_hot 0.26 to 0.65 LSB
+     (met), fs_hot -0.77 to 1.54 LSB (6 outside).
+  2. Code units from 0.15/10 um to 0.15/7.2 um (LSB 33 to 46 nA at ff_hot, 9.3 to
+     12.8 nA at fs_hot), so that the leakage sits mid-step (2.6 and 3.5 LSB), and the
+     switch at 18 um, which puts the flip at the leakage. ff_hot 0.25 to 0.64 LSB (met),
+     fs_hot -0.61 to 1.49 LSB (2 outside). In one outside seed the replica's m = 4 unit
+     was 4 nA weaker than the column's, in the other the replica leaked 3.7 nA less
+     and its bank gave 3.7 nA more.
+  3. Code units of 0.3/7.5 um with the 18 um switch: LSB 79 nA at ff_hot and 29 nA at
+     fs_hot, 1.5 LSB of leakage at both, code 2. ff_hot 0.43 to 0.61 LSB and fs_hot
+     0.40 to 0.60 LSB: met. This design is kept.
 - patterns runs that give no figure (ngspice stop): the solver settings above are
   attempts at the simulation, not at the limit. With the custom periphery, patterns at
   fs_hot 0.45 V stopped at 8.13 us, 126 ns after a falling CLK edge (signoff sim), where
@@ -424,3 +439,45 @@
   a scratch bench of the kept replica with the ss_cold timing of calib, the worst phase
   settled in 166 against 170 ns and the decisions did not change, because the
   inverter's own 120 fingers now hold most of RBLR's capacitance.
+
+## Compensation bank residual
+
+- The residual stays between 0 and 1 LSB exactly when the replica and the column need
+  the same code, that is when the column's leakage over its LSB and the replica's
+  (with its decision offset) fall in the same step. The split below comes from the
+  margin deck's own samples, rerun with both bitlines held at the column SA's trip.
+- Before the changes the column needed 3.60 LSB at ff_hot and 4.81 LSB at fs_hot
+  (120.3 and 44.7 nA of leakage, LSB 33.4 and 9.3 nA). The replica flipped only 4.2 nA
+  (ff_hot) and 4.6 nA (fs_hot) above its leakage. The auto-zero switches left -0.4 mV
+  on RBLR at release, and the sense inverter's Miller load makes RBLR about 5 pF in the
+  evaluation (1.26 mV in 465 ns on 13.8 nA at ff_hot), so the 2 fC needed 4 nA over
+  the evaluation. At fs_hot that is half an LSB, and even the nominal replica chose
+  code 6 where the column needed 5 (1.19 LSB).
+- Over seeds the replica's and the column's leakage differed by up to 10.6 nA at ff_hot
+  (125.4 against 114.8 nA) and the two banks by up to 8 nA at the trimmed code. The
+  kit draws one width and one length for a device with m, so an m = 4 unit of 0.15 um
+  carries the whole 4 nm width error (2.7%). At fs_hot each term was 2 to 4 nA against
+  the 9.3 nA LSB. The column's trip against the replica's auto-zero level (160.6
+  against 161.5 mV at ff_hot) moved the currents by less than 1 nA.
+- The unit width sets the ratio of the two corners: at 0.15 um the narrow PMOS gives a
+  quarter less current at fs_hot, relative to ff_hot, than at 0.3 um (LSB 9.3 against
+  33.4 nA at 0.15/10 um, 21.9 against 59.8 nA at 0.3/10 um). Only with the wider unit
+  can one LSB place both corners mid-step. 0.2/9.6 um put fs_hot at 3.09 LSB.
+- With the kept units the trimmed code is 2 at ff_hot and fs_hot, and 0 or 1 at the
+  cold corners and tt, where the leakage is a small part of an LSB (2.1 nA against
+  33 nA at tt). The decision point moves with the corner, and at tt the replica now
+  flips at code 0 with 2.1 nA of leakage left, which the 277 nA margin current covers.
+- The other rows with the kept units and the 18 um switch (signoff sim, schematic):
+  sense_margin_0 at ff_hot 119.5 mV and sense_margin_1 270.9 mV worst of 20 seeds,
+  read_mismatch_ss_cold 308 to 484 ns (293 to 477 ns before, codes 0 and 1 in place of
+  0 to 5), cell_to_margin 3.34 to 3.84 at both supply ends. calib gives cycles 2 to 4
+  and codes 0 to 2 at tt, ss_cold, sf_cold and fs_hot, with az_settle_ns 30.2, 139.6,
+  29.9 and 16.3 (106 ns at ss_cold before, from the wider switch's load). CMPB3 takes
+  42 ns on and 51 ns off at ss_cold on 16 of the larger banks (linedrv).
+- calib at ff_hot with the kept design stopped with "timestep too small" at a clock
+  edge of the second search (17.5 us, xbclk.net1). The 9 um switch stopped at 19.0 us
+  and 0.3/7.6 um units at 4.0 us, while the design before the attempts runs through.
+  The same deck with the step capped at 5 ns in place of 10 ns finished: cycles 4 and
+  code 2 in both searches, code_static 2, az_settle_ns 9.7. Open: calib needs the 5 ns
+  cap at ff_hot, as the other stops in "Simulation time and stops".
+
