@@ -1,11 +1,16 @@
 bacsub_cmp
 .subckt bacsub_cmp CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS RBL VDD VSS
 * code units, binary weighted copies of one weak long-L PMOS
-* LSB 33 nA at ff_hot near the SA trip, so 122 nA of replica leakage settles at code 4
-XU0 RBL CMPB0 VDD VDD sg13_lv_pmos w=0.15u l=10u m=1
-XU1 RBL CMPB1 VDD VDD sg13_lv_pmos w=0.15u l=10u m=2
-XU2 RBL CMPB2 VDD VDD sg13_lv_pmos w=0.15u l=10u m=4
-XU3 RBL CMPB3 VDD VDD sg13_lv_pmos w=0.15u l=10u m=8
+* The trim holds only while replica and column need the same code, so the leakage must
+* sit mid-step at ff_hot and fs_hot alike. At W = 0.15 um the narrow PMOS loses a quarter
+* of its fs_hot current against ff_hot, which put fs_hot at 4.8 LSB and ff_hot at 3.6.
+* 0.3/7.5 um gives 79 nA at ff_hot and 29 nA at fs_hot near the SA trip, 1.5 LSB of
+* leakage at both (code 2), and the 2 to 4 nA of replica-to-column mismatch stays
+* within a tenth of an LSB
+XU0 RBL CMPB0 VDD VDD sg13_lv_pmos w=0.3u l=7.5u m=1
+XU1 RBL CMPB1 VDD VDD sg13_lv_pmos w=0.3u l=7.5u m=2
+XU2 RBL CMPB2 VDD VDD sg13_lv_pmos w=0.3u l=7.5u m=4
+XU3 RBL CMPB3 VDD VDD sg13_lv_pmos w=0.3u l=7.5u m=8
 
 * margin current, 4 of the 56 units of the mbias diode
 XM1 MS MBIAS VDD VDD sg13_lv_pmos w=1u l=0.5u m=4

@@ -17,10 +17,14 @@ XN1 X RBLR VSS VSS sg13_lv_nmos w={2*first_wn} l={first_ln} ng=2 m=60
 * auto-zero switch
 * L = 0.5 um is the drive peak cold for both types; at the trip the NMOS has only 0.27 V
 * of gate drive, so 8 um keeps X and RBLR together within the first 50 ns at ss_cold.
-* The PMOS is 1 um wider so its charge cancels the NMOS's at release to about -1 mV,
-* the sign that errs toward a later flip
+* The PMOS is wider than the NMOS so that the net charge both leave on RBLR at release
+* sets the decision point. The sense inverter's Miller load makes RBLR about 5 pF during
+* the evaluation, so each fC left on it is 2 nA of code current. At 9 um the switches
+* left -0.4 mV and the replica flipped 4 nA above its leakage. Each um adds about
+* 0.48 nA toward an earlier flip at ff_hot and fs_hot, and 18 um puts the flip at the
+* leakage
 XAN RBLR AZI X VSS sg13_lv_nmos w=8u l=0.5u
-XAP RBLR AZB X VDD sg13_lv_pmos w=9u l=0.5u
+XAP RBLR AZB X VDD sg13_lv_pmos w=18u l=0.5u
 
 * switch drivers
 * Open the NMOS first and the PMOS one stage later, so both charges land on a floating
