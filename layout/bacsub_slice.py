@@ -10,7 +10,7 @@ CELL_PULLUP = (0.15, 0.5)        # bacsub_cell Xpullup_q, Xpullup_qb
 CELL_PULLDOWN = (0.3, 0.13)      # bacsub_cell Xpulldown_q, Xpulldown_qb
 CELL_ACCESS = (0.3, 0.39)        # bacsub_cell Xaccess_q, Xaccess_qb
 READ_STACK = (0.3, 0.3)          # bacsub_cell Xread_access, Xread_drive; bacsub_slice XRA, XRD
-CODE_UNIT = (0.15, 10.0)         # bacsub_cmp XU0 to XU3, one unit each
+CODE_UNIT = (0.3, 7.5)           # bacsub_cmp XU0 to XU3, one unit each
 MARGIN_DEVICE = (1.0, 0.5, 4)    # bacsub_cmp XM1, width and length of one finger, fingers
 MARGIN_SWITCH = (1.0, 0.5, 2)    # bacsub_cmp XS1, w=2u ng=2
 SA_P1 = (1.2, 0.5)               # bacsub_sa XP1
