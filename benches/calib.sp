@@ -98,8 +98,9 @@ let code_first = 0
 let cycles_second = 0
 let code_second = 0
 
-* cap the step at 10 ns: with 20 ns the run at ff_hot stopped on "timestep too small"
-tran 5n 26.6u 0 10n
+* cap the step at 5 ns: with 20 ns, and with 10 ns after the bank's units grew to
+* 0.3/7.5 um, the run at ff_hot stopped on "timestep too small" at a clock edge
+tran 5n 26.6u 0 5n
 let supply = v(vdd)[0]
 let vhalf = 0.5*supply
 if vecmax(time) lt 26.59u
