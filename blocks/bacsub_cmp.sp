@@ -5,8 +5,9 @@ bacsub_cmp
 * sit mid-step at ff_hot and fs_hot alike. At W = 0.15 um the narrow PMOS loses a quarter
 * of its fs_hot current against ff_hot, which put fs_hot at 4.8 LSB and ff_hot at 3.6.
 * 0.3/7.5 um gives 79 nA at ff_hot and 29 nA at fs_hot near the SA trip, 1.5 LSB of
-* leakage at both (code 2), and the 2 to 4 nA of replica-to-column mismatch stays
-* within a tenth of an LSB
+* leakage at both (code 2), and replica-to-column mismatch (up to 10.6 nA at ff_hot,
+* 2 to 4 nA at fs_hot) stays within 0.15 LSB there. Between the two supply ends the
+* leakage crosses a step edge, where the trim may leave up to one LSB either way
 XU0 RBL CMPB0 VDD VDD sg13_lv_pmos w=0.3u l=7.5u m=1
 XU1 RBL CMPB1 VDD VDD sg13_lv_pmos w=0.3u l=7.5u m=2
 XU2 RBL CMPB2 VDD VDD sg13_lv_pmos w=0.3u l=7.5u m=4

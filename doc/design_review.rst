@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor-level build, by
-reading it against the specification and working concrete cases through it. Each
+The plan was reviewed twice before and during the first transistor-level build, and
+once more when the compensation bank's LSB grew, by reading it against the
+specification and working concrete cases through it (B1 to B4 are that last review). Each
 failing case below led to a change of the plan or the circuit, and each has the test
 or run that covers it. The status of every test, with its figure, is kept in
 docs/review.md.
@@ -195,11 +196,42 @@ docs/review.md.
      - high
      - EN and WE are gated with READY ahead of the command registers, which take RST_N,
        so RE and WE_PH change only at clock edges.
-     - the logic's Icarus test (no access offered while a search starts or runs); the
-       macro cases at ss_cold and ff_hot with accesses at the CAL edge are not built
+     - the logic's Icarus test (no access offered while a search starts or runs);
+       caledge at ss_cold and ff_hot, an access at every edge around three searches
+       (row cal_edge_access)
    * - A4
      - Every always-on mbias stack costs one cell current; four stacks of one that holds
        its VDS would take 1.86 uW at tt.
      - medium
      - The mbias is budgeted at no more than four stacks.
      - power at tt with the mbias current
+   * - B1
+     - With code units of 0.3/7.5 um the leakage at sf_cold is 0.002 LSB, so the code (0
+       or 1) follows the replica's decision offset; at code 1 a '0' read must sink the
+       margin current plus a 45 to 59 nA LSB, I_cell over that sum 2.5 to 2.7, where no
+       row reads a '0' at sf_cold.
+     - medium
+     - Judge the '0' read at sf_cold at code 1; move the replica's decision earlier only
+       if it fails.
+     - margin at sf_cold with read_code = 1, 20 seeds (margin0_mv)
+   * - B2
+     - Between the hot corner's 0.45 and 0.55 V ends (near 0.51 V at ff, 70 C) the leakage
+       sits at a step edge, where replica-to-column mismatch chooses code 1 or 2 and the
+       array bank leaves -0.09 or 1.09 LSB.
+     - low
+     - None: the error is about 11 nA against about 1 uA of margin current there.
+     - none in CI; the bank comment no longer claims the trim holds across the range
+   * - B3
+     - The 5 ns step cap that calib needs at ff_hot with the larger units lengthens calib
+       at every corner.
+     - low
+     - Kept for every corner, because the stop it avoids is not understood; run times are
+       recorded from the full run.
+     - calib run times in the full run
+   * - B4
+     - Texts that still give the 9 um switch, the 106 ns settling, codes near 4 and the
+       first-cut rule of code 3 to 5 at ff_hot.
+     - low
+     - Updated with the full run's figures.
+     - none
+

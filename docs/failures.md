@@ -240,6 +240,44 @@
   leakage, so the 120 fingers conduct through their trip for tens of microseconds.
   Open: park RBLR at a rail once the search ends.
 
+## Stops and run time with the drawn slice
+
+- Every patterns stop of the last full run named the bench's own clock or CAL buffer
+  (clk, xin.xclk.net1, xin.xcal.net1). The fixture now drives CLK through 1 kOhm and
+  10 fF and every other input through 10 kOhm and 10 fF, with no kit buffer between a
+  source and the macro or a launch flop. The stops went on (below), so the change is
+  kept for its own sake: the inputs see a real source impedance, and 8 kit cells fewer
+  are simulated.
+- The stops are deterministic: the same deck and settings stop at the same time to
+  the picosecond (caledge at ss_cold at 2.74405 us with and without itl4 = 100, patterns
+  at ss_cold 0.55 V at 2.16 us with two different step caps). With `set ngdebug` the
+  caledge stop printed "non-convergence, node clk is nan" ten times, as the calib stop
+  before it. ngspice passes the last Newton iterate to the OSDI devices as their
+  operating point, and after a failed time point that iterate is not reset, so once a
+  PSP device returns NaN every retry at a smaller step starts from NaN.
+- Settings tried on runs that stop (signoff sim, schematic before the slice was
+  extracted), none a cure: a relative tolerance of 1e-3 in place of 1e-4 (patterns at tt
+  and fs_hot 0.45 V stopped with the buffered sources and ran through with the resistive
+  ones; macro at tt and caledge at ss_cold stopped), step caps of 20, 10 and 5 ns with
+  1e-3 (patterns at ss_cold 0.55 V stopped at 1.57, 2.16 and 12.58 us; the 5 ns cap took
+  785 s to get there), and itl4 = 100 (patterns at ss_cold 0.55 V ran through, the macro
+  at tt stopped at 2.21 us). Every stop came 60 to 250 ns after a clock edge, during a
+  search or the accesses that follow it.
+- The runs that did finish agree across tolerances: patterns at fs_hot 0.45 V gave 0 bit
+  errors and a write-phase lead of 5.13 ns at 1e-3 (485 s) and 5.17 ns at 1e-4 (860 s),
+  and at tt 0 bit errors at both. patterns and caledge now run at 1e-3, which halves
+  their run time; the other benches keep the configuration's 1e-4.
+- The macro's accesses start at edge 6 in place of 10: at tt the search ends at edge 3
+  (code 1), and the bench checks CAL_DONE at its first access. The transient is 15 us
+  in place of 19 us, for the row and for the planted fault's run alike.
+- caledge, the bench of the design review's A3, first ran three searches 9 edges apart
+  over 30 us; at 1e-4 one corner took more than 20 minutes of a core. The searches are
+  now 7 edges apart, enough for the codes up to 4 that ss_cold and ff_hot return, over
+  26 us at 1e-3.
+- calib at ff_hot stopped at 17.5 us with the 0.3/7.5 um code units at the 10 ns step
+  cap; the deck now caps the step at 5 ns, which finished it with code 2 in both
+  searches (section "Compensation bank residual").
+
 ## Attempts at missed limits
 
 - Read speed at ss_cold (patterns at ss_cold 0.45 V, read_mismatch_ss_cold). Attempt 1:
@@ -496,15 +534,18 @@
   carries 2.7 fF, the slice's wiring fell from 157.5 to 136.5 fF and the read takes 261 ns.
 - Open: the extracted C_RBL is 98.8 fF at tt against 91.3 fF estimated, mostly from the
   bank's 29 um RBL bus. Two rows of units that face one RBL bus would halve that bus.
-- Open: writing the replica as eight stacks (XRA0 to XRA7) removes the device
-  xs.xra that benches/currents.sp probes for i_rep (its line 147), so that bench stops
-  with "no such device" until the probe sums the eight stacks.
-- Open: in a scratch copy of signoff/bacsub.toml with the slice's layout key, the margin
+- Writing the replica as eight stacks (XRA0 to XRA7) removed the device xs.xra that
+  benches/currents.sp probed for i_rep, and the extraction renumbers every device of the
+  slice. The currents bench now measures one ordinary column, whose cell, bank and sense
+  amplifier are the slice's, and scales the replica's 119 stacks by 127/119 for the
+  slice's 8 at the same bias; a C-only extraction leaves the DC currents unchanged.
+- In a scratch copy of signoff/bacsub.toml with the slice's layout key, the margin
   bench stopped at ff_hot on ".ic syntax error". signoff renames a probe into an
   extracted cell (xs.xc0.q to xs.xc0_q) only where the deck instantiates that cell
   itself, and benches reach the slice through xcol0 in macro/bacsub_column.sp, so
-  v(xcol0.xs.xc0.q) names no node. access, calib, currents, margin and row_data probe the
-  slice that way.
+  v(xcol0.xs.xc0.q) named no node. access, calib, margin and row_data now name the
+  slice's latch nodes as the extraction does (xcol0.xs.xc0_q), so these benches need
+  the extracted slice and no longer run with --schematic.
 
 ## Compensation bank residual
 

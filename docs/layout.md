@@ -127,7 +127,19 @@ blocks/bacsub_mbias.sp with their title lines made comments. Both are loads that
 never drawn, and signoff judges a bench that holds a listed cell without layout on the
 schematic, so they cannot be listed cells of this configuration.
 
-Extracted, from `signoff sim signoff/bacsub_slice.toml slice --corner tt,ss_cold,ff_hot -j 1`:
+Extracted, with the code units of 0.3/7.5 um, from `signoff run signoff/bacsub_slice.toml -j 1`
+(the whole configuration, SIGNOFF PASS; slice area 1433.5 um2, wiring 136.0 fF):
+
+| Corner | Trim code | Trip (mV) | '1' level (mV) | '0' level (mV) | margin_mv | C_RBL (fF) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 165.5 | 449.7 | 21.9 | 143.6 | 99.9 |
+| ss_cold | 0 | 170.5 | 449.9 | 12.4 | 158.1 | 98.9 |
+| ff_hot | 2 | 160.6 | 438.7 | 34.5 | 126.1 | 100.9 |
+
+The rest of this page, the table below among it, was measured with the code units of
+0.15/10 um that the bank had before its LSB grew (docs/failures.md, "Compensation bank
+residual"): `signoff sim signoff/bacsub_slice.toml slice --corner tt,ss_cold,ff_hot -j 1`
+gave
 
 | Corner | Trim code | Trip (mV) | '1' level (mV) | '0' level (mV) | margin_mv | RWL0 to trip, '1' read (ns) |
 |---|---|---|---|---|---|---|
