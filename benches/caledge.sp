@@ -50,13 +50,11 @@ XCAPT clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 
 .control
 set num_threads=1
-* ngspice's default relative tolerance, as in the patterns bench, to keep the run short
-option reltol=1e-3
 save vdd clk cal_done code0 code1 code2 code3
 + xrow.wwl0 xrow.wwl127 xrow.rwl0 xrow.rwl127
 + cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 cap8 cap9 cap10 cap11 cap12 cap13 cap14 cap15
-* step cap 50 ns, as in the macro bench
-tran 5n 26u 0 50n
+* step cap 10 ns, as in the patterns bench, so the capture flops keep their state at ff_hot
+tran 5n 26u 0 10n
 let vhalf = 0.5*v(vdd)[0]
 let vlow = 0.1*v(vdd)[0]
 let complete = vecmax(time) gt 25.99u

@@ -54,10 +54,6 @@ XCAPT clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 
 .control
 set num_threads=1
-* Run at ngspice's default relative tolerance of 1e-3 in place of the configuration's
-* 1e-4, which takes 1.8 times as long: at fs_hot, 0.45 V both gave 0 bit errors and a
-* write-phase lead of 5.13 against 5.17 ns
-option reltol=1e-3
 save vdd clk cal_done xrow.xper.we_ph xrow.xper.aq0
 + cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 cap8 cap9 cap10 cap11 cap12 cap13 cap14 cap15
 * the words that the capture flops hold after edges 12, 13 and 15, judged where CLK falls
@@ -83,8 +79,10 @@ while f < 2
   let reads = 3 - f
   let t_stop = 16e-6 - 2e-6*f
   reset
-  * step cap 50 ns, as in the macro bench
-  tran 5n $&t_stop 0 50n
+  * Cap the step at 10 ns. With 50 ns, at ff_hot a kit capture flop that held a 1 lost
+  * it in the CLK-high phase when Q fell: one implicit step carried its master latch to
+  * the other state, where a 10 ns cap keeps it (7 bit errors against 0)
+  tran 5n $&t_stop 0 10n
   let vhalf = 0.5*v(vdd)[0]
 
   * no figure from a transient that stopped early

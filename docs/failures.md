@@ -265,18 +265,37 @@
   search or the accesses that follow it.
 - The runs that did finish agree across tolerances: patterns at fs_hot 0.45 V gave 0 bit
   errors and a write-phase lead of 5.13 ns at 1e-3 (485 s) and 5.17 ns at 1e-4 (860 s),
-  and at tt 0 bit errors at both. patterns and caledge now run at 1e-3, which halves
-  their run time; the other benches keep the configuration's 1e-4.
+  and at tt 0 bit errors at both. An `option reltol=1e-3` line in a deck's control
+  section was tried to run patterns and caledge at 1e-3, and changed nothing: ngspice
+  keeps the netlist's options for a circuit already parsed (a test deck took 393 time
+  points either way, and 208 with a second `.option` line in the netlist). The full run
+  with that line therefore ran every bench at 1e-4, and 10 of the 11 patterns runs
+  finished (fs_hot 0.55 V stopped at 1.63 us). Every bench keeps 1e-4, because that is
+  the setting whose stops are measured.
 - The macro's accesses start at edge 6 in place of 10: at tt the search ends at edge 3
   (code 1), and the bench checks CAL_DONE at its first access. The transient is 15 us
   in place of 19 us, for the row and for the planted fault's run alike.
 - caledge, the bench of the design review's A3, first ran three searches 9 edges apart
   over 30 us; at 1e-4 one corner took more than 20 minutes of a core. The searches are
   now 7 edges apart, enough for the codes up to 4 that ss_cold and ff_hot return, over
-  26 us at 1e-3.
+  26 us (599 s at ff_hot in the full run).
 - calib at ff_hot stopped at 17.5 us with the 0.3/7.5 um code units at the 10 ns step
   cap; the deck now caps the step at 5 ns, which finished it with code 2 in both
   searches (section "Compensation bank residual").
+
+- Cause of the ff_hot errors in the captured words (design review C3). In the full run
+  on the extracted slice, patterns at ff_hot, 0.45 V gave 7 bit errors: the even columns'
+  1 of row 0, read after the write of 5555. Q2 was 0.45 V at the capture edge and the
+  kit flop took it, then the flop's output fell with Q2 236 ns into the CLK-high phase.
+  The flop's own nodes show its clocks right (clkneg at 0, clkpos at 0.45 V) while its
+  master node followed the input stage through the closed transmission gate, within one
+  time step, to the other state. The same flop alone with that input edge holds its 1
+  until the next edge. The run again with the step capped at 10 ns and at 5 ns gave 0 bit
+  errors (553 and 649 s for the first transient, against about 420 s at 50 ns). The
+  master latch holds through a three-transistor keeper, and with a 50 ns step the
+  implicit step's capacitor conductance is far below the keeper's, so the Newton solution
+  of the step that moves the input lands on the latch's other state. The errors are of
+  the simulation, not of the circuit: patterns and caledge now cap the step at 10 ns.
 
 ## Attempts at missed limits
 
