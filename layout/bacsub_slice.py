@@ -184,22 +184,20 @@ def read_strip(canvas, x):
     return drive, access
 
 
-def bitline_contact(canvas, x, high=False):
-    """The read stack's shared bitline contact: M1, via and the M2 bitline, or with high
-    a via stack up to the M4 bitline that joins() draws."""
+def bitline_contact(canvas, x, top):
+    """The read stack's shared bitline contact: M1 and a via stack up to the bitline on
+    metal top (3 or 4), which joins() draws."""
     h = CELL_HEIGHT
     centre = x + READ_W / 2
     canvas.box(METAL1, x - 0.02, h - 0.17, x + READ_W - 0.045, h)
     canvas.via1(centre, h)
-    if not high:
-        canvas.box(METAL2, centre - 0.1, 0, centre + 0.1, h)
-        return
 
     # half of each minimum-area pad; the mirrored neighbour draws the other half
-    for layer in (METAL2, METAL3):
+    for layer in (METAL2, METAL3)[:top - 2]:
         canvas.box(layer, centre - 0.1, h - 0.36, centre + 0.1, h)
     canvas.via2(centre, h)
-    canvas.via3(centre, h)
+    if top == 4:
+        canvas.via3(centre, h)
 
 
 def bit_cell(canvas, tied):
@@ -277,7 +275,7 @@ def bit_cell(canvas, tied):
 
     # read stack and its bitline
     _, access = read_strip(canvas, READ_X)
-    bitline_contact(canvas, READ_X, high=True)
+    bitline_contact(canvas, READ_X, top=4)
     canvas.box(METAL1, access[0] - 0.085, access[1] - 0.21, access[0] + 0.175, access[1] + 0.14)
     if tied:
         canvas.box(METAL1, access[0] - 0.08, 0, access[0] + 0.08, access[1] + 0.13)
@@ -285,7 +283,7 @@ def bit_cell(canvas, tied):
 
     # replica stack: access gate on VSS, drive gate on VDD
     drive_r, access_r = read_strip(canvas, REPLICA_X)
-    bitline_contact(canvas, REPLICA_X)
+    bitline_contact(canvas, REPLICA_X, top=3)
     canvas.box(METAL1, drive_r[0] - 0.2, drive_r[1] - 0.16, drive_r[0] + 0.085, drive_r[1] + 0.16)
     canvas.via1(drive_r[0] - 0.09, drive_r[1])
     canvas.box(METAL2, drive_r[0] - 0.19, 0, drive_r[0] + 0.01, h)
@@ -343,8 +341,8 @@ GATE_BOTTOM = GATE_TOP - UNIT_L
 RAIL = (GATE_BOTTOM - 0.90, GATE_BOTTOM - 0.56)
 RBL_DRAIN = GATE_TOP + 0.22
 RBL_BUS = (GATE_TOP - 0.31, GATE_TOP - 0.11)
-RBLR_BUS = (GATE_TOP + 0.625, GATE_TOP + 0.825)
-STACK_Y = GATE_TOP + 0.725
+RBLR_BUS = (GATE_TOP + 0.925, GATE_TOP + 1.125)
+STACK_Y = GATE_TOP + 1.025
 BUS_TOP = GATE_BOTTOM - 1.4
 BUS_PITCH = 0.45
 BUSES = ["CMPB3", "CMPBR3", "CMPB2", "CMPBR2", "CMPB1", "CMPBR1", "CMPB0", "CMPBR0", "MBIAS", "MRG_ENB"]
@@ -636,10 +634,9 @@ def sense_amplifier(top):
     canvas.via3(riser, SA_RBL_PAD)
     rbl = READ_X + READ_W / 2
     canvas.box(METAL4, rbl - 0.1, SA_RBL_PAD - 0.1, riser + 0.145, SA_RBL_PAD + 0.1)
-    # VDD over M3 to the replica's VDD line
-    via_stack(canvas, x, tie_y + 0.15)
-    canvas.box(METAL3, REPLICA_VDD_X - 0.2, tie_y + 0.05, x + 0.145, tie_y + 0.25)
-    canvas.via2(REPLICA_VDD_X, tie_y + 0.15)
+    # VDD over M2 to the replica's VDD line
+    canvas.via1(x, tie_y + 0.15)
+    canvas.box(METAL2, REPLICA_VDD_X - 0.1, tie_y + 0.05, x + 0.145, tie_y + 0.25)
     return (sum(q_x) / 2, SA_X_WIRE)
 
 
@@ -652,8 +649,8 @@ def joins(top, first_replica):
     vdd = P_CONTACTS["vdd"]
     rbl, rblr = READ_X + READ_W / 2, REPLICA_X + READ_W / 2
     canvas.box(METAL4, rbl - 0.1, RBL_BUS[0], rbl + 0.1, 7 * CELL_HEIGHT + 0.145)
-    canvas.box(METAL2, rblr - 0.1, STACK_Y, rblr + 0.1, 0)
-    canvas.box(METAL2, min(rblr, first_replica) - 0.1, STACK_Y - 0.1, max(rblr, first_replica) + 0.1, STACK_Y + 0.1)
+    canvas.box(METAL3, rblr - 0.1, RBLR_BUS[0], rblr + 0.1, 7 * CELL_HEIGHT + 0.145)
+    canvas.box(METAL3, rblr - 0.1, RBLR_BUS[0], first_replica, RBLR_BUS[1])
     canvas.box(METAL2, vdd - 0.1, -0.745, vdd + 0.1, 0)
     canvas.box(METAL1, UNIT_X - 0.72, -0.8, vdd + 0.14, -0.4)
     canvas.via1(vdd, -0.6)
@@ -675,7 +672,7 @@ def main():
     for name, (x, y) in ports.items():
         labels.label(METAL1, name, x, y)
     bitlines = (("WBL", N_CONTACTS["wbl"], METAL2), ("WBLB", N_CONTACTS["wblb"], METAL2),
-                ("RBL", READ_X + READ_W / 2, METAL4), ("RBLR", REPLICA_X + READ_W / 2, METAL2))
+                ("RBL", READ_X + READ_W / 2, METAL4), ("RBLR", REPLICA_X + READ_W / 2, METAL3))
     for name, x, layer in bitlines:
         labels.label(layer, name, x, 1.0)
     labels.label(METAL1, "VSS", TAP_X + 0.15, 1.0)
