@@ -36,8 +36,6 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
 
 # rules used below (SG13G2 layout rules)
 CONT_SIZE = 0.16
@@ -98,9 +96,6 @@ class Canvas:
 
     def via2(self, x, y):
         self.centred(VIA2, x, y, VIA_SIZE)
-
-    def via3(self, x, y):
-        self.centred(VIA3, x, y, VIA_SIZE)
 
     def label(self, layer, text, x, y):
         px, py = self.point(x, y)
@@ -184,20 +179,13 @@ def read_strip(canvas, x):
     return drive, access
 
 
-def bitline_contact(canvas, x, top):
-    """The read stack's shared bitline contact: M1 and a via stack up to the bitline on
-    metal top (3 or 4), which joins() draws."""
+def bitline_contact(canvas, x):
+    """The read stack's shared bitline contact: M1, via and the M2 bitline."""
     h = CELL_HEIGHT
     centre = x + READ_W / 2
     canvas.box(METAL1, x - 0.02, h - 0.17, x + READ_W - 0.045, h)
     canvas.via1(centre, h)
-
-    # half of each minimum-area pad; the mirrored neighbour draws the other half
-    for layer in (METAL2, METAL3)[:top - 2]:
-        canvas.box(layer, centre - 0.1, h - 0.36, centre + 0.1, h)
-    canvas.via2(centre, h)
-    if top == 4:
-        canvas.via3(centre, h)
+    canvas.box(METAL2, centre - 0.1, 0, centre + 0.1, h)
 
 
 def bit_cell(canvas, tied):
@@ -275,7 +263,7 @@ def bit_cell(canvas, tied):
 
     # read stack and its bitline
     _, access = read_strip(canvas, READ_X)
-    bitline_contact(canvas, READ_X, top=4)
+    bitline_contact(canvas, READ_X)
     canvas.box(METAL1, access[0] - 0.085, access[1] - 0.21, access[0] + 0.175, access[1] + 0.14)
     if tied:
         canvas.box(METAL1, access[0] - 0.08, 0, access[0] + 0.08, access[1] + 0.13)
@@ -283,7 +271,7 @@ def bit_cell(canvas, tied):
 
     # replica stack: access gate on VSS, drive gate on VDD
     drive_r, access_r = read_strip(canvas, REPLICA_X)
-    bitline_contact(canvas, REPLICA_X, top=3)
+    bitline_contact(canvas, REPLICA_X)
     canvas.box(METAL1, drive_r[0] - 0.2, drive_r[1] - 0.16, drive_r[0] + 0.085, drive_r[1] + 0.16)
     canvas.via1(drive_r[0] - 0.09, drive_r[1])
     canvas.box(METAL2, drive_r[0] - 0.19, 0, drive_r[0] + 0.01, h)
@@ -339,10 +327,9 @@ UNIT_X = 2.0
 GATE_TOP = -1.5
 GATE_BOTTOM = GATE_TOP - UNIT_L
 RAIL = (GATE_BOTTOM - 0.90, GATE_BOTTOM - 0.56)
-RBL_DRAIN = GATE_TOP + 0.22
-RBL_BUS = (GATE_TOP - 0.31, GATE_TOP - 0.11)
-RBLR_BUS = (GATE_TOP + 0.925, GATE_TOP + 1.125)
-STACK_Y = GATE_TOP + 1.025
+RBL_BUS = (GATE_TOP + 0.12, GATE_TOP + 0.32)
+RBLR_BUS = (GATE_TOP + 0.625, GATE_TOP + 0.825)
+STACK_Y = GATE_TOP + 0.725
 BUS_TOP = GATE_BOTTOM - 1.4
 BUS_PITCH = 0.45
 BUSES = ["CMPB3", "CMPBR3", "CMPB2", "CMPBR2", "CMPB1", "CMPBR1", "CMPB0", "CMPBR0", "MBIAS", "MRG_ENB"]
@@ -381,15 +368,6 @@ def via_stack(canvas, x, y):
     canvas.via2(x, y)
 
 
-def rbl_drop(canvas, x):
-    """Drain to the M4 RBL bus: via stack at the drain, then an M3 strip of minimum area
-    down to the bus, which lies over the gates, away from the RBLR bus."""
-    bus = sum(RBL_BUS) / 2
-    via_stack(canvas, x, RBL_DRAIN)
-    canvas.box(METAL3, x - 0.1, bus - 0.145, x + 0.1, RBL_DRAIN + 0.145)
-    canvas.via3(x, bus)
-
-
 def code_unit(canvas, x, kind, bit=None):
     """One unit: source at the bottom on the VDD rail, drain at the top. kind: column, replica or dummy."""
     centre = x + UNIT_W / 2
@@ -414,7 +392,7 @@ def code_unit(canvas, x, kind, bit=None):
         canvas.box(METAL1, x - 0.325, RAIL[0], x - 0.115, GATE_BOTTOM + 0.57)
         return
     if kind == "column":
-        rbl_drop(canvas, centre)
+        canvas.via1(centre, GATE_TOP + 0.22)
         gate_stub(canvas, *pad, f"CMPB{bit}")
     else:
         canvas.box(METAL1, centre - 0.105, GATE_TOP + 0.07, centre + 0.105, STACK_Y + 0.145)
@@ -476,14 +454,10 @@ def margin_strip(canvas, x, y, replica):
     # switch output on an M2 riser
     output = (right - 0.25, next(cy for net, cy in slots if net == "RBL"))
     canvas.via1(*output)
-    top = STACK_Y + 0.195 if replica else sum(RBL_BUS) / 2 + 0.145
+    top = STACK_Y + 0.195 if replica else RBL_BUS[1]
     canvas.box(METAL2, output[0] - 0.1, output[1] - 0.145, output[0] + 0.1, top)
     if replica:
         canvas.via2(output[0], STACK_Y)
-    else:
-        canvas.via2(output[0], sum(RBL_BUS) / 2)
-        canvas.box(METAL3, output[0] - 0.1, sum(RBL_BUS) / 2 - 0.36, output[0] + 0.1, sum(RBL_BUS) / 2 + 0.36)
-        canvas.via3(output[0], sum(RBL_BUS) / 2)
     # VDD in y, down to the rail
     canvas.box(METAL1, right + 0.9, RAIL[0], right + 1.1, slots[-1][1] + 0.08)
     return output
@@ -523,8 +497,8 @@ def bank_row(top):
     margin_strip(canvas, MARGIN_X, MARGIN_Y, replica=False)
     margin_strip(canvas, replica_x, MARGIN_Y, replica=True)
 
-    # bitline buses: RBL on M4 over the gates, RBLR on M3 over the drains
-    canvas.box(METAL4, MARGIN_X + MARGIN_W - 0.4, RBL_BUS[0], columns[-1] + 0.15, RBL_BUS[1])
+    # bitline buses over the drains: RBL on M2, RBLR on M3
+    canvas.box(METAL2, MARGIN_X + MARGIN_W - 0.35, RBL_BUS[0], columns[-1] + 0.15, RBL_BUS[1])
     canvas.box(METAL3, replicas[0] - 0.195, RBLR_BUS[0], replica_x + MARGIN_W - 0.05, RBLR_BUS[1])
 
     # rail, well tie, implant and well
@@ -559,7 +533,7 @@ def sa_contacts(canvas, x, y, width):
         canvas.cont(x, y + cy)
 
 
-def sense_amplifier(top):
+def sense_amplifier(top, replicas):
     canvas = Canvas(top)
     x, yn, yp = SA_X, SA_NMOS_Y, SA_PMOS_Y
     w1, l1 = SA_N1
@@ -626,17 +600,21 @@ def sense_amplifier(top):
     canvas.box(METAL1, p2[0] + 0.07, yp + 0.02, p2[0] + 0.23, tie_y + 0.33)
     canvas.box(METAL1, x - 0.2, tie_y - 0.03, right + 0.2, tie_y + 0.33)
 
-    # RBL: pad, via stack and an M4 stub across the column to its bitline
+    # RBL: pad, and a riser from the bank's bus that passes the replica units' stacks in
+    # a gap between two of them, then turns under the column's bottom edge
     riser = gate_rbl + 0.25
     canvas.box(METAL1, gate_rbl + 0.075, SA_RBL_PAD - 0.15, gate_rbl + 0.44, SA_RBL_PAD + 0.15)
-    via_stack(canvas, riser, SA_RBL_PAD)
-    canvas.box(METAL3, riser - 0.195, SA_RBL_PAD - 0.195, riser + 0.195, SA_RBL_PAD + 0.195)
-    canvas.via3(riser, SA_RBL_PAD)
-    rbl = READ_X + READ_W / 2
-    canvas.box(METAL4, rbl - 0.1, SA_RBL_PAD - 0.1, riser + 0.145, SA_RBL_PAD + 0.1)
-    # VDD over M2 to the replica's VDD line
-    canvas.via1(x, tie_y + 0.15)
-    canvas.box(METAL2, REPLICA_VDD_X - 0.1, tie_y + 0.05, x + 0.145, tie_y + 0.25)
+    canvas.via1(riser, SA_RBL_PAD)
+    gaps = [(a + b) / 2 for a, b in zip(replicas, replicas[1:]) if b - a >= 1.01 and (a + b) / 2 > REPLICA_X + 0.8]
+    passing = min(gaps, key=lambda x: abs(x - riser))
+    turn = -0.25
+    canvas.box(METAL2, passing - 0.1, RBL_BUS[0], passing + 0.1, turn + 0.1)
+    canvas.box(METAL2, min(passing, riser) - 0.1, turn - 0.1, max(passing, riser) + 0.1, turn + 0.1)
+    canvas.box(METAL2, riser - 0.1, turn - 0.1, riser + 0.1, SA_RBL_PAD + 0.145)
+    # VDD over M3 to the replica's VDD line
+    via_stack(canvas, x, tie_y + 0.15)
+    canvas.box(METAL3, REPLICA_VDD_X - 0.2, tie_y + 0.05, x + 0.145, tie_y + 0.25)
+    canvas.via2(REPLICA_VDD_X, tie_y + 0.15)
     return (sum(q_x) / 2, SA_X_WIRE)
 
 
@@ -648,9 +626,9 @@ def joins(top, first_replica):
     canvas = Canvas(top)
     vdd = P_CONTACTS["vdd"]
     rbl, rblr = READ_X + READ_W / 2, REPLICA_X + READ_W / 2
-    canvas.box(METAL4, rbl - 0.1, RBL_BUS[0], rbl + 0.1, 7 * CELL_HEIGHT + 0.145)
-    canvas.box(METAL3, rblr - 0.1, RBLR_BUS[0], rblr + 0.1, 7 * CELL_HEIGHT + 0.145)
-    canvas.box(METAL3, rblr - 0.1, RBLR_BUS[0], first_replica, RBLR_BUS[1])
+    canvas.box(METAL2, rbl - 0.1, RBL_BUS[0], rbl + 0.1, 0)
+    canvas.box(METAL2, rblr - 0.1, STACK_Y, rblr + 0.1, 0)
+    canvas.box(METAL2, min(rblr, first_replica) - 0.1, STACK_Y - 0.1, max(rblr, first_replica) + 0.1, STACK_Y + 0.1)
     canvas.box(METAL2, vdd - 0.1, -0.745, vdd + 0.1, 0)
     canvas.box(METAL1, UNIT_X - 0.72, -0.8, vdd + 0.14, -0.4)
     canvas.via1(vdd, -0.6)
@@ -666,15 +644,15 @@ def main():
     top = library.new_cell("bacsub_slice")
     ports = column(top)
     replicas = bank_row(top)
-    ports["Q"] = sense_amplifier(top)
+    ports["Q"] = sense_amplifier(top, replicas)
     joins(top, replicas[0])
     labels = Canvas(top)
     for name, (x, y) in ports.items():
         labels.label(METAL1, name, x, y)
-    bitlines = (("WBL", N_CONTACTS["wbl"], METAL2), ("WBLB", N_CONTACTS["wblb"], METAL2),
-                ("RBL", READ_X + READ_W / 2, METAL4), ("RBLR", REPLICA_X + READ_W / 2, METAL3))
-    for name, x, layer in bitlines:
-        labels.label(layer, name, x, 1.0)
+    bitlines = (("WBL", N_CONTACTS["wbl"]), ("WBLB", N_CONTACTS["wblb"]),
+                ("RBL", READ_X + READ_W / 2), ("RBLR", REPLICA_X + READ_W / 2))
+    for name, x in bitlines:
+        labels.label(METAL2, name, x, 1.0)
     labels.label(METAL1, "VSS", TAP_X + 0.15, 1.0)
     labels.label(METAL1, "VDD", UNIT_X, RAIL[0] + 0.17)
     out.parent.mkdir(parents=True, exist_ok=True)

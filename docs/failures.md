@@ -553,18 +553,6 @@
   carries 2.7 fF, the slice's wiring fell from 157.5 to 136.5 fF and the read takes 261 ns.
 - Open: the extracted C_RBL is 98.8 fF at tt against 91.3 fF estimated, mostly from the
   bank's 29 um RBL bus. Two rows of units that face one RBL bus would halve that bus.
-- RBL wiring, with the 0.3/7.5 um units: the slice's RBL carried 11.7 fF and C_RBL was
-  98.9 fF at ss_cold, and the own row read_mismatch_ss_cold read 356 to 566 ns against
-  550 ns. The bank's RBL bus ran on Metal2 over the drains, 0.21 um from the RBLR via
-  pads, and the column's RBL line ran 0.35 um from WBLB. RBL now runs on Metal4 at
-  minimum width: the bus lies over the gates' upper end, each column unit drops to it
-  through a via stack and a minimum-area Metal3 strip, the column's line comes down to it
-  on Metal4, and the sense amplifier's input is a short Metal4 stub from that line. The
-  RBLR bus moved 0.3 um further up (1.04 um from the RBL bus), and the column's RBLR line
-  moved from Metal2, 0.26 um beside the replicas' VDD line, to Metal3. The slice's RBL
-  wiring is 8.7 fF and RBLR's 8.0 fF (from 11.7 and 11.3 fF), C_RBL at ss_cold 96.1 fF,
-  and rbl_trip_ns at ss_cold 255.3 ns (from 263.1 ns). RBLR on Metal3 in the column adds
-  0.09 fF to RBL, which was accepted for the 2.3 fF it takes off RBLR.
 - Writing the replica as eight stacks (XRA0 to XRA7) removed the device xs.xra that
   benches/currents.sp probed for i_rep, and the extraction renumbers every device of the
   slice. The currents bench now measures one ordinary column, whose cell, bank and sense

@@ -44,9 +44,7 @@ thus half of a shared contact, as the ad and pd of Xread_access in blocks/bacsub
 assume. The extracted drain of a read access device has ad = 0.060 um2 and pd = 0.70 um,
 against 0.057 um2 and 0.68 um in the schematic.
 
-WBL, WBLB, VDD and the replica stacks' VDD run on Metal2 over the column, RBLR on Metal3
-and RBL on Metal4. Each of the four shared contacts of RBL and of RBLR carries a via stack
-up to its line, with a pad of minimum area on every metal in between.
+WBL, WBLB and RBL run on Metal2 over the column, as do VDD and the replica stacks' VDD.
 The write wordline of each cell is a poly bar below its NMOS row, and the read wordline
 is the read stack's access gate. Rows 1 to 6 have both wordlines tied to VSS on Metal1,
 and rows 0 and 127 carry the ports WWL0, RWL0, WWL127 and RWL127 on Metal1 pads. The
@@ -84,15 +82,9 @@ fingers) in one diffusion: VDD, MS, VDD, MS, RBL (or RBLR), MS, VDD. The column'
 is at the left end of the row, with its switch on MRG_ENB. The replica's strip is at the
 right end, with its switch gate on VDD.
 
-RBLR runs on Metal3 0.93 um above the gate edge, and each replica unit's drain reaches it
-on a Metal1 strap and a via stack. RBL runs on Metal4, 0.2 um wide, over the upper end of
-the gates (0.11 to 0.31 um below the gate edge), where it is 1.04 um from the RBLR bus
-and passes over no other wire. Each column unit reaches it through a via stack on its
-drain and a Metal3 strip of minimum area down to the bus. The bus runs from the column's
-margin strip to the last column unit, and the column's RBL line comes down to it on
-Metal4, as the column's RBLR line does on Metal3 to its bus. The sense amplifier's input
-is a Metal4 stub at its pad's height, from the column's RBL line across the replica
-stacks to a via stack on the pad.
+RBL runs over the column units' drains on Metal2 and RBLR over the replica units on
+Metal3, so neither crosses the other on its own layer. The sense amplifier's input
+leaves the RBL bus through a gap between two replica units.
 
 ## Netlist form
 
@@ -109,7 +101,7 @@ the same, since all eight middle nodes sit at one potential.
 |---|---|
 | drc | no marker, main and extra rules of the kit's deck |
 | lvs | matched |
-| pex | 132.4 fF of wiring (bacsub_slice.wiring_fF, extracted) |
+| pex | 136.5 fF of wiring (bacsub_slice.wiring_fF, extracted) |
 | spec | slice_margin met at tt, ss_cold and ff_hot, extracted |
 | faults | slice_contact caught by lvs |
 
@@ -136,13 +128,13 @@ never drawn, and signoff judges a bench that holds a listed cell without layout 
 schematic, so they cannot be listed cells of this configuration.
 
 Extracted, with the code units of 0.3/7.5 um, from `signoff run signoff/bacsub_slice.toml -j 1`
-(the whole configuration, SIGNOFF PASS; slice area 1433.5 um2, wiring 132.4 fF, RBL on Metal4):
+(the whole configuration, SIGNOFF PASS; slice area 1433.5 um2, wiring 136.0 fF):
 
 | Corner | Trim code | Trip (mV) | '1' level (mV) | '0' level (mV) | margin_mv | C_RBL (fF) |
 |---|---|---|---|---|---|---|
-| tt | 1 | 165.5 | 449.7 | 21.9 | 143.6 | 97.0 |
-| ss_cold | 0 | 170.5 | 449.9 | 12.4 | 158.1 | 96.1 |
-| ff_hot | 2 | 160.6 | 438.7 | 34.5 | 126.1 | 98.0 |
+| tt | 1 | 165.5 | 449.7 | 21.9 | 143.6 | 99.9 |
+| ss_cold | 0 | 170.5 | 449.9 | 12.4 | 158.1 | 98.9 |
+| ff_hot | 2 | 160.6 | 438.7 | 34.5 | 126.1 | 100.9 |
 
 The rest of this page, the table below among it, was measured with the code units of
 0.15/10 um that the bank had before its LSB grew (docs/failures.md, "Compensation bank
@@ -166,11 +158,11 @@ current, so the levels do not depend on it.
 
 | Figure | Extracted | Estimate | Source of the estimate |
 |---|---|---|---|
-| C_RBL of the whole column, tt | 97.0 fF | 91.3 fF | docs/currents.md (schematic, 46 fF wire estimate) |
-| C_RBL, ss_cold and ff_hot | 96.1 and 98.0 fF | 90.4 and 92.1 fF | docs/currents.md |
-| Slice wiring on RBL | 8.7 fF | 2.9 fF | c_bitline_slice in macro/wires.sp (8/128 of 46 fF) |
-| Slice wiring on RBLR | 8.0 fF | 2.9 fF | the same share of c_bitline in macro/bacsub_column.sp |
-| All wiring of the slice | 132.4 fF | none | |
+| C_RBL of the whole column, tt | 98.8 fF | 91.3 fF | docs/currents.md (schematic, 46 fF wire estimate) |
+| C_RBL, ss_cold and ff_hot | 97.8 and 99.8 fF | 90.4 and 92.1 fF | docs/currents.md |
+| Slice wiring on RBL | 11.4 fF | 2.9 fF | c_bitline_slice in macro/wires.sp (8/128 of 46 fF) |
+| Slice wiring on RBLR | 11.0 fF | 2.9 fF | the same share of c_bitline in macro/bacsub_column.sp |
+| All wiring of the slice | 136.5 fF | none | |
 
 C_RBL is the c_rbl_ff figure of the slice bench: the imaginary part of the holding
 source's current over 2 pi f at 100 MHz, the larger of RBL at VSS and at the trip, with
@@ -180,28 +172,13 @@ wire share. The slice's wiring figures are the sums of the capacitors on each ne
 build/extracted/bacsub_slice.spice, written by `signoff extract signoff/bacsub_slice.toml
 bacsub_slice`; the total is the pex check's bacsub_slice.wiring_fF.
 
-The figures are for the code units of 0.3/7.5 um, with RBL on Metal4 and RBLR on Metal3.
-The drawn RBL still carries 5.8 fF more than the estimate. Its Metal4 spans 52 um in all: the bank bus of
-34 um, which the interleaved order fixes from the column's margin strip to the last
-column unit, the column's line of 18.8 um over the eight cells and down to the bus, and the
-sense amplifier's stub. Of the 8.7 fF, 3.3 fF are to VSS (the substrate and the column's
-VSS rails), 2.0 fF to VDD (mostly the bank's N-well) and 1.1 fF to RBLR.
+The drawn RBL carries 7.5 fF more than the estimate. Most of it is the bank's RBL bus,
+29 um of Metal2 from the column's margin strip to the last column unit, and the contact
+heads that each 0.15 um unit needs for its contacts. The column's own run over the eight
+cells is 19.3 um, against the 14.4 um that the estimate's cell pitch of 1.8 um gives.
 
-With RBL on Metal2, as first drawn, the slice's RBL wiring was 11.7 fF and RBLR's
-11.3 fF, and C_RBL was 99.9, 98.9 and 100.9 fF at tt, ss_cold and ff_hot. The bus then lay
-over the drains, 0.21 um from the RBLR via pads and over the replica units' Metal1, and
-the column's line ran 0.35 um from WBLB (2.5 fF). RBLR's column line ran on Metal2 0.26 um
-from the replicas' VDD line (4.7 fF to VDD).
-
-| Corner | RBL on Metal2: C_RBL (fF) | RWL0 to trip (ns) | RBL on Metal4: C_RBL (fF) | RWL0 to trip (ns) |
-|---|---|---|---|---|
-| tt | 99.9 | 55.5 | 97.0 | 54.1 |
-| ss_cold | 98.9 | 263.1 | 96.1 | 255.3 |
-| ff_hot | 100.9 | 22.0 | 98.0 | 21.5 |
-
-The trip times are the bench's rbl_trip_ns, the '1' read at the nominal draw. In the
-'1' read at ss_cold RBL reached the trip 261 ns after RWL0 with the 0.15/10 um units,
-against 222 ns on the schematic in the same bench. The larger C_RBL accounted for about
-26 ns and the trimmed code (0 against 1, one LSB less) for about 10 ns. Each gate bus ends at its last tap:
+In the '1' read at ss_cold RBL reaches the trip 261 ns after RWL0, against 222 ns on the
+schematic in the same bench. The larger C_RBL accounts for about 26 ns and the trimmed
+code (0 against 1, one LSB less) for about 10 ns. Each gate bus ends at its last tap:
 when every bus ran the whole row, MRG_ENB alone carried 9.5 fF of wire, the bench's
 buffer turned the margin switch on 40 ns later, and the same read took 287 ns.
