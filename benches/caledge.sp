@@ -104,10 +104,11 @@ while r < 25
     let expect_done = 0
   end
 
-  * the addressed line's pulse in this cycle: absent, or the whole phase
+  * the addressed line's pulse in this cycle: absent, or the whole phase; at ss_cold WWL
+  * closes about 80 ns after the next edge, so each window runs to 0.4 us past it
   if is_write
     let t_from = (r + 0.6)*1u
-    let t_to = (r + 1.6)*1u
+    let t_to = (r + 1.9)*1u
     let min_width = 350n
     if row eq 0
       meas tran peak max v(xrow.wwl0) from=$&t_from to=$&t_to

@@ -39,39 +39,47 @@ alone, extracted, in signoff/bacsub_slice.toml; docs/layout.md describes it.
 
 ## Results
 
-Every figure is from the schematic: transistor level on the kit's models, with the
-synthesized search logic as kit stdcell transistors and estimated wire loads, nothing
-drawn or extracted yet. The "full run" is `signoff run signoff/bacsub.toml` on a clone
-with these circuits and benches (2026-12-22 23:40), as `make test` runs it. The table that signoff writes
+The figures are transistor level on the kit's models, with the synthesized search logic
+as kit stdcell transistors. "Extracted" marks rows whose bench holds the critical column:
+there the drawn slice is simulated from its Magic extraction (capacitance only) and the
+rest of the column carries estimated wire loads (macro/wires.sp, less the slice's
+share). "Schematic" rows have nothing drawn. The "full run" is `signoff run
+signoff/bacsub.toml` on a clone of commit 626d99f, as `make test` runs it; patterns and
+caledge come from `signoff sim` on the released decks (step capped at 10 ns), which
+differ from 626d99f in those two decks alone. The table that signoff writes
 (build/signoff/bacsub/spec/table.md) holds every value of the last run you make.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| function_tt: macro bit errors | 0 | 0 (code 1, 3 cycles, access 95.6 ns; `signoff sim` on the macro deck with its default time-step tolerance) | tt | met |
-| patterns: bit errors on the captured words, 0.45 and 0.55 V | 0 | 0 at tt 0.45, ss_cold 0.45, ff_hot (both), sf_cold (both); no figure at fs_hot (both), ss_cold 0.55 and tt 0.55 (ngspice stops) | every corner | unmet |
-| patterns_0v40 (stretch) | 0 | 0 | tt, 0.40 V | met |
-| read_access, full row's line loads, bit captured | 1000 ns | 420.9 ns | ss_cold | met |
-| sense_margin_0, worst of 20 seeds | 40 mV | 120.6 mV | ff_hot | met |
-| sense_margin_1, worst of 20 seeds | 40 mV | 270.7 mV | ff_hot | met |
-| hold_snm, worst of 20 seeds | 60 mV | 144.2 mV | fs_hot, worst of all five | met |
-| calibration_cycles | 16 | 8 | fs_hot, worst of all five | met |
-| calibration_headroom | 14 | 6 | fs_hot, worst of all five | met |
-| calibration_code_ff_hot | at least 1 | 4 | ff_hot | met |
-| replica_autozero_settling | 250 ns | 106.2 ns (9.7 ns at ff_hot) | ss_cold, worst of all five | met |
-| active_power | 5 uW | 4.41 uW (idle 3.41 uW, mbias 1.74 uW) | tt | met |
-| model_access_agreement, logic_bench, logic_reset, flow rows | | not built | | pending |
-| read_mismatch_ss_cold (own row), 20 seeds | 550 ns | 477.2 ns from RWL to Q | ss_cold | met |
-| write_time_1, write_time_0 (own rows), 20 seeds | 500 ns | 50.4 ns and 64.2 ns | ss_cold, worst of sf_cold and ss_cold | met |
-| compensation_bank (own row), 20 seeds | 0 to 1 LSB | 0.26 to 1.59 LSB (ff_hot), 0.07 to 1.54 LSB (fs_hot) | ff_hot, fs_hot | unmet |
-| cell_to_margin (own row) | at least 3 | 3.34 (ff_hot, 0.55 V) to 3.84 | every corner, 0.45 and 0.55 V | met |
-| register_clk_to_q (own row) | 80 ns | 74.9 ns | ss_cold | met |
-| register_hold (own row), 20 seeds | at least 2 ns | 7.43 ns | ff_hot, 0.55 V | met |
-| write_phase_lead (own row) | at least 20% | 35.6% | ss_cold, worst of every corner at 0.45 and 0.55 V | met |
-| data_latch_lead (own row) | at least 20% | 22.3% | ss_cold, worst of every corner at 0.45 and 0.55 V | met |
+| Row | Limit | Figure | Where | View | Status |
+|---|---|---|---|---|---|
+| function_tt: macro bit errors | 0 | 0 (code 0, 2 cycles, access 99.9 ns) | tt | extracted | met |
+| patterns: bit errors on the captured words, 0.45 and 0.55 V | 0 | PATTERNS_FIGURE | every corner | extracted | PATTERNS_STATUS |
+| patterns_0v40 (stretch) | 0 | PATTERNS40_FIGURE | tt, 0.40 V | extracted | PATTERNS40_STATUS |
+| read_access, full row's line loads, bit captured | 1000 ns | 446.0 ns | ss_cold | extracted | met |
+| sense_margin_0, worst of 20 seeds | 40 mV | 119.7 mV | ff_hot | extracted | met |
+| sense_margin_1, worst of 20 seeds | 40 mV | 272.0 mV | ff_hot | extracted | met |
+| hold_snm, worst of 20 seeds | 60 mV | 144.2 mV | fs_hot, worst of all five | schematic | met |
+| calibration_cycles | 16 | 4 | ff_hot, worst of all five | extracted | met |
+| calibration_headroom | 14 | 2 | ff_hot, worst of all five | extracted | met |
+| calibration_code_ff_hot | at least 1 | 2 | ff_hot | extracted | met |
+| replica_autozero_settling | 250 ns | 141.2 ns (9.7 ns at ff_hot) | ss_cold, worst of all five | extracted | met |
+| active_power | 5 uW | 4.37 uW | tt | extracted | met |
+| model_access_agreement, logic_bench, logic_reset, flow rows | | not built | | | pending |
+| slice_margin (signoff/bacsub_slice.toml) | 40 mV | 126.1 mV (143.6 at tt, 158.1 at ss_cold) | ff_hot | extracted | met |
+| read_mismatch_ss_cold (own row), 20 seeds | 550 ns | 356.6 to 566.3 ns from RWL to Q | ss_cold | extracted | unmet |
+| write_time_1, write_time_0 (own rows), 20 seeds | 500 ns | 50.4 ns and 64.2 ns | ss_cold, worst of sf_cold and ss_cold | schematic | met |
+| compensation_bank (own row), 20 seeds | 0 to 1 LSB | 0.32 to 0.60 LSB | ff_hot, fs_hot | extracted | met |
+| cell_to_margin (own row) | at least 3 | 3.34 (ff_hot, 0.55 V) to 3.84 | every corner, 0.45 and 0.55 V | schematic | met |
+| register_clk_to_q (own row) | 80 ns | 74.9 ns | ss_cold | schematic | met |
+| register_hold (own row), 20 seeds | at least 2 ns | 7.43 ns | ff_hot, 0.55 V | schematic | met |
+| write_phase_lead (own row) | at least 20% | 35.6% | ss_cold, worst of every corner at 0.45 and 0.55 V | schematic | met |
+| data_latch_lead (own row) | at least 20% | 22.3% | ss_cold, worst of every corner at 0.45 and 0.55 V | schematic | met |
+| cal_edge_access (own row): accesses around three searches | 0 faults | CALEDGE_FIGURE | ss_cold, ff_hot | extracted | CALEDGE_STATUS |
 
-The other figures are from the full run. The currents table (bitline currents and C_RBL at
-every corner and 0.55 V) and the read budget at ss_cold are in docs/currents.md. The
-open rows and their reasons are in signoff/pending.
+The slice alone (signoff/bacsub_slice.toml) is DRC clean and LVS matched, 1433.5 um2 with
+136.0 fF of extracted wiring. The currents table (bitline currents and C_RBL at every
+corner and 0.55 V) and the read budget at ss_cold are in docs/currents.md; they were made
+before the code units grew to 0.3/7.5 um (docs/failures.md, "Compensation bank
+residual"). The open rows and their reasons are in signoff/pending.
 
 ## Setting up and running
 
@@ -82,8 +90,8 @@ failed stands in signoff/pending with its reason.
 
 | Command | What it does |
 |---|---|
-| `make` | The main job: synthesizes the logic, then simulates the whole reduced macro at tt, 0.45 V, 27 C from reset (calibrate, write rows 0 and 127, read them back) and prints bit errors, code, cycles and access time. It takes about 5 minutes and stops with a message if the kit or a tool is missing. |
-| `make test` | The tests: pytest on the measurement scripts and the logic, then `make layout` and `signoff run` on every configuration in signoff/: signoff/bacsub.toml (every bench at every corner of its rows, the currents table at every corner and both supply ends among them) and signoff/bacsub_slice.toml (the drawn slice, under a minute). This is what CI runs (`.ci/run`). In the last full run the rows took 33 minutes on 8 cores, with other jobs on the machine, and the planted fault's macro run came after them. |
+| `make` | The main job: synthesizes the logic, then simulates the whole reduced macro at tt, 0.45 V, 27 C from reset (calibrate, write rows 0 and 127, read them back) and prints bit errors, code, cycles and access time. It takes about 5 minutes alone and stops with a message if the kit or a tool is missing. |
+| `make test` | The tests: pytest on the measurement scripts and the logic, then `make layout` and `signoff run` on every configuration in signoff/: signoff/bacsub.toml (every bench at every corner of its rows, the currents table at every corner and both supply ends among them) and signoff/bacsub_slice.toml (the drawn slice, under a minute). This is what CI runs (`.ci/run`). The last full run took 50 minutes on 8 cores: 43 for the rows and 8 for the planted fault's macro run after them. |
 | `make layout` | Draws the slice into build/layout/bacsub_slice.gds; `make layout-png` redraws docs/slice_layout.png. |
 | `make currents` | The currents table alone, at every corner and both supply ends. |
 | `make crossings` | Each block's shortest bench at ss, 0 C and ff, 70 C, at 0.45 and 0.55 V, outside CI (about 23 minutes on two cores); the results are in docs/crossings.md. |

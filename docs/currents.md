@@ -42,7 +42,10 @@ uses its figure. Alone, at the same ten points:
 Each point takes a few seconds. The tables below were made with
 `signoff sim signoff/bacsub.toml currents --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.45,0.55`
 on the read path of the branch wt-readpath (shared RBL contacts, the four-stack mbias
-with its copied margin switch, the long-L sense amplifier).
+with its copied margin switch, the long-L sense amplifier). They predate the code units
+of 0.3/7.5 um: with those, lsb_na is about 79 nA at ff_hot and 29 nA at fs_hot, and the
+search ends at code 2 there and at 0 or 1 at tt and the cold corners (calib, full run
+of 626d99f); the other currents are unchanged.
 
 ## Results
 

@@ -307,7 +307,18 @@
   RBL contacts (sections below). read_mismatch_ss_cold went from 679 to 1121 ns to 357
   to 497 ns over 20 seeds (margin, signoff sim), the access bench with the full row's
   line loads gives 420.9 ns with the bit captured, and patterns at ss_cold gives 0 bit
-  errors at 0.45 and 0.55 V on the captured words (signoff sim).
+  errors at 0.45 and 0.55 V on the captured words (signoff sim). The row was met (477.2
+  ns) until the slice was extracted and the code units grew: the full run of 626d99f
+  (extracted slice, C_RBL 98.9 fF against 91 fF estimated, code 0 at ss_cold) gave 356.6
+  to 566.3 ns, one seed over 550 ns. Attempt 3: the slice's RBL on Metal4 at minimum
+  width (bank bus over the gates, via stacks at each tap, the column line and the SA's
+  input stub on Metal4) and RBLR on Metal3 took the slice's RBL wiring from 11.7 to
+  8.7 fF and RBLR's from 11.3 to 8.0 fF, C_RBL at ss_cold from 98.9 to 96.1 fF and the
+  nominal RWL-to-trip time at ss_cold from 263.1 to 255.3 ns (slice bench, extracted,
+  `signoff run signoff/bacsub_slice.toml` SIGNOFF PASS). The same 3% on the worst seed
+  gives about 549 ns, at the limit. It is in the history (merge 3dbfc5d) and was taken
+  back out (9ccb989), because the full configuration could not be run again on it in
+  the time left; the row stays unmet.
 - replica_autozero_settling. Attempt 1: 40 fingers of the column's first stage, 514 ns
   at ss_cold. Attempt 2: 120 fingers with 8 um switches, 397 ns. Attempt 3: the
   three-stage switch driver, 169 ns, and with the column's new first stage 106 ns at
@@ -334,9 +345,14 @@
   attempts at the simulation, not at the limit. With the custom periphery, patterns at
   fs_hot 0.45 V stopped at 8.13 us, 126 ns after a falling CLK edge (signoff sim), where
   the run before it had finished.
-- CI time (30 minutes on 8 cores), two attempts: the shared fixture with the search at
+- CI time (30 minutes on 8 cores), three attempts: the shared fixture with the search at
   the first edge (37.5 minutes in a full run), then patterns cut to one case of each
-  kind from edge 8 with trtol 30 in macro and power (34 minutes, clean-clone CI run).
+  kind from edge 8 with trtol 30 in macro and power (34 minutes, clean-clone CI run),
+  then the macro from edge 6 and a relative tolerance of 1e-3 for patterns and caledge
+  in the decks' control sections, which ngspice ignored (above). With the drawn slice,
+  caledge and the 5 ns step cap of calib, the full run took 50 minutes (spec 2555 s,
+  faults 462 s). The patterns runs are about 60% of it; a tolerance of 1e-3 in the
+  netlist would roughly halve them, and the stops it brings are not measured yet.
 
 ## Read path at ss_cold
 
