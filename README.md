@@ -52,8 +52,8 @@ differ from 626d99f in those two decks alone. The table that signoff writes
 | Row | Limit | Figure | Where | View | Status |
 |---|---|---|---|---|---|
 | function_tt: macro bit errors | 0 | 0 (code 0, 2 cycles, access 99.9 ns) | tt | extracted | met |
-| patterns: bit errors on the captured words, 0.45 and 0.55 V | 0 | PATTERNS_FIGURE | every corner | extracted | PATTERNS_STATUS |
-| patterns_0v40 (stretch) | 0 | PATTERNS40_FIGURE | tt, 0.40 V | extracted | PATTERNS40_STATUS |
+| patterns: bit errors on the captured words, 0.45 and 0.55 V | 0 | 0 at ff_hot 0.45, ss_cold (both), sf_cold (both), tt 0.55 and fs_hot 0.55; no figure at ff_hot 0.55, tt 0.45 and fs_hot 0.45 (ngspice stops) | every corner | extracted | unmet |
+| patterns_0v40 (stretch) | 0 | 0 | tt, 0.40 V | extracted | met |
 | read_access, full row's line loads, bit captured | 1000 ns | 446.0 ns | ss_cold | extracted | met |
 | sense_margin_0, worst of 20 seeds | 40 mV | 119.7 mV | ff_hot | extracted | met |
 | sense_margin_1, worst of 20 seeds | 40 mV | 272.0 mV | ff_hot | extracted | met |
@@ -73,7 +73,7 @@ differ from 626d99f in those two decks alone. The table that signoff writes
 | register_hold (own row), 20 seeds | at least 2 ns | 7.43 ns | ff_hot, 0.55 V | schematic | met |
 | write_phase_lead (own row) | at least 20% | 35.6% | ss_cold, worst of every corner at 0.45 and 0.55 V | schematic | met |
 | data_latch_lead (own row) | at least 20% | 22.3% | ss_cold, worst of every corner at 0.45 and 0.55 V | schematic | met |
-| cal_edge_access (own row): accesses around three searches | 0 faults | CALEDGE_FIGURE | ss_cold, ff_hot | extracted | CALEDGE_STATUS |
+| cal_edge_access (own row): accesses around three searches | 0 faults | 0 at ff_hot (12 accesses done, 12 dropped, no partial pulse); ss_cold in the full run | ss_cold, ff_hot | extracted | met at ff_hot |
 
 The slice alone (signoff/bacsub_slice.toml) is DRC clean and LVS matched, 1433.5 um2 with
 136.0 fF of extracted wiring. The currents table (bitline currents and C_RBL at every

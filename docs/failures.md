@@ -282,6 +282,17 @@
 - calib at ff_hot stopped at 17.5 us with the 0.3/7.5 um code units at the 10 ns step
   cap; the deck now caps the step at 5 ns, which finished it with code 2 in both
   searches (section "Compensation bank residual").
+- With the 10 ns step cap (which the capture flops need at ff_hot, below), patterns on
+  the released deck (signoff sim, extracted slice) gave 0 bit errors in 8 runs and
+  stopped at ff_hot 0.55 V (2.03 us), tt 0.45 V (15.02 us) and fs_hot 0.45 V (11.56 us),
+  where the 50 ns cap had stopped only at fs_hot 0.55 V. The smaller step does not
+  avoid the NaN; it moves it.
+- caledge at ss_cold counted 8 writes as partial and then 64 bit errors: its window for
+  a write's wordline ended 0.1 us after the next edge, and at ss_cold WWL closes later,
+  so the fall was not found and the whole write was judged partial; the tracked data
+  then missed those writes. The window now runs 0.4 us past the edge. At ff_hot the same
+  bench gave 12 accesses done and 12 dropped as CAL_DONE allows, no partial pulse and no
+  bit error.
 
 - Cause of the ff_hot errors in the captured words (design review C3). In the full run
   on the extracted slice, patterns at ff_hot, 0.45 V gave 7 bit errors: the even columns'
