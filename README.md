@@ -73,7 +73,7 @@ differ from 626d99f in those two decks alone. The table that signoff writes
 | register_hold (own row), 20 seeds | at least 2 ns | 7.43 ns | ff_hot, 0.55 V | schematic | met |
 | write_phase_lead (own row) | at least 20% | 35.6% | ss_cold, worst of every corner at 0.45 and 0.55 V | schematic | met |
 | data_latch_lead (own row) | at least 20% | 22.3% | ss_cold, worst of every corner at 0.45 and 0.55 V | schematic | met |
-| cal_edge_access (own row): accesses around three searches | 0 faults | 0 at ff_hot (12 accesses done, 12 dropped, no partial pulse); ss_cold in the full run | ss_cold, ff_hot | extracted | met at ff_hot |
+| cal_edge_access (own row): accesses around three searches | 0 faults | 0 at ss_cold (17 accesses done, 7 dropped) and at ff_hot (12 and 12), no partial pulse | ss_cold, ff_hot | extracted | met |
 
 The slice alone (signoff/bacsub_slice.toml) is DRC clean and LVS matched, 1433.5 um2 with
 136.0 fF of extracted wiring. The currents table (bitline currents and C_RBL at every

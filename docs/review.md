@@ -32,7 +32,7 @@ and the results table of the README repeats those figures.
 | C8 write wordline closes just ahead of the address | regs at every corner and both supplies (rows write_phase_lead, data_latch_lead); macro and patterns print wwl_lead_ns | WE_PH leads the address register by 35 to 48% of its clock-to-output, the latch by 22 to 31% (regs, signoff sim); macro tt 6.64 ns | closed |
 | A1 capture setup at ss_cold | access at ss_cold with the captured bit | Q 420.9 ns after the edge, 579 ns before the capture edge | closed |
 | A2 inputs launched at the sampling edge | regs hold margin, 20 seeds at ff_hot 0.55 V (row register_hold); benches launch inputs from kit flops | 7.43 ns worst of 20 seeds (regs, signoff sim) | closed |
-| A3 READY changing in the cycle it gates | the logic's Icarus test; caledge at ss_cold and ff_hot, an access at every edge around three searches (row cal_edge_access) | ff_hot: 12 accesses done and 12 dropped as CAL_DONE allows, no partial pulse, 0 bit errors (signoff sim); ss_cold in the full run | closed at ff_hot |
+| A3 READY changing in the cycle it gates | the logic's Icarus test; caledge at ss_cold and ff_hot, an access at every edge around three searches (row cal_edge_access) | ss_cold: 17 accesses done and 7 dropped, ff_hot: 12 and 12, each as CAL_DONE allows, no partial pulse, 0 bit errors (signoff sim on the released deck) | closed |
 | A4 every mbias stack costs a cell current | power at tt prints the mbias current | 3.88 uA, 1.74 uW of the 4.41 uW (power, signoff sim) | closed |
 | B1 '0' read at sf_cold at code 1 with the larger LSB | margin at sf_cold with read_code = 1, 20 seeds | margin0_mv 161.9 to 176.9 mV, margin1_mv 250.5 mV worst (signoff sim, schematic slice) | closed |
 | B2 leakage at a step edge between the hot corner's supply ends | none in CI | the bank's comment states the trim may leave up to one LSB either way there | closed, no change |
