@@ -1,6 +1,8 @@
 # bacsub: 2 kb 8T SRAM macro for IHP SG13G2 at 0.45 V
 
 CONFIG := signoff/bacsub.toml
+# every configuration that CI signs off: the macro's rows, and the drawn slice alone
+CONFIGS := signoff/bacsub_slice.toml $(CONFIG)
 JOBS ?= $(shell nproc)
 KIT = $(PDK_ROOT)/ihp-sg13g2
 LAYOUT = build/layout/bacsub_slice.gds
@@ -25,9 +27,14 @@ test: tools ctrl pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-# Run every configuration in signoff/ (the limits files are included by them)
+# Run every configuration (the limits files are included by them); a configuration in
+# signoff/ that CONFIGS leaves out stops the target
 signoff: layout
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		case " $(CONFIGS) " in *" $$config "*) ;; \
+		*) echo "signoff: $$config is not in CONFIGS" >&2; exit 1;; esac; \
+	done
+	@status=0; for config in $(CONFIGS); do \
 		echo "signoff: $$config"; signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 

@@ -112,15 +112,7 @@ CMB mbias 0 {c_wordline}
 XCAP0 cap0 capn0 clk q0 rst_n vdd 0 sg13g2_dfrbp_1
 
 * stored data
-.ic v(xcol0.xs.xc0_q)={bit0*vdd} v(xcol0.xs.xc0_qb)={(1-bit0)*vdd}
-+ v(xcol0.xs.xc7_q)={bit127*vdd} v(xcol0.xs.xc7_qb)={(1-bit127)*vdd}
-+ v(xcol0.xcl.q)={bit_other*vdd} v(xcol0.xcl.qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc1_q)={bit_other*vdd} v(xcol0.xs.xc1_qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc2_q)={bit_other*vdd} v(xcol0.xs.xc2_qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc3_q)={bit_other*vdd} v(xcol0.xs.xc3_qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc4_q)={bit_other*vdd} v(xcol0.xs.xc4_qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc5_q)={bit_other*vdd} v(xcol0.xs.xc5_qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc6_q)={bit_other*vdd} v(xcol0.xs.xc6_qb)={(1-bit_other)*vdd}
+.include benches/column_data.sp
 
 .control
 set num_threads=1

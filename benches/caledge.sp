@@ -107,44 +107,28 @@ while r < 25
   * the addressed line's pulse in this cycle: absent, or the whole phase; at ss_cold WWL
   * closes about 80 ns after the next edge, so each window runs to 0.4 us past it
   if is_write
+    set kind = wwl
     let t_from = (r + 0.6)*1u
-    let t_to = (r + 1.9)*1u
     let min_width = 350n
-    if row eq 0
-      meas tran peak max v(xrow.wwl0) from=$&t_from to=$&t_to
-      meas tran other max v(xrow.wwl127) from=$&t_from to=$&t_to
-      let t_up = -1
-      let t_down = -2
-      meas tran t_up when v(xrow.wwl0)=vhalf rise=1 from=$&t_from to=$&t_to
-      meas tran t_down when v(xrow.wwl0)=vhalf fall=1 from=$&t_from to=$&t_to
-    else
-      meas tran peak max v(xrow.wwl127) from=$&t_from to=$&t_to
-      meas tran other max v(xrow.wwl0) from=$&t_from to=$&t_to
-      let t_up = -1
-      let t_down = -2
-      meas tran t_up when v(xrow.wwl127)=vhalf rise=1 from=$&t_from to=$&t_to
-      meas tran t_down when v(xrow.wwl127)=vhalf fall=1 from=$&t_from to=$&t_to
-    end
   else
+    set kind = rwl
     let t_from = (r + 0.45)*1u
-    let t_to = (r + 1.9)*1u
     let min_width = 700n
-    if row eq 0
-      meas tran peak max v(xrow.rwl0) from=$&t_from to=$&t_to
-      meas tran other max v(xrow.rwl127) from=$&t_from to=$&t_to
-      let t_up = -1
-      let t_down = -2
-      meas tran t_up when v(xrow.rwl0)=vhalf rise=1 from=$&t_from to=$&t_to
-      meas tran t_down when v(xrow.rwl0)=vhalf fall=1 from=$&t_from to=$&t_to
-    else
-      meas tran peak max v(xrow.rwl127) from=$&t_from to=$&t_to
-      meas tran other max v(xrow.rwl0) from=$&t_from to=$&t_to
-      let t_up = -1
-      let t_down = -2
-      meas tran t_up when v(xrow.rwl127)=vhalf rise=1 from=$&t_from to=$&t_to
-      meas tran t_down when v(xrow.rwl127)=vhalf fall=1 from=$&t_from to=$&t_to
-    end
   end
+  let t_to = (r + 1.9)*1u
+  if row eq 0
+    set line = xrow.{$kind}0
+    set other_line = xrow.{$kind}127
+  else
+    set line = xrow.{$kind}127
+    set other_line = xrow.{$kind}0
+  end
+  meas tran peak max v($line) from=$&t_from to=$&t_to
+  meas tran other max v($other_line) from=$&t_from to=$&t_to
+  let t_up = -1
+  let t_down = -2
+  meas tran t_up when v($line)=vhalf rise=1 from=$&t_from to=$&t_to
+  meas tran t_down when v($line)=vhalf fall=1 from=$&t_from to=$&t_to
   let width = t_down - t_up
   let absent = peak lt vlow
   let whole = (peak gt vhalf) and (width gt min_width)

@@ -59,15 +59,7 @@ CRWL1 rwl127 0 {c_wordline+15*0.6f}
 VF force 0 {vforce}
 RF force xcol0.rbl {rforce}
 
-.ic v(xcol0.xs.xc0_q)={bit0*vdd} v(xcol0.xs.xc0_qb)={(1-bit0)*vdd}
-+ v(xcol0.xs.xc7_q)={bit127*vdd} v(xcol0.xs.xc7_qb)={(1-bit127)*vdd}
-+ v(xcol0.xcl.q)={bit_other*vdd} v(xcol0.xcl.qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc1_q)={bit_other*vdd} v(xcol0.xs.xc1_qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc2_q)={bit_other*vdd} v(xcol0.xs.xc2_qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc3_q)={bit_other*vdd} v(xcol0.xs.xc3_qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc4_q)={bit_other*vdd} v(xcol0.xs.xc4_qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc5_q)={bit_other*vdd} v(xcol0.xs.xc5_qb)={(1-bit_other)*vdd}
-+ v(xcol0.xs.xc6_q)={bit_other*vdd} v(xcol0.xs.xc6_qb)={(1-bit_other)*vdd}
+.include benches/column_data.sp
 
 .control
 set num_threads=1
