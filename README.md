@@ -45,8 +45,10 @@ there the drawn slice is simulated from its Magic extraction (capacitance only) 
 rest of the column carries estimated wire loads (macro/wires.sp, less the slice's
 share). "Schematic" rows have nothing drawn. The "full run" is `signoff run
 signoff/bacsub.toml` on a clone of commit 626d99f, as `make test` runs it; patterns and
-caledge come from `signoff sim` on the released decks (step capped at 10 ns), which
-differ from 626d99f in those two decks alone. The table that signoff writes
+caledge come from `signoff sim` on their decks as of commit 29c71ec (step capped at 10
+ns), the circuits of 626d99f; the clean-clone CI run of dc76eca repeated every figure
+of the table that it had reached by its end. Later commits change no circuit and no
+measurement. The table that signoff writes
 (build/signoff/bacsub/spec/table.md) holds every value of the last run you make.
 
 | Row | Limit | Figure | Where | View | Status |
