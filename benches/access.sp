@@ -36,7 +36,7 @@ XPER clk rst_n en we cal rep_q
 + par0 par1 par2 par3 paw0 paw1 paw2 paw3 pb0 pb1 pb2 pb3
 + pc0 pc1 pc2 pc3 pc4 pc5 pc6 pc7
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ cmpb0 cmpb1 cmpb2 cmpb3 cmpbr0 cmpbr1 cmpbr2 cmpbr3 mrg_enb az
++ cmpb0 cmpb1 cmpb2 cmpb3 cmpbr0 cmpbr1 cmpbr2 cmpbr3 mrg_enb az clamp park
 + cal_done code0 code1 code2 code3 vdd 0 bacsub_periph
 XROW0 par0 paw0 pb0 pc0 rwl0 wwl0 vdd 0 bacsub_rowdrv
 XROW127 par3 paw3 pb3 pc7 rwl127 wwl127 vdd 0 bacsub_rowdrv
@@ -49,7 +49,7 @@ XLOADW111 paw1 pb1 pc1 vdd 0 bacsub_rowload
 XLOADR222 par2 pb2 pc2 vdd 0 bacsub_rowload
 XLOADW222 paw2 pb2 pc2 vdd 0 bacsub_rowload
 XCOL0 wwl0 rwl0 wwl127 rwl127 dq0 cmpb0 cmpb1 cmpb2 cmpb3
-+ cmpbr0 cmpbr1 cmpbr2 cmpbr3 mrg_enb mbias q0 rblr vdd 0 bacsub_column_critical
++ cmpbr0 cmpbr1 cmpbr2 cmpbr3 mrg_enb mbias clamp park q0 rblr vdd 0 bacsub_column_critical
 XREP rblr az rep_q vdd 0 bacsub_replica
 XMB mbias vdd vdd 0 bacsub_mbias
 
@@ -106,6 +106,7 @@ CCMPB1 cmpb1 0 {c_wordline}
 CCMPB2 cmpb2 0 {c_wordline}
 CCMPB3 cmpb3 0 {c_wordline}
 CMRG mrg_enb 0 {c_wordline}
+CCLAMP clamp 0 {c_wordline}
 CMB mbias 0 {c_wordline}
 
 * Q0 captured by a kit flop

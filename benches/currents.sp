@@ -36,7 +36,7 @@ XBAZ az az_src vdd 0 sg13g2_buf_1
 * one column, replica, margin bias; the critical column's slice holds the same cells,
 * bank and sense amplifier, and the extraction adds capacitance only, so its currents
 * are the column's
-XCOL wwl0 rwl0 wwl127 rwl127 d cmpb0 cmpb1 cmpb2 cmpb3 mrg_enb mbias qo vdd 0 bacsub_column
+XCOL wwl0 rwl0 wwl127 rwl127 d cmpb0 cmpb1 cmpb2 cmpb3 mrg_enb mbias 0 qo vdd 0 bacsub_column
 XREP rblr az rep_q vdd 0 bacsub_replica
 XMB mbias vdd vdd 0 bacsub_mbias
 CMBIAS mbias 0 {c_wordline}

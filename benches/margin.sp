@@ -48,7 +48,7 @@ XBW1 rwl127 rwl127_src vdd 0 sg13g2_buf_2
 
 * critical column, replica and mbias
 XCOL0 low_src rwl0 low_src rwl127 d cmpb0 cmpb1 cmpb2 cmpb3
-+ cmpbr0 cmpbr1 cmpbr2 cmpbr3 mrg_enb mbias q0 rblr vdd 0 bacsub_column_critical
++ cmpbr0 cmpbr1 cmpbr2 cmpbr3 mrg_enb mbias low_src low_src q0 rblr vdd 0 bacsub_column_critical
 XREP rblr az rep_q vdd 0 bacsub_replica
 XMB mbias vdd vdd 0 bacsub_mbias
 XCAP0 cap0 capn0 low_src q0 vdd vdd 0 sg13g2_dfrbp_1

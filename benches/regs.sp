@@ -19,7 +19,8 @@ XLRE in_re in_re_n clk in_re_n rst_n vdd 0 sg13g2_dfrbp_1
 XLWR in_wr_n in_wr clk in_wr rst_n vdd 0 sg13g2_dfrbp_1
 
 * clock driver and the five registers under test; WR_Q is 1 in cycles 1 and 3
-XCLKDRV clk q_wr clki clkib we_ph vdd 0 bacsub_clkdrv
+XCLKDRV clk q_wr clki clkib we_ph clamp vdd 0 bacsub_clkdrv
+CCLAMP clamp 0 {c_wordline}
 Xa0 clki clkib in_a0 q_a0 vdd 0 bacsub_dff
 Xa1 clki clkib in_a1 q_a1 vdd 0 bacsub_dff
 Xd0 clki clkib in_d0 q_d0 vdd 0 bacsub_dff

@@ -44,7 +44,7 @@ XBLB wblb high_src vdd 0 sg13g2_buf_1
 
 * the slice, the column's other 120 cells and the replica's other 119 stacks
 XS wwl0 rwl0 wwl127 rwl127 wbl wblb rbl q rblr cmpb0 cmpb1 cmpb2 cmpb3
-+ cmpbr0 cmpbr1 cmpbr2 cmpbr3 mrg_enb mbias vdd 0 bacsub_slice
++ cmpbr0 cmpbr1 cmpbr2 cmpbr3 mrg_enb mbias low_src low_src vdd 0 bacsub_slice
 XCL 0 0 wbl wblb rbl vdd 0 bacsub_cell n=120
 XRA rblr 0 rmid 0 sg13_lv_nmos w=0.3u l=0.3u m=119
 XRD rmid vdd 0 0 sg13_lv_nmos w=0.3u l=0.3u m=119

@@ -1,5 +1,5 @@
 Clock driver and write phase
-.subckt bacsub_clkdrv CLK WR_Q CLKI CLKIB WE_PH VDD VSS
+.subckt bacsub_clkdrv CLK WR_Q CLKI CLKIB WE_PH CLAMP VDD VSS
 
 * receive CLK in two small gates; each 0.6 um2 more on the pin slows the buf_2 edge by 10 ns at ss_cold
 * drive CLKIB in three stages, about 130 fF with the clock wire
@@ -23,4 +23,10 @@ XP_PHASE_CLK PHASE_B CLKIB1 VDD VDD sg13_lv_pmos w=1.2u l=0.2u $ WE_PH falls 30 
 XP_PHASE_WR PHASE_B WR_Q VDD VDD sg13_lv_pmos w=0.3u l=0.2u $ switches only in the high phase: minimum
 XN_PHASE WE_PH PHASE_B VSS VSS sg13_lv_nmos w=0.6u l=0.3u $ 5 fF predecoder pair + 12 fF wire
 XP_PHASE WE_PH PHASE_B VDD VDD sg13_lv_pmos w=3u l=0.2u ng=2 $ P/N 5 for the rise at ss_cold
+
+* clamp line, WE_PH through its own two stages: 16 clamp gates and the row's wire
+XN_CLAMP1 CLAMP_B WE_PH VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ one small gate on WE_PH
+XP_CLAMP1 CLAMP_B WE_PH VDD VDD sg13_lv_pmos w=1.2u l=0.2u $ P/N 4
+XN_CLAMP CLAMP CLAMP_B VSS VSS sg13_lv_nmos w=0.6u l=0.3u $ releases RBL well before RWL rises
+XP_CLAMP CLAMP CLAMP_B VDD VDD sg13_lv_pmos w=2.4u l=0.2u $ P/N 4
 .ends

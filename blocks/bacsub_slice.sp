@@ -1,6 +1,6 @@
 bacsub_slice
 .subckt bacsub_slice WWL0 RWL0 WWL127 RWL127 WBL WBLB RBL Q RBLR
-+ CMPB0 CMPB1 CMPB2 CMPB3 CMPBR0 CMPBR1 CMPBR2 CMPBR3 MRG_ENB MBIAS VDD VSS
++ CMPB0 CMPB1 CMPB2 CMPB3 CMPBR0 CMPBR1 CMPBR2 CMPBR3 MRG_ENB MBIAS CLAMP PARK VDD VSS
 * eight cells of the critical column, rows 0 and 127 at the ends
 XC0 WWL0 RWL0 WBL WBLB RBL VDD VSS bacsub_cell
 XC1 VSS VSS WBL WBLB RBL VDD VSS bacsub_cell
@@ -34,6 +34,10 @@ XRD7 RMID7 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 XBC CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS RBL VDD VSS bacsub_cmp
 XBR CMPBR0 CMPBR1 CMPBR2 CMPBR3 VDD MBIAS RBLR VDD VSS bacsub_cmp
 
-* column sense amplifier
-XSA RBL XS Q VDD VSS bacsub_sa
+* column sense amplifier and its write-phase clamp
+XSA RBL XS Q CLAMP VDD VSS bacsub_sa
+
+* the replica's copy of the clamp, off during a search so that the trim sees its leakage,
+* on while the search is idle to park RBLR at VSS
+XCLAMP_R RBLR PARK VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 .ends

@@ -5,15 +5,15 @@
 + PAR0 PAR1 PAR2 PAR3 PAW0 PAW1 PAW2 PAW3 PB0 PB1 PB2 PB3
 + PC0 PC1 PC2 PC3 PC4 PC5 PC6 PC7
 + DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
-+ CMPB0 CMPB1 CMPB2 CMPB3 CMPBR0 CMPBR1 CMPBR2 CMPBR3 MRG_ENB AZ
++ CMPB0 CMPB1 CMPB2 CMPB3 CMPBR0 CMPBR1 CMPBR2 CMPBR3 MRG_ENB AZ CLAMP PARK
 + CAL_DONE CODE0 CODE1 CODE2 CODE3 VDD VSS
 
 * calibration search, synthesized to kit stdcells; it gates EN and WE with READY
-XCTRL CLK RST_N EN WE CAL REP_Q RD_NEXT WR_NEXT AZ CAL_DONE
+XCTRL CLK RST_N EN WE CAL REP_Q RD_NEXT WR_NEXT AZ PARK CAL_DONE
 + CMPBR0 CMPBR1 CMPBR2 CMPBR3 CODE0 CODE1 CODE2 CODE3 VDD VSS bacsub_ctrl
 
 * clock and write phase
-XCLK CLK WR_Q CLKI CLKIB WE_PH VDD VSS bacsub_clkdrv
+XCLK CLK WR_Q CLKI CLKIB WE_PH CLAMP VDD VSS bacsub_clkdrv
 
 * command registers, cleared by RST_N
 XRE CLKI CLKIB RD_NEXT RST_N RE VDD VSS bacsub_dffr
@@ -69,4 +69,12 @@ XLINE CODE0 CODE1 CODE2 CODE3 RE CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB VDD VSS bacsub_
 XPRE AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 AQ6 RE WE_PH
 + PAR0 PAR1 PAR2 PAR3 PAW0 PAW1 PAW2 PAW3 PB0 PB1 PB2 PB3
 + PC0 PC1 PC2 PC3 PC4 PC5 PC6 PC7 VDD VSS bacsub_predec
+
+* wire loads of the periphery's own lines
+CCLKI CLKI VSS {c_clock}
+CCLKIB CLKIB VSS {c_clock}
+CWE_PH WE_PH VSS {c_periph}
+CAZ AZ VSS {c_periph}
+CPARK PARK VSS {c_periph}
+CREP_Q REP_Q VSS {c_periph}
 .ends

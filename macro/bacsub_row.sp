@@ -12,7 +12,7 @@ XPER CLK RST_N EN WE CAL REP_Q
 + PAR0 PAR1 PAR2 PAR3 PAW0 PAW1 PAW2 PAW3 PB0 PB1 PB2 PB3
 + PC0 PC1 PC2 PC3 PC4 PC5 PC6 PC7
 + DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
-+ CMPB0 CMPB1 CMPB2 CMPB3 CMPBR0 CMPBR1 CMPBR2 CMPBR3 MRG_ENB AZ
++ CMPB0 CMPB1 CMPB2 CMPB3 CMPBR0 CMPBR1 CMPBR2 CMPBR3 MRG_ENB AZ CLAMP PARK
 + CAL_DONE CODE0 CODE1 CODE2 CODE3 VDD VSS bacsub_periph
 
 * row decoder: rows 0 and 127 real, the other rows as gate load
@@ -40,24 +40,24 @@ XLOADC6W VSS VSS PC6 VDD VSS bacsub_rowload
 * critical column on the slice, with the replica's own bank lines; the other 126 rows
 * of every column are lumped cells
 XCOL0 WWL0 RWL0 WWL127 RWL127 DQ0 CMPB0 CMPB1 CMPB2 CMPB3
-+ CMPBR0 CMPBR1 CMPBR2 CMPBR3 MRG_ENB MBIAS Q0 RBLR VDD VSS bacsub_column_critical
++ CMPBR0 CMPBR1 CMPBR2 CMPBR3 MRG_ENB MBIAS CLAMP PARK Q0 RBLR VDD VSS bacsub_column_critical
 
 * ordinary columns
-XCOL1 WWL0 RWL0 WWL127 RWL127 DQ1 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS Q1 VDD VSS bacsub_column
-XCOL2 WWL0 RWL0 WWL127 RWL127 DQ2 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS Q2 VDD VSS bacsub_column
-XCOL3 WWL0 RWL0 WWL127 RWL127 DQ3 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS Q3 VDD VSS bacsub_column
-XCOL4 WWL0 RWL0 WWL127 RWL127 DQ4 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS Q4 VDD VSS bacsub_column
-XCOL5 WWL0 RWL0 WWL127 RWL127 DQ5 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS Q5 VDD VSS bacsub_column
-XCOL6 WWL0 RWL0 WWL127 RWL127 DQ6 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS Q6 VDD VSS bacsub_column
-XCOL7 WWL0 RWL0 WWL127 RWL127 DQ7 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS Q7 VDD VSS bacsub_column
-XCOL8 WWL0 RWL0 WWL127 RWL127 DQ8 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS Q8 VDD VSS bacsub_column
-XCOL9 WWL0 RWL0 WWL127 RWL127 DQ9 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS Q9 VDD VSS bacsub_column
-XCOL10 WWL0 RWL0 WWL127 RWL127 DQ10 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS Q10 VDD VSS bacsub_column
-XCOL11 WWL0 RWL0 WWL127 RWL127 DQ11 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS Q11 VDD VSS bacsub_column
-XCOL12 WWL0 RWL0 WWL127 RWL127 DQ12 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS Q12 VDD VSS bacsub_column
-XCOL13 WWL0 RWL0 WWL127 RWL127 DQ13 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS Q13 VDD VSS bacsub_column
-XCOL14 WWL0 RWL0 WWL127 RWL127 DQ14 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS Q14 VDD VSS bacsub_column
-XCOL15 WWL0 RWL0 WWL127 RWL127 DQ15 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS Q15 VDD VSS bacsub_column
+XCOL1 WWL0 RWL0 WWL127 RWL127 DQ1 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q1 VDD VSS bacsub_column
+XCOL2 WWL0 RWL0 WWL127 RWL127 DQ2 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q2 VDD VSS bacsub_column
+XCOL3 WWL0 RWL0 WWL127 RWL127 DQ3 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q3 VDD VSS bacsub_column
+XCOL4 WWL0 RWL0 WWL127 RWL127 DQ4 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q4 VDD VSS bacsub_column
+XCOL5 WWL0 RWL0 WWL127 RWL127 DQ5 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q5 VDD VSS bacsub_column
+XCOL6 WWL0 RWL0 WWL127 RWL127 DQ6 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q6 VDD VSS bacsub_column
+XCOL7 WWL0 RWL0 WWL127 RWL127 DQ7 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q7 VDD VSS bacsub_column
+XCOL8 WWL0 RWL0 WWL127 RWL127 DQ8 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q8 VDD VSS bacsub_column
+XCOL9 WWL0 RWL0 WWL127 RWL127 DQ9 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q9 VDD VSS bacsub_column
+XCOL10 WWL0 RWL0 WWL127 RWL127 DQ10 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q10 VDD VSS bacsub_column
+XCOL11 WWL0 RWL0 WWL127 RWL127 DQ11 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q11 VDD VSS bacsub_column
+XCOL12 WWL0 RWL0 WWL127 RWL127 DQ12 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q12 VDD VSS bacsub_column
+XCOL13 WWL0 RWL0 WWL127 RWL127 DQ13 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q13 VDD VSS bacsub_column
+XCOL14 WWL0 RWL0 WWL127 RWL127 DQ14 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q14 VDD VSS bacsub_column
+XCOL15 WWL0 RWL0 WWL127 RWL127 DQ15 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q15 VDD VSS bacsub_column
 
 * replica bitline and margin bias
 XREP RBLR AZ REP_Q VDD VSS bacsub_replica
@@ -95,6 +95,7 @@ CCMPB1 CMPB1 VSS {c_wordline}
 CCMPB2 CMPB2 VSS {c_wordline}
 CCMPB3 CMPB3 VSS {c_wordline}
 CMRG_ENB MRG_ENB VSS {c_wordline}
+CCLAMP CLAMP VSS {c_wordline}
 CMBIAS MBIAS VSS {c_wordline}
 CDQ0 DQ0 VSS {c_wordline}
 CDQ1 DQ1 VSS {c_wordline}

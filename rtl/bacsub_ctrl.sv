@@ -10,6 +10,7 @@ module bacsub_ctrl (
     output logic       RD_NEXT,
     output logic       WR_NEXT,
     output logic       AZ,
+    output logic       PARK,
     output logic       CAL_DONE,
     output logic [3:0] CMPB_R,
     output logic [3:0] CODE
@@ -79,6 +80,8 @@ module bacsub_ctrl (
     // clock-to-output delay after the CAL edge (about 430 ns of the 500 ns high phase
     // at ss_cold) and would leave code 0 almost no auto-zero.
     assign AZ       = (start | running | CAL) & CLK;
+    // Park the replica bitline at VSS while no search can be stepping
+    assign PARK     = ~(start | running | CAL);
     assign CMPB_R   = ~(code & {4{running}});
     assign CAL_DONE = done;
     assign CODE     = code;

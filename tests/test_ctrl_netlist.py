@@ -84,7 +84,7 @@ def netlist(logic_build):
 
 def test_ports_in_rtl_order(netlist):
     ports = rtl_ports(RTL.read_text())
-    assert len(ports) == 18
+    assert len(ports) == 19
     assert ports[:8] == ["CLK", "RST_N", "EN", "WE", "CAL", "REP_Q", "RD_NEXT", "WR_NEXT"]
     assert subcircuits(netlist)["bacsub_ctrl"] == ports + ["VDD", "VSS"]
 

@@ -12,7 +12,7 @@ module ctrl_search_tb;
     logic        WE = 1'b0;
     logic        CAL = 1'b0;
     logic        REP_Q = 1'b0;
-    logic        RD_NEXT, WR_NEXT, AZ, CAL_DONE;
+    logic        RD_NEXT, WR_NEXT, AZ, PARK, CAL_DONE;
     logic [3:0]  CMPB_R, CODE;
 
     int passed = 0;
@@ -44,7 +44,7 @@ module ctrl_search_tb;
 
     // Reduce with XOR, because Icarus 13 gives $isunknown of a concatenation as 1
     function automatic bit outputs_known();
-        return (^{RD_NEXT, WR_NEXT, AZ, CAL_DONE, CMPB_R, CODE}) !== 1'bx;
+        return (^{RD_NEXT, WR_NEXT, AZ, PARK, CAL_DONE, CMPB_R, CODE}) !== 1'bx;
     endfunction
 
     // Pulse RST_N with the clock running
