@@ -8,7 +8,7 @@ KIT = $(PDK_ROOT)/ihp-sg13g2
 LAYOUT = build/layout/bacsub_slice.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all macro test pytest signoff layout layout-png currents crossings crossings-summary tools clean
+.PHONY: all macro test pytest signoff layout layout-png currents crossings crossings-summary patterns-stops tools clean
 
 # Run the whole macro at typical: calibrate, write, read
 all: macro
@@ -68,6 +68,24 @@ crossings: tools ctrl
 crossings-summary:
 	python3 measure/crossings.py build/crossings $(CROSSINGS) > build/crossings/summary.md
 	@cat build/crossings/summary.md
+
+# Run the three patterns cases that stop in ngspice-45 in CI (a NaN iterate that every
+# retry starts from) on a copy of the deck with the 50 ns step cap under which they
+# finished before, outside CI; docs/stops.md records the results
+STOPS := build/stops
+
+patterns-stops: tools ctrl layout
+	@mkdir -p $(STOPS)
+	sed 's/^  tran 5n $$&t_stop 0 10n$$/  tran 5n $$\&t_stop 0 50n/' benches/patterns.sp > $(STOPS)/patterns.sp
+	@grep -q 't_stop 0 50n' $(STOPS)/patterns.sp || { echo "patterns-stops: the deck's tran line has moved" >&2; exit 1; }
+	sed 's#"benches/patterns.sp"#"$(STOPS)/patterns.sp"#' $(CONFIG) > $(STOPS)/bacsub.toml
+	@status=0; \
+	signoff sim -j 2 $(STOPS)/bacsub.toml patterns --corner tt,fs_hot --at vdd=0.45 \
+		--samples 0 --out $(STOPS)/v045 > $(STOPS)/v045.log 2>&1 & low=$$!; \
+	signoff sim -j 1 $(STOPS)/bacsub.toml patterns --corner ff_hot --at vdd=0.55 \
+		--samples 0 --out $(STOPS)/v055 > $(STOPS)/v055.log 2>&1 & high=$$!; \
+	wait $$low || status=1; wait $$high || status=1; \
+	cat $(STOPS)/v045.log $(STOPS)/v055.log; exit $$status
 
 # Stop early without the kit or a tool
 tools:

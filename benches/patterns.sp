@@ -8,10 +8,13 @@ bacsub patterns: all-0, all-1 and checkerboard on rows 0 and 127, worst-case dat
 
 * timing: edge k at (k+0.5) us
 .param tc=1u tr=20n
-* flip 0: the other rows store 0 (most leakage against a '1'); row 0 gets FFFF, row 127
-* 0000, and each column reads row 127's '0' and then row 0's '1'; then row 0 gets 5555
-* and is read again. flip 1: the other rows store 1 (least leakage helping a '0'); row 0
-* gets 0000, row 127 FFFF, and each column reads row 127's '1' and then row 0's '0'.
+* flip 0: the other rows store 0 (most leakage against a '1'). Writes at edges 9, 10 and
+* 12 give row 0 FFFF, row 127 0000 and row 0 5555; reads at 11, 13, 14 and 15 take row
+* 127, row 0, row 127 and row 0. So a '1' is read right after it was written over a
+* latched '0' that followed a '0' read (11 to 13), and a '1' follows another row's '0'
+* back to back (14, 15). flip 1: the other rows store 1 (least leakage helping a '0');
+* writes give row 0 0000 and row 127 FFFF, and each column reads row 127's '1' and then
+* row 0's '0' (11, 12). D changes at every launch edge, in read cycles too.
 .param flip=0
 .param row0_even=0 row0_odd=0 row127_even=1 row127_odd=1 lump_even=0 lump_odd=0
 
@@ -23,17 +26,28 @@ VRST rst_src 0 PWL(0 0 {0.05*tc} 0 {0.05*tc+tr} {vdd})
 * first access at edge 9 leaves room for codes up to 6 (calib found up to 6, at fs_hot;
 * the bench checks CAL_DONE there)
 VCAL cal_src 0 PWL(0 0 {0.1*tc} 0 {0.1*tc+tr} {vdd} {tc} {vdd} {tc+tr} 0)
-* registered at edges 9 and 10: writes; 11 and 12: reads; flip 0 goes on with a write at
-* 13 and a read at 14 (each source moves one cycle ahead, for its launch flop)
-VEN en_src 0 PWL(0 0 {8*tc} 0 {8*tc+tr} {vdd} {(14-2*flip)*tc} {vdd} {(14-2*flip)*tc+tr} 0)
+* each source moves one cycle ahead of the edge that registers it, for its launch flop
+VEN en_src 0 PWL(0 0 {8*tc} 0 {8*tc+tr} {vdd} {(15-3*flip)*tc} {vdd} {(15-3*flip)*tc+tr} 0)
 VWE we_src 0 PWL(0 0 {8*tc} 0 {8*tc+tr} {vdd} {10*tc} {vdd} {10*tc+tr} 0
-+ {12*tc} 0 {12*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0)
-* address: row 127 in cycles 10 and 11, row 0 in the others
-VA a_src 0 PWL(0 0 {9*tc} 0 {9*tc+tr} {vdd} {11*tc} {vdd} {11*tc+tr} 0)
-* data of cycles 9, 10 and 13 (even bits 1 0 1, odd bits 1 0 0), inverted by flip
-VDE d_even_src 0 PWL(0 {abs(flip-1)*vdd} {9*tc} {abs(flip-1)*vdd} {9*tc+tr} {abs(flip-0)*vdd}
-+ {12*tc} {abs(flip-0)*vdd} {12*tc+tr} {abs(flip-1)*vdd})
-VDO d_odd_src 0 PWL(0 {abs(flip-1)*vdd} {9*tc} {abs(flip-1)*vdd} {9*tc+tr} {abs(flip-0)*vdd})
++ {11*tc} 0 {11*tc+tr} {(1-flip)*vdd} {12*tc} {(1-flip)*vdd} {12*tc+tr} 0)
+* address: row 127 registered at edges 10, 11 and 14, row 0 at the others
+VA a_src 0 PWL(0 0 {9*tc} 0 {9*tc+tr} {vdd} {11*tc} {vdd} {11*tc+tr} 0
++ {13*tc} 0 {13*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0)
+* data registered at edges 9 to 15: even bits 1 0 1 1 0 1 0, odd bits 1 0 1 0 1 0 1,
+* inverted by flip
+VDE d_even_src 0 PWL(0 {abs(flip-0)*vdd} {8*tc} {abs(flip-0)*vdd} {8*tc+tr} {abs(flip-1)*vdd}
++ {9*tc} {abs(flip-1)*vdd} {9*tc+tr} {abs(flip-0)*vdd}
++ {10*tc} {abs(flip-0)*vdd} {10*tc+tr} {abs(flip-1)*vdd}
++ {12*tc} {abs(flip-1)*vdd} {12*tc+tr} {abs(flip-0)*vdd}
++ {13*tc} {abs(flip-0)*vdd} {13*tc+tr} {abs(flip-1)*vdd}
++ {14*tc} {abs(flip-1)*vdd} {14*tc+tr} {abs(flip-0)*vdd})
+VDO d_odd_src 0 PWL(0 {abs(flip-0)*vdd} {8*tc} {abs(flip-0)*vdd} {8*tc+tr} {abs(flip-1)*vdd}
++ {9*tc} {abs(flip-1)*vdd} {9*tc+tr} {abs(flip-0)*vdd}
++ {10*tc} {abs(flip-0)*vdd} {10*tc+tr} {abs(flip-1)*vdd}
++ {11*tc} {abs(flip-1)*vdd} {11*tc+tr} {abs(flip-0)*vdd}
++ {12*tc} {abs(flip-0)*vdd} {12*tc+tr} {abs(flip-1)*vdd}
++ {13*tc} {abs(flip-1)*vdd} {13*tc+tr} {abs(flip-0)*vdd}
++ {14*tc} {abs(flip-0)*vdd} {14*tc+tr} {abs(flip-1)*vdd})
 
 * inputs from the fixture's launch flops, every Q into a capture flop
 XIN clk_src rst_src cal_src en_src we_src a_src d_even_src d_odd_src
@@ -54,17 +68,20 @@ XCAPT clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 
 .control
 set num_threads=1
-save vdd clk cal_done xrow.xper.we_ph xrow.xper.aq0
+save vdd clk cal_done xrow.xper.we_ph xrow.xper.aq0 xrow.rwl0 xrow.xcol0.rbl
 + cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 cap8 cap9 cap10 cap11 cap12 cap13 cap14 cap15
-* the words that the capture flops hold after edges 12, 13 and 15, judged where CLK falls
-* before the next edge
-compose t_read values 12.99u 13.99u 15.99u
-* flip 0 reads row 127, row 0 and row 0 again; flip 1 the first two, inverted
-compose even_bit values 0 1 1
-compose odd_bit values 0 1 0
+* the words that the capture flops hold after each read, judged where CLK falls before
+* the next edge, and the bits expected there
+compose t_read0 values 12.99u 14.99u 15.99u 16.99u
+compose even_bit0 values 0 1 0 1
+compose odd_bit0 values 0 0 0 0
+compose t_read1 values 12.99u 13.99u
+compose even_bit1 values 1 0
+compose odd_bit1 values 1 0
 let errors = 0
 let ready = 1
 let lead = 1000
+let rbl_rise = 0
 let vhalf = 0
 let f = 0
 while f < 2
@@ -76,8 +93,8 @@ while f < 2
   alterparam row127_odd = $&g
   alterparam lump_even = $&f
   alterparam lump_odd = $&f
-  let reads = 3 - f
-  let t_stop = 16e-6 - 2e-6*f
+  let reads = 4 - 2*f
+  let t_stop = 17e-6 - 3e-6*f
   reset
   * Cap the step at 10 ns. With 50 ns, at ff_hot a kit capture flop that held a 1 lost
   * it in the CLK-high phase when Q fell: one implicit step carried its master latch to
@@ -102,11 +119,15 @@ while f < 2
   while r < reads
     let b = 0
     while b < 16
-      let t_check = t_read[r]
-      meas tran got find v(cap$&b) at=$&t_check
       let odd = b - 2*floor(b/2)
-      let want = even_bit[r]*(1 - odd) + odd_bit[r]*odd
-      let want = abs(f - want)
+      if f eq 0
+        let t_check = t_read0[r]
+        let want = even_bit0[r]*(1 - odd) + odd_bit0[r]*odd
+      else
+        let t_check = t_read1[r]
+        let want = even_bit1[r]*(1 - odd) + odd_bit1[r]*odd
+      end
+      meas tran got find v(cap$&b) at=$&t_check
       if (got gt vhalf) ne want
         let errors = errors + 1
         echo "bit error: run $&f read $&r bit $&b"
@@ -126,12 +147,21 @@ while f < 2
   if gap lt lead
     let lead = gap
   end
+
+  * the critical column's RBL where RWL0 rises for the read of row 0 right after its
+  * write (edge 13); the clamp should have left it at VSS
+  if f eq 0
+    meas tran t_rise when v(xrow.rwl0)=vhalf rise=1 from=13.5u
+    meas tran rbl_rise find v(xrow.xcol0.rbl) at=$&t_rise
+  end
   let f = f + 1
 end
 
 if ready eq 1
   echo "bit_errors = $&errors"
   echo "wwl_lead_ns = $&lead"
+  let rbl_rise_mv = 1000*rbl_rise
+  echo "rbl_at_rwl_mv = $&rbl_rise_mv"
 else
   echo "no figure"
 end

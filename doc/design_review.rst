@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed twice before and during the first transistor-level build, and
 once more when the compensation bank's LSB grew, by reading it against the
-specification and working concrete cases through it (B1 to B4 are that last review). Each
+specification and working concrete cases through it (B1 to B4 are that review). D1 to D6
+come from a review of the corners and the drawn slice, and E1 to E4 from a review of the
+revised floorplan and write data before they were built. Each
 failing case below led to a change of the plan or the circuit, and each has the test
 or run that covers it. The status of every test, with its figure, is kept in
 docs/review.md.
@@ -234,4 +236,79 @@ docs/review.md.
      - low
      - Updated with the full run's figures.
      - none
-
+   * - D1
+     - The wire estimates assume a 1.8 um cell pitch where the drawn cell is 2.41 um, so
+       C_RBL at ss_cold is about 114 fF, not 99 fF, and the worst seed's '1' read lands
+       inside the capture flop's setup; the drawn slice does not tile at the column
+       pitch.
+     - high
+     - The slice is drawn at the column pitch (critical and replica columns side by side,
+       each bank folded under its column); the wire estimates take their lengths from
+       that floorplan.
+     - access, margin over 20 seeds (read_mismatch_ss_cold) and patterns at ss_cold on
+       the new loads; the floorplan and the macro's area in docs/layout.md
+   * - D2
+     - D changing in a read cycle swings the write bitlines, which kick RBL by about
+       160 mV through their coupling; every bench held D in reads and put the other rows'
+       RBL wire to VSS.
+     - high
+     - The write data reach the bitlines only in write cycles; the column model couples
+       RBL to both write bitlines along the rows not drawn.
+     - access and patterns with D changing at every launch edge; access prints the RBL
+       kick
+   * - D3
+     - No bench checks that the calibrated code reaches the array's banks; a swapped or
+       inverted line passes every row.
+     - medium
+     - access and calib compare CMPB[3:0] with CODE in every read; linedrv runs codes 5
+       and 10.
+     - line_code_errors (own row, 0); linedrv's line check
+   * - D4
+     - The slice's one row takes static levels, so a 15% larger C_RBL leaves it
+       unchanged.
+     - medium
+     - An own row of the slice's configuration on the extracted RWL-to-trip time at
+       ss_cold, bounded from the read budget.
+     - slice bench rbl_trip_ns (own row of the slice)
+   * - D5
+     - No clock or output wire at the row level, so CLK-to-RWL is optimistic.
+     - low
+     - The clock, write-phase, auto-zero and park wire estimates sit in the periphery
+       level, and Q carries a pin-and-route estimate.
+     - access, patterns and caledge on those loads
+   * - D6
+     - Three patterns runs stop in ngspice: a PSP device at NaN that ngspice-45 retries
+       from the failed iterate.
+     - tool
+     - None in the project; the three runs stand in the pending list with a 'tool:'
+       reason.
+     - make patterns-stops: the same three cases outside CI with the 50 ns step cap,
+       recorded in docs/stops.md
+   * - E1
+     - A write still kicks the floating RBL below VSS, so the next '1' read needs almost
+       twice the charge.
+     - high
+     - Each RBL is clamped to VSS by a small NMOS while the write phase is open, driven
+       from WE_PH through its own stages; RBLR carries the same device, off during a
+       search and parking RBLR at VSS while the search is idle.
+     - access and patterns at ss_cold read a '1' right after writing it over a latched
+       '0' after a '0' read, and print RBL at RWL's rise
+   * - E2
+     - A write enable on the latch moves while the written row's wordline is still open.
+     - high
+     - WR_Q is in series with the latch's clocked pass devices, whose closing stays on
+       the clock; the keeper holds whenever the pass path is off.
+     - regs at every corner and both supplies; macro and patterns with write-write-read
+       and write-read-write while D changes every cycle, the write bitline level printed
+       when WWL falls
+   * - E3
+     - Floating write bitlines settle near mid-rail and the write driver draws crowbar
+       current.
+     - medium
+     - The latch keeps the bitlines driven at the held word.
+     - power at tt with 20 us of reads and checkerboard stored
+   * - E4
+     - The interleaved critical bank does not fit one column pitch.
+     - medium
+     - The replica column has its own pitch and a bank folded exactly like a column's.
+     - the redrawn slice: DRC, LVS, C_RBL of both columns; compensation_bank at fs_hot

@@ -203,9 +203,12 @@
 
 - The stops explained: with `set ngdebug`, calib at ff_hot printed "non-convergence,
   node xbclk.in is nan" ten times before "Timestep too small" at 3.9979 us. A Newton
-  iterate reached a bias where a PSP device returns NaN. ngspice evaluates the OSDI
-  devices at the last iterate (its own devices at predicted values), so every retry at a
-  step cut by 8 starts again from NaN, and the step falls to its floor. The node that
+  iterate reached a bias where a PSP device returns NaN. ngspice-45 keeps that failed
+  iterate after the rejected time point, and in this build (predictor on) every device,
+  ngspice's own capacitors included, starts each retry from it; none uses a predicted
+  value. So every retry at a step cut by 8 starts again from NaN, and the step falls to
+  its floor. An earlier version of this note said that ngspice's own devices use
+  predicted values after a rejection; they do not. The node that
   the message names is the first node in the matrix, not the device at fault. The same
   warnings come in the first Newton iterations of each operating point, where gmin
   stepping starts afresh and recovers. A large Newton step on a node of small
