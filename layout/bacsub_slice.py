@@ -316,7 +316,32 @@ def column(top):
     for y0, y1 in ((-0.1, 0), (8 * h, 8 * h + 0.1)):
         edge.box(METAL1, 0.0, y0, TAP_X + 0.3, y1)
     edge.box(METAL1, TAP_X, -0.15, TAP_X + 0.3, 8 * h + 0.15)
+
+    # clamps on RBL and RBLR above the column's top end, sharing its VSS contacts
+    for x, gate in ((READ_X, "CLAMP"), (REPLICA_X, "PARK")):
+        ports[gate] = clamp(edge, x, 8 * h)
     return ports
+
+
+def clamp(canvas, x, y):
+    """A read-stack-sized NMOS in y from the VSS contact at y: gate, then the bitline drain."""
+    gate = (y + 0.19, y + 0.19 + READ_L)
+    drain = gate[1] + 0.19
+    canvas.box(ACTIV, x, y, x + READ_W, drain + 0.15)
+    for cx in contact_rows(READ_W):
+        canvas.cont(x + cx, drain)
+    canvas.box(POLY, x - 0.37, gate[0], x + READ_W + POLY_ENDCAP, gate[1])
+    canvas.box(POLY, x - 0.37, gate[0], x - 0.07, gate[0] + 0.5)
+    pad = (x - 0.22, gate[0] + 0.31)
+    canvas.cont(*pad)
+    canvas.box(METAL1, x - 0.35, pad[1] - 0.13, x - 0.14, pad[1] + 0.3)
+
+    # drain up to the bitline on Metal2
+    centre = x + READ_W / 2
+    canvas.box(METAL1, centre - 0.105, drain - 0.215, centre + 0.105, drain + 0.215)
+    canvas.via1(centre, drain)
+    canvas.box(METAL2, centre - 0.1, y - 0.1, centre + 0.1, drain + 0.145)
+    return canvas.point(*pad)
 
 
 # bank row below the column: code units in y (L along y), one row in x

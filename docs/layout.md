@@ -52,6 +52,12 @@ latch nodes of every cell carry labels with their schematic names (xc1/q and so 
 because the six tied cells are interchangeable and the extraction would otherwise give
 their latches placeholder names that no bench can set.
 
+The sense amplifier's clamp (XN_CLAMP, gate CLAMP) and the replica's park device
+(XCLAMP_R, gate PARK) sit above the column's top end, on the read stack's and the
+replica stack's strips. Each shares the column end's VSS contact as its source, and its
+drain is the end of RBL or RBLR on Metal2. The CLAMP and PARK ports are the Metal1 pads
+of their gates.
+
 ### Replica stacks
 
 The replica stacks are copies of the cells' read stacks, 1 um to their right: the same
