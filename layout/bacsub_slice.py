@@ -20,10 +20,11 @@ SA_N2 = (0.15, 0.3)              # bacsub_sa XN2
 
 # code units of one bank: bit and unit count
 CODE_BITS = {0: 1, 1: 2, 2: 4, 3: 8}
-# interleaved order of the units' bits, centred on bit 0; each entry is a column and a replica unit
-UNIT_ORDER = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
-DUMMIES = 2
-assert all(UNIT_ORDER.count(bit) == count for bit, count in CODE_BITS.items())
+# bits of the units, one line a gate row from the top and five unit strips across,
+# centred on bit 0 so that every bit's centroid is the bank's centre
+BANK_ROWS = [[3, 3, 2, 3, 3], [2, 1, 0, 1, 2], [3, 3, 2, 3, 3]]
+STRIPS = len(BANK_ROWS[0])
+assert all(sum(row.count(bit) for row in BANK_ROWS) == count for bit, count in CODE_BITS.items())
 
 # layers
 ACTIV = (1, 0)
@@ -64,20 +65,20 @@ def contact_rows(width):
 
 
 class Canvas:
-    """Draws into one cell at an offset, mirrored in y or with x and y swapped."""
+    """Draws into one cell at an offset, mirrored in y (flip) or in x (mirror)."""
 
-    def __init__(self, cell, x=0.0, y=0.0, flip=False, swap=False):
+    def __init__(self, cell, x=0.0, y=0.0, flip=False, mirror=False):
         self.cell = cell
         self.x = x
         self.y = y
         self.flip = flip
-        self.swap = swap
+        self.mirror = mirror
 
     def point(self, x, y):
-        if self.swap:
-            x, y = y, x
         if self.flip:
             y = -y
+        if self.mirror:
+            x = -x
         return snap(self.x + x), snap(self.y + y)
 
     def box(self, layer, x0, y0, x1, y1):
@@ -152,10 +153,17 @@ CELL_HEIGHT = snap_up(max(PSD_Y[1] + 0.185, PMOS_Y + P_HEAD + 0.36, CY_P + 0.51)
 NWELL_BOTTOM = NMOS_Y + N_WIDTH + 0.37
 assert NWELL_BOTTOM <= PMOS_Y - 0.31
 
-# read stack beside the 6T, the replica stack beside it, then the substrate tie
-READ_X = snap_up(max(P_END + 0.62, N_END + 0.21))
-REPLICA_X = READ_X + READ_W + 1.0
-TAP_X = REPLICA_X + READ_W + 0.53
+# Metal2 tracks over the cell: WBL, WBLB, VDD, RBL. VDD runs between WBLB and RBL to
+# shield the read bitline from the write bitline's swing.
+M2_WIDTH = 0.2
+M2_SPACE = 0.21
+VDD_X = N_CONTACTS["wblb"] + M2_WIDTH + M2_SPACE
+RBL_X = VDD_X + M2_WIDTH + M2_SPACE
+
+# read stack beside the 6T, then the substrate tie
+READ_X = snap_up(max(P_END + 0.62, N_END + 0.21, RBL_X - READ_W / 2, VDD_X + 0.105 + 0.18 + 0.02))
+RBL_X = READ_X + READ_W / 2
+TAP_X = READ_X + READ_W + 0.575
 ACCESS_GATE = (CELL_HEIGHT - 0.2 - READ_L, CELL_HEIGHT - 0.2)
 DRIVE_GATE = (ACCESS_GATE[0] - POLY_SPACE - READ_L, ACCESS_GATE[0] - POLY_SPACE)
 
@@ -188,8 +196,30 @@ def bitline_contact(canvas, x):
     canvas.box(METAL2, centre - 0.1, 0, centre + 0.1, h)
 
 
+
+# column pitch: the cell with its tie, clear of the next column's wordline pad, and five
+# code unit strips; a multiple of five grid steps so that the strips stay on the grid
+UNIT_W, UNIT_L = CODE_UNIT
+PITCH = math.ceil(max(TAP_X + 0.3 + 0.18 + 0.52, STRIPS * (UNIT_W + 2 * POLY_ENDCAP + 0.37)) / (STRIPS * GRID) - 1e-6) * STRIPS * GRID
+PITCH = round(PITCH, 4)
+UNIT_PITCH = round(PITCH / STRIPS, 4)
+
+
+def cell_rails(canvas, tied):
+    """VSS rail at y = 0, shared with the mirrored neighbour, and the tie strip in y."""
+    h = CELL_HEIGHT
+    canvas.box(METAL1, -0.52 if tied else 0.0, 0, TAP_X + 0.3, 0.1)
+    canvas.box(ACTIV, TAP_X, 0, TAP_X + 0.3, h)
+    canvas.box(PSD, TAP_X - 0.03, 0, TAP_X + 0.33, h)
+    canvas.box(METAL1, TAP_X, 0, TAP_X + 0.3, h)
+    y = 0.0
+    while y < h - 0.4:
+        canvas.cont(TAP_X + 0.15, y)
+        y += 0.6
+
+
 def bit_cell(canvas, tied):
-    """One 8T cell and the replica stack beside it. tied: WWL and RWL held at VSS."""
+    """One 8T cell. tied: WWL and RWL held at VSS."""
     h = CELL_HEIGHT
     nc, pc = N_CONTACTS, P_CONTACTS
 
@@ -247,13 +277,13 @@ def bit_cell(canvas, tied):
     drive_y = sum(DRIVE_GATE) / 2
     canvas.box(METAL1, READ_X - 0.35, min(QB_WIRE, drive_y) - 0.08, READ_X - 0.09, drive_y + 0.13)
 
-    # supplies
+    # supplies: VDD rail out to the VDD line between WBLB and RBL
     canvas.box(METAL1, nc["vss"] - 0.08, 0, nc["vss"] + 0.08, CY_N + 0.13)
     canvas.box(METAL1, pc["vdd"] - 0.08, CY_P - 0.13, pc["vdd"] + 0.08, h)
-    canvas.box(METAL1, 0.0, h - 0.2, READ_X - 0.27, h)
-    canvas.via1(pc["vdd"], h)
-    canvas.box(METAL2, pc["vdd"] - 0.1, 0, pc["vdd"] + 0.1, h)
-    canvas.box(METAL1, -0.52 if tied else 0.0, 0, TAP_X + 0.3, 0.1)
+    canvas.box(METAL1, 0.0, h - 0.2, VDD_X + 0.105, h)
+    canvas.via1(VDD_X, h)
+    canvas.box(METAL2, VDD_X - 0.1, 0, VDD_X + 0.1, h)
+    cell_rails(canvas, tied)
 
     # write bitlines
     for x in (nc["wbl"], nc["wblb"]):
@@ -268,16 +298,19 @@ def bit_cell(canvas, tied):
     if tied:
         canvas.box(METAL1, access[0] - 0.08, 0, access[0] + 0.08, access[1] + 0.13)
         canvas.box(METAL1, -0.52, 0.0, -0.2, WWL_BAR[0] + 0.3)
+    return {"wwl": (-0.36, WWL_BAR[0] + 0.145), "rwl": access}
 
-    # replica stack: access gate on VSS, drive gate on VDD
-    drive_r, access_r = read_strip(canvas, REPLICA_X)
-    bitline_contact(canvas, REPLICA_X)
-    canvas.box(METAL1, drive_r[0] - 0.2, drive_r[1] - 0.16, drive_r[0] + 0.085, drive_r[1] + 0.16)
-    canvas.via1(drive_r[0] - 0.09, drive_r[1])
-    canvas.box(METAL2, drive_r[0] - 0.19, 0, drive_r[0] + 0.01, h)
-    canvas.box(METAL1, access_r[0] - 0.08, access_r[1] - 0.13, TAP_X + 0.3, access_r[1] + 0.13)
 
-    # substrate tie, VSS in y
+def replica_stack(canvas):
+    """One replica read stack at the read stack's place: access gate on VSS, drive gate on VDD."""
+    h = CELL_HEIGHT
+    drive, access = read_strip(canvas, READ_X)
+    bitline_contact(canvas, READ_X)
+    canvas.box(METAL1, drive[0] - 0.2, drive[1] - 0.16, drive[0] + 0.085, drive[1] + 0.16)
+    canvas.via1(VDD_X, drive[1])
+    canvas.box(METAL2, VDD_X - 0.1, 0, VDD_X + 0.1, h)
+    canvas.box(METAL1, access[0] - 0.08, access[1] - 0.13, TAP_X + 0.3, access[1] + 0.13)
+    canvas.box(METAL1, READ_X - 0.6, 0, TAP_X + 0.3, 0.1)
     canvas.box(ACTIV, TAP_X, 0, TAP_X + 0.3, h)
     canvas.box(PSD, TAP_X - 0.03, 0, TAP_X + 0.33, h)
     canvas.box(METAL1, TAP_X, 0, TAP_X + 0.3, h)
@@ -285,11 +318,10 @@ def bit_cell(canvas, tied):
     while y < h - 0.4:
         canvas.cont(TAP_X + 0.15, y)
         y += 0.6
-    return {"wwl": (-0.36, WWL_BAR[0] + 0.145), "rwl": access}
 
 
-def column(top):
-    """Eight cells, rows 0 and 127 at the ends, in mirrored pairs."""
+def columns(top):
+    """The critical column and the replica column, eight rows each, rows 0 and 127 at the ends."""
     h = CELL_HEIGHT
     ports = {}
     for row in range(8):
@@ -297,6 +329,7 @@ def column(top):
         base = (row + 1) * h if flip else row * h
         canvas = Canvas(top, 0, base, flip=flip)
         pins = bit_cell(canvas, tied=row not in (0, 7))
+        replica_stack(Canvas(top, PITCH, base, flip=flip))
         # latch nodes named as in the schematic, so that benches can set the stored bit
         instance = f"xc{row}"
         ports[instance + "/q"] = canvas.point((P_CONTACTS["q"] + Q_GATE_X) / 2, Q_WIRE)
@@ -306,84 +339,65 @@ def column(top):
             ports["WWL" + name] = canvas.point(*pins["wwl"])
             ports["RWL" + name] = canvas.point(*pins["rwl"])
 
-    # column ends: the outer halves of the VSS rail and contacts
+    # column ends: the outer halves of the VSS rails and contacts, joined over both columns
     edge = Canvas(top)
     for y0, y1 in ((-0.15, 0), (8 * h, 8 * h + 0.15)):
-        for x in (READ_X, REPLICA_X):
-            edge.box(ACTIV, x, y0, x + READ_W, y1)
-        edge.box(ACTIV, TAP_X, y0, TAP_X + 0.3, y1)
-        edge.box(PSD, TAP_X - 0.03, y0 - 0.03 * (y0 < 0), TAP_X + 0.33, y1 + 0.03 * (y1 > 0))
-    for y0, y1 in ((-0.1, 0), (8 * h, 8 * h + 0.1)):
-        edge.box(METAL1, 0.0, y0, TAP_X + 0.3, y1)
-    edge.box(METAL1, TAP_X, -0.15, TAP_X + 0.3, 8 * h + 0.15)
-
-    # clamps on RBL and RBLR above the column's top end, sharing its VSS contacts
-    for x, gate in ((READ_X, "CLAMP"), (REPLICA_X, "PARK")):
-        ports[gate] = clamp(edge, x, 8 * h)
+        for x in (READ_X, TAP_X, PITCH + READ_X, PITCH + TAP_X):
+            edge.box(ACTIV, x, y0, x + 0.3, y1)
+        for x in (TAP_X, PITCH + TAP_X):
+            edge.box(PSD, x - 0.03, y0 - 0.03 * (y0 < 0), x + 0.33, y1 + 0.03 * (y1 > 0))
+    for y0, y1 in ((-0.16, 0), (8 * h, 8 * h + 0.16)):
+        edge.box(METAL1, 0.0, y0, PITCH + TAP_X + 0.3, y1)
+    for x in (TAP_X, PITCH + TAP_X):
+        edge.box(METAL1, x, -0.15, x + 0.3, 8 * h + 0.15)
     return ports
 
 
-def clamp(canvas, x, y):
-    """A read-stack-sized NMOS in y from the VSS contact at y: gate, then the bitline drain."""
-    gate = (y + 0.19, y + 0.19 + READ_L)
-    drain = gate[1] + 0.19
-    canvas.box(ACTIV, x, y, x + READ_W, drain + 0.15)
-    for cx in contact_rows(READ_W):
-        canvas.cont(x + cx, drain)
-    canvas.box(POLY, x - 0.37, gate[0], x + READ_W + POLY_ENDCAP, gate[1])
-    canvas.box(POLY, x - 0.37, gate[0], x - 0.07, gate[0] + 0.5)
-    pad = (x - 0.22, gate[0] + 0.31)
-    canvas.cont(*pad)
-    canvas.box(METAL1, x - 0.35, pad[1] - 0.13, x - 0.14, pad[1] + 0.3)
+# Bank under each column: five strips of three code units in y (L along y), the strips'
+# middle VDD source and lower RBL drain shared between gate rows. The strips sit on a
+# pitch of one fifth of the column pitch, so the banks of neighbouring columns continue
+# the same grid. Each strip leaves one Metal2 track free between its gate pads, which
+# carries RBL (strip 3), VSS (strip 1) and VDD (strip 2) through the bank.
+SLOT = snap((UNIT_PITCH - 0.44) / 2)
+UNIT_X0 = snap(RBL_X - SLOT - 3 * UNIT_PITCH)
+STRIP_X = [snap(UNIT_X0 + UNIT_PITCH * i) for i in range(STRIPS)]
+VSS_X = STRIP_X[1] + SLOT
+VDD_BANK_X = STRIP_X[2] + SLOT
+assert abs(STRIP_X[3] + SLOT - RBL_X) < 1e-6
 
-    # drain up to the bitline on Metal2
-    centre = x + READ_W / 2
-    canvas.box(METAL1, centre - 0.105, drain - 0.215, centre + 0.105, drain + 0.215)
-    canvas.via1(centre, drain)
-    canvas.box(METAL2, centre - 0.1, y - 0.1, centre + 0.1, drain + 0.145)
-    return canvas.point(*pad)
+BANK_NWELL_TOP = -0.5
+TOP_TIE = (-1.1, -0.8)
+UNIT_TOP = TOP_TIE[0] - 0.03 - 0.18
+STRIP_SLOTS = ["RBL", "VDD", "RBL", "VDD"]
 
 
-# bank row below the column: code units in y (L along y), one row in x
-UNIT_W, UNIT_L = CODE_UNIT
-UNIT_HEAD = max(UNIT_W, 0.3)
-UNIT_PITCH = UNIT_W + POLY_ENDCAP + POLY_SPACE + 0.37
-UNIT_X = 2.0
-GATE_TOP = -1.5
-GATE_BOTTOM = GATE_TOP - UNIT_L
-RAIL = (GATE_BOTTOM - 0.90, GATE_BOTTOM - 0.56)
-RBL_BUS = (GATE_TOP + 0.12, GATE_TOP + 0.32)
-RBLR_BUS = (GATE_TOP + 0.625, GATE_TOP + 0.825)
-STACK_Y = GATE_TOP + 0.725
-BUS_TOP = GATE_BOTTOM - 1.4
-BUS_PITCH = 0.45
-BUSES = ["CMPB3", "CMPBR3", "CMPB2", "CMPBR2", "CMPB1", "CMPBR1", "CMPB0", "CMPBR0", "MBIAS", "MRG_ENB"]
-
-# margin strip: device and switch fingers share one diffusion, so one width
-MARGIN_W, MARGIN_L, _ = MARGIN_DEVICE
-assert MARGIN_SWITCH[:2] == (MARGIN_W, MARGIN_L), "the margin device and switch share one strip"
-MARGIN_SLOTS = ["VDD", "MS", "VDD", "MS", "RBL", "MS", "VDD"]
-MARGIN_GATES = ["M", "M", "M", "S", "S", "M"]
-assert (MARGIN_GATES.count("M"), MARGIN_GATES.count("S")) == (MARGIN_DEVICE[2], MARGIN_SWITCH[2])
-MARGIN_HEIGHT = 2 * END_SLOT + 5 * MID_SLOT + 6 * MARGIN_L
-MARGIN_X = UNIT_X - 0.72 - MARGIN_W - 0.9
-MARGIN_Y = GATE_TOP + 0.3 - MARGIN_HEIGHT
+def strip_plan():
+    """Contact slot centres and gate spans of a strip, from the top."""
+    y = UNIT_TOP
+    slots, gates = [], []
+    for k, net in enumerate(STRIP_SLOTS):
+        last = k == len(STRIP_SLOTS) - 1
+        if k == 0:
+            slots.append((net, y - 0.15))
+            y -= END_SLOT
+        else:
+            slots.append((net, y - 0.19))
+            y -= END_SLOT if last else MID_SLOT
+        if not last:
+            gates.append((y, y - UNIT_L))
+            y -= UNIT_L
+    return slots, gates, y
 
 
-def bus_y(name):
-    return BUS_TOP - 0.1 - BUS_PITCH * BUSES.index(name)
+SLOTS, GATES, UNIT_BOTTOM = strip_plan()
+BOTTOM_TIE = (UNIT_BOTTOM - 0.51, UNIT_BOTTOM - 0.21)
 
 
-# where each bus is tapped, so that it ends at its last stub
-BUS_TAPS = {name: [] for name in BUSES}
-
-
-def gate_stub(canvas, x, y, bus):
-    """Via from a gate pad's M1 down an M2 stub to its M3 bus."""
-    BUS_TAPS[bus].append(canvas.point(x, y)[0])
-    canvas.via1(x, y)
-    canvas.box(METAL2, x - 0.1, bus_y(bus) - 0.145, x + 0.1, y + 0.145)
-    canvas.via2(x, bus_y(bus))
+def track_y(row, bit):
+    """The gate line of one bit in one gate row, spread evenly over the gate."""
+    bits = sorted(set(BANK_ROWS[row]), reverse=True)
+    top, bottom = GATES[row]
+    return top - (bits.index(bit) + 1) * (top - bottom) / (len(bits) + 1)
 
 
 def via_stack(canvas, x, y):
@@ -393,41 +407,57 @@ def via_stack(canvas, x, y):
     canvas.via2(x, y)
 
 
-def code_unit(canvas, x, kind, bit=None):
-    """One unit: source at the bottom on the VDD rail, drain at the top. kind: column, replica or dummy."""
-    centre = x + UNIT_W / 2
-    head = (centre - UNIT_HEAD / 2, centre + UNIT_HEAD / 2)
-    canvas.box(ACTIV, x, GATE_BOTTOM - 0.07, x + UNIT_W, GATE_TOP + 0.07)
-    canvas.box(ACTIV, head[0], GATE_BOTTOM - 0.37, head[1], GATE_BOTTOM - 0.07)
-    canvas.box(ACTIV, head[0], GATE_TOP + 0.07, head[1], GATE_TOP + 0.37)
-    canvas.cont(centre, GATE_BOTTOM - 0.22)
-    canvas.cont(centre, GATE_TOP + 0.22)
-    canvas.box(POLY, x - POLY_ENDCAP, GATE_BOTTOM, x + UNIT_W + POLY_ENDCAP, GATE_TOP)
-    canvas.box(POLY, x - 0.37, GATE_BOTTOM + 0.2, x, GATE_BOTTOM + 0.5)
-    pad = (x - 0.22, GATE_BOTTOM + 0.35)
-    canvas.cont(*pad)
-    canvas.box(METAL1, x - 0.325, GATE_BOTTOM + 0.13, x - 0.115, GATE_BOTTOM + 0.57)
-
-    # source to the rail
-    canvas.box(METAL1, centre - 0.08, RAIL[0], centre + 0.08, GATE_BOTTOM - 0.09)
-    # drain
-    canvas.box(METAL1, centre - 0.155, GATE_TOP + 0.07, centre + 0.155, GATE_TOP + 0.37)
-    if kind == "dummy":
-        canvas.box(METAL1, x - 0.325, RAIL[0], centre + 0.08, GATE_BOTTOM - 0.09)
-        canvas.box(METAL1, x - 0.325, RAIL[0], x - 0.115, GATE_BOTTOM + 0.57)
-        return
-    if kind == "column":
-        canvas.via1(centre, GATE_TOP + 0.22)
-        gate_stub(canvas, *pad, f"CMPB{bit}")
-    else:
-        canvas.box(METAL1, centre - 0.105, GATE_TOP + 0.07, centre + 0.105, STACK_Y + 0.145)
-        via_stack(canvas, centre, STACK_Y)
-        gate_stub(canvas, *pad, f"CMPBR{bit}")
+def gate_pad(canvas, x, y):
+    """Poly pad left of a strip's gate, with its contact and M1."""
+    canvas.box(POLY, x - 0.37, y - 0.15, x, y + 0.15)
+    canvas.cont(x - 0.22, y)
+    canvas.box(METAL1, x - 0.325, y - 0.22, x - 0.115, y + 0.22)
+    return x - 0.22, y
 
 
-def margin_strip(canvas, x, y, replica):
-    """Margin device (gate MBIAS) and its switch in one strip in y.
+def unit_strip(canvas, x, strip, dummy=False):
+    """Three code units in one diffusion; a dummy has every node on VDD."""
+    canvas.box(ACTIV, x, UNIT_TOP, x + UNIT_W, UNIT_BOTTOM)
+    for _, y in SLOTS:
+        canvas.cont(x + UNIT_W / 2, y)
+    for row, (top, bottom) in enumerate(GATES):
+        canvas.box(POLY, x - POLY_ENDCAP, bottom, x + UNIT_W + POLY_ENDCAP, top)
+        if dummy:
+            gate_pad(canvas, x, (top + bottom) / 2)
+        else:
+            via_stack(canvas, *gate_pad(canvas, x, track_y(row, BANK_ROWS[row][strip])))
+    if dummy:
+        canvas.box(METAL1, x - 0.325, SLOTS[-1][1], x - 0.115, SLOTS[0][1] + 0.13)
+        for net, y in SLOTS:
+            canvas.box(METAL1, x - 0.325, y - 0.13, x + UNIT_W / 2 + 0.08, y + 0.13)
+
+
+def bank(canvas, bitline_x):
+    """One column's bank: its strips and their drain lines to the bitline."""
+    for i, x in enumerate(STRIP_X):
+        unit_strip(canvas, x, i)
+    for net, y in SLOTS:
+        if net == "RBL":
+            canvas.box(METAL1, STRIP_X[0] - 0.005, y - 0.13, STRIP_X[-1] + UNIT_W + 0.005, y + 0.13)
+            canvas.via1(bitline_x, y)
+
+
+# margin strip: device and switch fingers share one diffusion, so one width
+MARGIN_W, MARGIN_L, _ = MARGIN_DEVICE
+assert MARGIN_SWITCH[:2] == (MARGIN_W, MARGIN_L), "the margin device and switch share one strip"
+MARGIN_SLOTS = ["VDD", "MS", "VDD", "MS", "RBL", "MS", "VDD"]
+MARGIN_GATES = ["M", "M", "M", "S", "S", "M"]
+assert (MARGIN_GATES.count("M"), MARGIN_GATES.count("S")) == (MARGIN_DEVICE[2], MARGIN_SWITCH[2])
+MARGIN_HEIGHT = 2 * END_SLOT + 5 * MID_SLOT + 6 * MARGIN_L
+MARGIN_X = RBL_X + 0.25 - MARGIN_W
+MARGIN_TOP = BOTTOM_TIE[0] - 0.03 - 0.18
+MARGIN_Y = MARGIN_TOP - MARGIN_HEIGHT
+
+
+def margin_strip(canvas, replica, vdd_bottom):
+    """Margin device (gate MBIAS) and its switch in one strip in y, output on the bitline.
     Slots from the bottom: VDD, MS, VDD, MS, RBL, MS, VDD; gates M M M S S M."""
+    x, y = MARGIN_X, MARGIN_Y
     width, length = MARGIN_W, MARGIN_L
     right = x + width
     slots, gates = [], []
@@ -441,6 +471,7 @@ def margin_strip(canvas, x, y, replica):
             gates.append((MARGIN_GATES[k], edge))
             edge += length
     canvas.box(ACTIV, x, y, right, edge)
+    canvas.box(PSD, x - 0.3, y - 0.18, right + 0.3, edge + 0.18)
     for net, cy in slots:
         for cx in contact_rows(width):
             canvas.cont(x + cx, cy)
@@ -463,94 +494,35 @@ def margin_strip(canvas, x, y, replica):
     # MS node on M2 over the strip's left edge
     ms = [cy for net, cy in slots if net == "MS"]
     canvas.box(METAL2, x + 0.05, ms[0] - 0.145, x + 0.25, ms[-1] + 0.145)
-    # margin gate on the left spine
+    # margin gate on the left spine, switch gate on the right: MRG_ENB, or VDD in the replica
     margin_pad = (x - 0.51, margin_gates[0] + length / 2)
     canvas.cont(*margin_pad)
     canvas.box(METAL1, x - 0.67, margin_pad[1] - 0.155, x - 0.36, margin_pad[1] + 0.155)
-    gate_stub(canvas, *margin_pad, "MBIAS")
-    # switch gate on the right spine: MRG_ENB, or VDD in the replica's bank
+    via_stack(canvas, *margin_pad)
     switch_pad = (right + 0.51, switch_gates[0] + length / 2)
     canvas.cont(*switch_pad)
     if replica:
         canvas.box(METAL1, right + 0.355, switch_pad[1] - 0.155, right + 1.1, switch_pad[1] + 0.155)
     else:
         canvas.box(METAL1, right + 0.355, switch_pad[1] - 0.155, right + 0.665, switch_pad[1] + 0.155)
-        gate_stub(canvas, *switch_pad, "MRG_ENB")
-    # switch output on an M2 riser
-    output = (right - 0.25, next(cy for net, cy in slots if net == "RBL"))
-    canvas.via1(*output)
-    top = STACK_Y + 0.195 if replica else RBL_BUS[1]
-    canvas.box(METAL2, output[0] - 0.1, output[1] - 0.145, output[0] + 0.1, top)
-    if replica:
-        canvas.via2(output[0], STACK_Y)
-    # VDD in y, down to the rail
-    canvas.box(METAL1, right + 0.9, RAIL[0], right + 1.1, slots[-1][1] + 0.08)
-    return output
+        via_stack(canvas, *switch_pad)
+    # output on the bitline, which passes over the strip
+    canvas.via1(right - 0.25, next(cy for net, cy in slots if net == "RBL"))
+    # VDD in y, from the bank's lower rail down to the sense amplifier's rail
+    canvas.box(METAL1, right + 0.9, vdd_bottom, right + 1.1, SLOTS[-1][1])
+    return margin_pad, switch_pad
 
 
-def unit_kinds():
-    """Unit order in x: dummies, interleaved column and replica units, dummies.
-    Each bit's pairs alternate column-replica and replica-column, so both banks' units
-    of that bit share one centroid."""
-    order = [("dummy", None)] * DUMMIES
-    seen = {bit: 0 for bit in CODE_BITS}
-    for bit in UNIT_ORDER:
-        units = [("column", bit), ("replica", bit)]
-        order += units if seen[bit] % 2 == 0 else units[::-1]
-        seen[bit] += 1
-    return order + [("dummy", None)] * DUMMIES
-
-
-def bank_row(top):
-    canvas = Canvas(top)
-    kinds = unit_kinds()
-    xs = [UNIT_X + UNIT_PITCH * i for i in range(len(kinds))]
-    for x, (kind, bit) in zip(xs, kinds):
-        code_unit(canvas, x, kind, bit)
-    columns = [x + UNIT_W / 2 for x, (kind, _) in zip(xs, kinds) if kind == "column"]
-    replicas = [x + UNIT_W / 2 for x, (kind, _) in zip(xs, kinds) if kind == "replica"]
-
-    # dummies tied to VDD: drains joined over the row's ends and down to the rail
-    left, right = xs[0], xs[-1]
-    canvas.box(METAL1, left - 0.72, GATE_TOP + 0.07, xs[DUMMIES - 1] + UNIT_W / 2 + 0.155, GATE_TOP + 0.37)
-    canvas.box(METAL1, left - 0.72, RAIL[0], left - 0.52, STACK_Y + 0.145)
-    canvas.box(METAL1, xs[-DUMMIES] + UNIT_W / 2 - 0.155, GATE_TOP + 0.07, right + 0.65, GATE_TOP + 0.37)
-    canvas.box(METAL1, right + 0.45, RAIL[0], right + 0.65, GATE_TOP + 0.37)
-
-    # margin devices: the column's at the left end, the replica's at the right
-    replica_x = right + 1.56
-    margin_strip(canvas, MARGIN_X, MARGIN_Y, replica=False)
-    margin_strip(canvas, replica_x, MARGIN_Y, replica=True)
-
-    # bitline buses over the drains: RBL on M2, RBLR on M3
-    canvas.box(METAL2, MARGIN_X + MARGIN_W - 0.35, RBL_BUS[0], columns[-1] + 0.15, RBL_BUS[1])
-    canvas.box(METAL3, replicas[0] - 0.195, RBLR_BUS[0], replica_x + MARGIN_W - 0.05, RBLR_BUS[1])
-
-    # rail, well tie, implant and well
-    west, east = MARGIN_X - 0.8, replica_x + MARGIN_W + 1.2
-    canvas.box(METAL1, west + 0.1, RAIL[0], east, RAIL[1])
-    canvas.box(ACTIV, west + 0.2, GATE_BOTTOM - 0.88, east - 0.1, GATE_BOTTOM - 0.58)
-    x = west + 0.4
-    while x < east - 0.3:
-        canvas.cont(x, GATE_BOTTOM - 0.73)
-        x += 0.5
-    canvas.box(PSD, MARGIN_X - 0.3, GATE_BOTTOM - 0.55, replica_x + MARGIN_W + 0.3, GATE_TOP + 0.55)
-    canvas.box(NWELL, west - 0.1, GATE_BOTTOM - 1.12, east + 0.2, GATE_TOP + 0.68)
-
-    # gate buses, each from the row's west end to its last stub
-    for name in BUSES:
-        y = bus_y(name)
-        canvas.box(METAL3, west - 0.6, y - 0.1, max(BUS_TAPS[name]) + 0.15, y + 0.1)
-        canvas.label(METAL3, name, west - 0.4, y)
-    return replicas
-
-
-# sense amplifier right of the column: NMOS on the column's VSS rail, PMOS above
-SA_X = TAP_X + 0.9
+# sense amplifier under the margin strip, mirrored in x so that its input lies under the
+# bitline; NMOS at the bottom on its VSS rail, PMOS above in the bank's N-well
 SA_NMOS_Y = 0.5
 SA_X_WIRE = SA_NMOS_Y + max(SA_N1[0], SA_N2[0]) + 0.31
 SA_RBL_PAD = SA_X_WIRE + 0.44
 SA_PMOS_Y = SA_RBL_PAD + 0.25
+SA_INPUT = END_SLOT + 0.25
+SA_TIE = SA_PMOS_Y + max(SA_P1[0], SA_P2[0]) + 0.35
+SA_X = RBL_X + SA_INPUT
+SA_Y = MARGIN_Y - 0.18 - 0.03 - SA_TIE - 0.3
 
 
 def sa_contacts(canvas, x, y, width):
@@ -558,9 +530,9 @@ def sa_contacts(canvas, x, y, width):
         canvas.cont(x, y + cy)
 
 
-def sense_amplifier(top, replicas):
-    canvas = Canvas(top)
-    x, yn, yp = SA_X, SA_NMOS_Y, SA_PMOS_Y
+def sense_amplifier(canvas):
+    """Both stages in local coordinates: x from the first stage's X contacts, y from the VSS rail."""
+    x, yn, yp = 0.0, SA_NMOS_Y, SA_PMOS_Y
     w1, l1 = SA_N1
     wp1, lp1 = SA_P1
     w2, l2 = SA_N2
@@ -585,7 +557,7 @@ def sense_amplifier(top, replicas):
     canvas.box(POLY, gate_rbl, yp - POLY_ENDCAP, gate_rbl + lp1, yp + wp1 + POLY_ENDCAP)
     canvas.box(POLY, gate_rbl, yn + w1, gate_rbl + min(l1, lp1), yp)
     canvas.box(POLY, gate_rbl + 0.1, SA_RBL_PAD - 0.15, gate_rbl + 0.4, SA_RBL_PAD + 0.15)
-    canvas.cont(gate_rbl + 0.25, SA_RBL_PAD)
+    canvas.cont(SA_INPUT, SA_RBL_PAD)
 
     # output stage: N2 with contact heads, P2; gates on X
     canvas.box(ACTIV, gate_x - 0.37, cy2 - w2 / 2, gate_x + l2 + 0.37, cy2 + w2 / 2)
@@ -604,14 +576,14 @@ def sense_amplifier(top, replicas):
 
     # implant, well and its tie under the VDD rail
     top_p = yp + max(wp1, wp2)
-    tie_y = top_p + 0.35
+    assert abs(top_p + 0.35 - SA_TIE) < 1e-6
     canvas.box(PSD, x - 0.18, yp - 0.3, right + 0.18, top_p + 0.3)
-    canvas.box(ACTIV, x, tie_y, right, tie_y + 0.3)
+    canvas.box(ACTIV, x, SA_TIE, right, SA_TIE + 0.3)
     cx = x + 0.2
     while cx < right - 0.15:
-        canvas.cont(cx, tie_y + 0.15)
+        canvas.cont(cx, SA_TIE + 0.15)
         cx += 0.5
-    canvas.box(NWELL, x - 0.31, yp - 0.5, right + 0.31, tie_y + 0.55)
+    canvas.box(NWELL, x - 0.31, yp - 0.5, right + 0.31, SA_TIE + 0.55)
 
     # X, Q, supplies
     q_x = (gate_x + l2 + 0.22, p2[1] - 0.15)
@@ -620,69 +592,160 @@ def sense_amplifier(top, replicas):
     canvas.box(METAL1, min(q_x) - 0.08, cy2 - 0.13, max(q_x) + 0.08, yp + wp2 - 0.02)
     canvas.box(METAL1, n1_end - 0.23, -0.1, n1_end - 0.07, yn + w1 - 0.02)
     canvas.box(METAL1, gate_x - 0.3, -0.1, gate_x - 0.14, cy2 + 0.13)
-    canvas.box(METAL1, TAP_X, -0.1, right + 0.2, 0.3)
-    canvas.box(METAL1, p1_end - 0.23, yp + 0.02, p1_end - 0.07, tie_y + 0.33)
-    canvas.box(METAL1, p2[0] + 0.07, yp + 0.02, p2[0] + 0.23, tie_y + 0.33)
-    canvas.box(METAL1, x - 0.2, tie_y - 0.03, right + 0.2, tie_y + 0.33)
+    canvas.box(METAL1, p1_end - 0.23, yp + 0.02, p1_end - 0.07, SA_TIE + 0.27)
+    canvas.box(METAL1, p2[0] + 0.07, yp + 0.02, p2[0] + 0.23, SA_TIE + 0.27)
+    canvas.box(METAL1, x - 0.2, SA_TIE - 0.03, right + 0.2, SA_TIE + 0.33)
 
-    # RBL: pad, and a riser from the bank's bus that passes the replica units' stacks in
-    # a gap between two of them, then turns under the column's bottom edge
-    riser = gate_rbl + 0.25
+    # RBL pad and its via to the bitline above
     canvas.box(METAL1, gate_rbl + 0.075, SA_RBL_PAD - 0.15, gate_rbl + 0.44, SA_RBL_PAD + 0.15)
-    canvas.via1(riser, SA_RBL_PAD)
-    gaps = [(a + b) / 2 for a, b in zip(replicas, replicas[1:]) if b - a >= 1.01 and (a + b) / 2 > REPLICA_X + 0.8]
-    passing = min(gaps, key=lambda x: abs(x - riser))
-    turn = -0.25
-    canvas.box(METAL2, passing - 0.1, RBL_BUS[0], passing + 0.1, turn + 0.1)
-    canvas.box(METAL2, min(passing, riser) - 0.1, turn - 0.1, max(passing, riser) + 0.1, turn + 0.1)
-    canvas.box(METAL2, riser - 0.1, turn - 0.1, riser + 0.1, SA_RBL_PAD + 0.145)
-    # VDD over M3 to the replica's VDD line
-    via_stack(canvas, x, tie_y + 0.15)
-    canvas.box(METAL3, REPLICA_VDD_X - 0.2, tie_y + 0.05, x + 0.145, tie_y + 0.25)
-    canvas.via2(REPLICA_VDD_X, tie_y + 0.15)
-    return (sum(q_x) / 2, SA_X_WIRE)
+    canvas.via1(SA_INPUT, SA_RBL_PAD)
+    return canvas.point(sum(q_x) / 2, SA_X_WIRE), right
 
 
-REPLICA_VDD_X = REPLICA_X - 0.31
+def clamp(canvas, centre, source_y):
+    """A read-stack-sized NMOS hanging from a VSS rail: source contact on the rail, gate
+    below, then the drain, which is tapped from the bitline above."""
+    x = centre - READ_W / 2
+    gate = (source_y - 0.19, source_y - 0.19 - READ_L)
+    drain = gate[1] - 0.19
+    canvas.box(ACTIV, x, source_y + 0.15, x + READ_W, drain - 0.15)
+    canvas.cont(centre, source_y)
+    canvas.cont(centre, drain)
+    canvas.box(POLY, x - 0.45, gate[1], x + READ_W + POLY_ENDCAP, gate[0])
+    canvas.box(POLY, x - 0.45, drain - 0.22, x - 0.07, gate[0])
+    pad = (x - 0.26, drain - 0.06)
+    canvas.cont(*pad)
+    canvas.box(METAL1, x - 0.365, pad[1] - 0.13, x - 0.155, pad[1] + 0.3)
+    canvas.box(METAL1, centre - 0.105, drain - 0.215, centre + 0.105, drain + 0.215)
+    canvas.via1(centre, drain)
+    return canvas.point(*pad), drain
 
 
-def joins(top, first_replica):
-    """Column to bank: bitlines down to their buses, VDD lines to the bank's rail."""
+def slice_bank(top):
+    """Banks, margin strips, sense amplifier and clamps of both columns, and their lines."""
     canvas = Canvas(top)
-    vdd = P_CONTACTS["vdd"]
-    rbl, rblr = READ_X + READ_W / 2, REPLICA_X + READ_W / 2
-    canvas.box(METAL2, rbl - 0.1, RBL_BUS[0], rbl + 0.1, 0)
-    canvas.box(METAL2, rblr - 0.1, STACK_Y, rblr + 0.1, 0)
-    canvas.box(METAL2, min(rblr, first_replica) - 0.1, STACK_Y - 0.1, max(rblr, first_replica) + 0.1, STACK_Y + 0.1)
-    canvas.box(METAL2, vdd - 0.1, -0.745, vdd + 0.1, 0)
-    canvas.box(METAL1, UNIT_X - 0.72, -0.8, vdd + 0.14, -0.4)
-    canvas.via1(vdd, -0.6)
-    canvas.box(METAL2, REPLICA_VDD_X - 0.1, -0.35, REPLICA_VDD_X + 0.1, 0)
-    canvas.via2(vdd, -0.2)
-    canvas.via2(REPLICA_VDD_X, -0.2)
-    canvas.box(METAL3, vdd - 0.15, -0.3, REPLICA_VDD_X + 0.15, -0.1)
+    ports = {}
+    left_dummy = STRIP_X[0] - UNIT_PITCH
+    right_dummy = 2 * PITCH + STRIP_X[0]
+    west = left_dummy - 0.7
+    east = right_dummy + UNIT_W + 0.7
+
+    # strips of both banks and a dummy strip at each end of the row
+    for tile, bitline in ((0.0, "RBL"), (PITCH, "RBLR")):
+        bank(Canvas(top, tile), RBL_X)
+    unit_strip(canvas, left_dummy, 0, dummy=True)
+    unit_strip(canvas, right_dummy, 0, dummy=True)
+
+    # VDD: the ties above and below the strips, the middle source line, a line in y in
+    # each column, and the cells' VDD line
+    for y0, y1 in (TOP_TIE, BOTTOM_TIE):
+        canvas.box(ACTIV, west, y0, east, y1)
+        x = west + 0.3
+        while x < east - 0.2:
+            canvas.cont(x, (y0 + y1) / 2)
+            x += 0.5
+    canvas.box(METAL1, west, TOP_TIE[0], east, TOP_TIE[1])
+    canvas.box(METAL1, west, BOTTOM_TIE[0], east, SLOTS[-1][1] + 0.13)
+    for net, y in SLOTS[1:-1]:
+        if net == "VDD":
+            canvas.box(METAL1, left_dummy - 0.325, y - 0.13, right_dummy + UNIT_W + 0.005, y + 0.13)
+    vdd_ys = [sum(TOP_TIE) / 2] + [y for net, y in SLOTS if net == "VDD"]
+    for tile in (0.0, PITCH):
+        for y in vdd_ys:
+            canvas.via1(tile + VDD_BANK_X, y)
+        canvas.box(METAL2, tile + VDD_BANK_X - 0.1, vdd_ys[-1] - 0.145, tile + VDD_BANK_X + 0.1, vdd_ys[0] + 0.145)
+        canvas.via1(tile + VDD_X, vdd_ys[0])
+        canvas.box(METAL2, tile + VDD_X - 0.1, vdd_ys[0] - 0.145, tile + VDD_X + 0.1, 0)
+    canvas.box(PSD, left_dummy - 0.3, UNIT_BOTTOM - 0.18, right_dummy + UNIT_W + 0.3, UNIT_TOP + 0.18)
+
+    # margin strips, and the column's sense amplifier and clamp; the replica's clamp
+    # sits where the column has its sense amplifier
+    rail = (SA_Y - 0.1, SA_Y + 0.3)
+    column_margin = margin_strip(Canvas(top), False, SA_Y + SA_TIE - 0.03)
+    replica_margin = margin_strip(Canvas(top, PITCH), True, MARGIN_Y + 0.07)
+    ports["Q"], sa_right = sense_amplifier(Canvas(top, SA_X, SA_Y, mirror=True))
+    canvas.box(METAL1, SA_X, SA_Y + SA_TIE - 0.03, MARGIN_X + MARGIN_W + 1.1, SA_Y + SA_TIE + 0.33)
+    canvas.box(METAL1, VSS_X - 0.15, rail[0], SA_X + 0.2, rail[1])
+    ports["CLAMP"], drain = clamp(canvas, RBL_X, SA_Y + 0.05)
+    canvas.box(METAL1, PITCH + VSS_X - 0.15, rail[0], PITCH + RBL_X + 0.3, rail[1])
+    ports["PARK"], _ = clamp(canvas, PITCH + RBL_X, SA_Y + 0.05)
+
+    # substrate tie under the clamps, on the VSS lines
+    tie = (SA_Y - 1.35, SA_Y - 1.05)
+    canvas.box(ACTIV, VSS_X - 0.3, tie[0], PITCH + RBL_X + 0.5, tie[1])
+    canvas.box(PSD, VSS_X - 0.33, tie[0] - 0.03, PITCH + RBL_X + 0.53, tie[1] + 0.03)
+    canvas.box(METAL1, VSS_X - 0.3, tie[0], PITCH + RBL_X + 0.5, tie[1])
+    x = VSS_X - 0.1
+    while x < PITCH + RBL_X + 0.3:
+        canvas.cont(x, sum(tie) / 2)
+        x += 0.5
+
+    # bitlines and VSS lines in y through the bank
+    for tile in (0.0, PITCH):
+        canvas.box(METAL2, tile + RBL_X - 0.1, drain - 0.145, tile + RBL_X + 0.1, 0)
+        canvas.box(METAL1, tile + VSS_X - 0.15, -0.2, tile + VSS_X + 0.15, 0.1)
+        canvas.via1(tile + VSS_X, -0.05)
+        canvas.via1(tile + VSS_X, SA_Y + 0.1)
+        canvas.via1(tile + VSS_X, SA_Y - 1.2)
+        canvas.box(METAL2, tile + VSS_X - 0.1, SA_Y - 1.2 - 0.145, tile + VSS_X + 0.1, -0.05 + 0.145)
+
+    # one N-well over the strips, the margin strips and the sense amplifier's PMOS
+    canvas.box(NWELL, west - 0.3, SA_Y + SA_TIE + 0.2, east + 0.3, BANK_NWELL_TOP)
+
+    # code lines on M3 over the gates: the column's to straps at the west end, the
+    # replica's to straps at the east end
+    straps = {}
+    for tile, prefix, side in ((0.0, "CMPB", -1), (PITCH, "CMPBR", 1)):
+        for bit in sorted(CODE_BITS, reverse=True):
+            name = f"{prefix}{bit}"
+            x = west - 0.6 - 0.5 * (3 - bit) if side < 0 else east + 0.6 + 0.5 * (3 - bit)
+            ys = []
+            for row, bits in enumerate(BANK_ROWS):
+                pads = [tile + STRIP_X[i] - 0.22 for i, b in enumerate(bits) if b == bit]
+                if not pads:
+                    continue
+                y = track_y(row, bit)
+                ys.append(y)
+                reach = max(pads) if side < 0 else min(pads)
+                canvas.box(METAL3, min(x, reach) - 0.145, y - 0.1, max(x, reach) + 0.145, y + 0.1)
+                canvas.via2(x, y)
+            canvas.box(METAL2, x - 0.1, min(ys) - 0.145, x + 0.1, max(max(ys) + 0.145, min(ys) + 0.6))
+            straps[name] = (x, max(ys))
+
+    # margin lines: MBIAS to both strips, MRG_ENB to the column's switch
+    mbias_x = PITCH + column_margin[0][0]
+    mbias_y = column_margin[0][1]
+    canvas.box(METAL3, west - 0.6, mbias_y - 0.1, mbias_x + 0.145, mbias_y + 0.1)
+    straps["MBIAS"] = (west - 0.5, mbias_y)
+    enable_x, enable_y = column_margin[1]
+    canvas.box(METAL3, west - 0.6, enable_y - 0.1, enable_x + 0.145, enable_y + 0.1)
+    straps["MRG_ENB"] = (west - 0.5, enable_y)
+    return ports, straps
 
 
 def main():
     out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/bacsub_slice.gds")
     library = gdstk.Library("bacsub", unit=1e-6, precision=1e-9)
     top = library.new_cell("bacsub_slice")
-    ports = column(top)
-    replicas = bank_row(top)
-    ports["Q"] = sense_amplifier(top, replicas)
-    joins(top, replicas[0])
+    ports = columns(top)
+    bank_ports, lines = slice_bank(top)
+    ports.update(bank_ports)
+
+    # labels: ports on M1, bitlines on M2, code and margin lines on M3
     labels = Canvas(top)
     for name, (x, y) in ports.items():
         labels.label(METAL1, name, x, y)
     bitlines = (("WBL", N_CONTACTS["wbl"]), ("WBLB", N_CONTACTS["wblb"]),
-                ("RBL", READ_X + READ_W / 2), ("RBLR", REPLICA_X + READ_W / 2))
+                ("RBL", RBL_X), ("RBLR", PITCH + RBL_X))
     for name, x in bitlines:
         labels.label(METAL2, name, x, 1.0)
+    for name, (x, y) in lines.items():
+        labels.label(METAL3, name, x, y)
     labels.label(METAL1, "VSS", TAP_X + 0.15, 1.0)
-    labels.label(METAL1, "VDD", UNIT_X, RAIL[0] + 0.17)
+    labels.label(METAL1, "VDD", 0.0, sum(TOP_TIE) / 2)
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
-    print(f"layout: wrote {out}")
+    print(f"layout: wrote {out} (column pitch {PITCH} um, cell pitch {CELL_HEIGHT} um)")
 
 
 if __name__ == "__main__":
