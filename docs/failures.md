@@ -592,6 +592,21 @@
   v(xcol0.xs.xc0.q) named no node. access, calib, margin and row_data now name the
   slice's latch nodes as the extraction does (xcol0.xs.xc0_q), so these benches need
   the extracted slice and no longer run with --schematic.
+- Clamps at the column's top end, first DRC: the gate pads' Metal1 was under the area
+  minimum (M1.d) and 0.09 um from the drain pad (M1.b), then met the drain pad at a
+  corner with no endcap (M1.c1). The pads were made 0.21 by 0.43 um, the drain pad
+  narrowed to 0.21 um, and the gate pad kept 0.05 um below its contact.
+- Slice at the column pitch, first DRC: the n-well ties had 0.1 um of N-well around
+  them (NW.e, 0.24), pSD came 0.18 um past the units' and margin strips' diffusion where
+  a PFET gate needs 0.30 (pSD.i), and the column ends' Metal1 bar was 0.10 um wide
+  between the two columns (M1.a). The well, the implant and the bar were widened.
+- The clamp under the sense amplifier sat with its source contact 0.10 um and its
+  diffusion 0.03 um from N1's gate (Cnt.f, Gat.d). It moved 90 nm down.
+- The sense amplifier and clamps, 36 um below the cells' ties, broke the latch-up rule
+  LU.b (an NMOS at most 20 um from a substrate tie). A substrate tie now runs under the
+  clamps on both columns' VSS lines.
+- The bit 1 and bit 0 straps, which serve one gate line each, were below the Metal2 area
+  minimum (M2.d). Each strap is now at least 0.6 um long.
 
 ## Compensation bank residual
 
