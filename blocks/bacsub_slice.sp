@@ -11,8 +11,8 @@ XC5 VSS VSS WBL WBLB RBL VDD VSS bacsub_cell
 XC6 VSS VSS WBL WBLB RBL VDD VSS bacsub_cell
 XC7 WWL127 RWL127 WBL WBLB RBL VDD VSS bacsub_cell
 
-* eight replica stacks beside them, same orientation; one stack a cell, each with its
-* own middle node as drawn
+* eight replica stacks in the replica column beside them, same orientation; one stack a
+* cell pitch, each with its own middle node as drawn
 XRA0 RBLR VSS RMID0 VSS sg13_lv_nmos w=0.3u l=0.3u
 XRD0 RMID0 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 XRA1 RBLR VSS RMID1 VSS sg13_lv_nmos w=0.3u l=0.3u
