@@ -195,6 +195,12 @@ trim there can be 0 or 1. The same bench on the column-end drawing that came bef
 this one (same C_RBL within 0.05 fF) trimmed to code 0 and gave rbl_trip_ns = 303.2 ns
 at ss_cold, which is still inside the 350 ns row.
 
+The banks' matching is checked by the macro's compensation_bank row (0 to 1 LSB) at
+fs_hot over 20 seeds, on the extracted slice: `signoff sim -j 2 signoff/bacsub.toml margin
+--corner fs_hot --samples 20 --out build/signoff/bank_fs` gave bank_residual_lsb from
+0.300 to 0.514 LSB (sigma 0.049), with trim code 2 and read code 2 in every seed. The
+same run gave sense margins of at least 106.4 mV ('0') and 295.9 mV ('1').
+
 ## Capacitance and coupling
 
 The per-net figures are the sums of the capacitors on each net in
