@@ -23,6 +23,7 @@ module bacsub_ctrl (
     logic       done;
     logic [3:0] code;
     logic       start;
+    logic       cal_rise;
     logic       ready;
 
     // Detect a rising CAL while idle
@@ -76,12 +77,15 @@ module bacsub_ctrl (
         end
     end
 
-    // Drive the replica. AZ also follows CAL itself, because start comes one
+    // Drive the replica. AZ also follows a new CAL itself, because start comes one
     // clock-to-output delay after the CAL edge (about 430 ns of the 500 ns high phase
-    // at ss_cold) and would leave code 0 almost no auto-zero.
-    assign AZ       = (start | running | CAL) & CLK;
+    // at ss_cold) and would leave code 0 almost no auto-zero. The CAL term ends once
+    // the synchronizer has passed it on, so a CAL held high after the search leaves
+    // the replica parked.
+    assign cal_rise = CAL & ~cal_last;
+    assign AZ       = (start | running | cal_rise) & CLK;
     // Park the replica bitline at VSS while no search can be stepping
-    assign PARK     = ~(start | running | CAL);
+    assign PARK     = ~(start | running | cal_rise);
     assign CMPB_R   = ~(code & {4{running}});
     assign CAL_DONE = done;
     assign CODE     = code;

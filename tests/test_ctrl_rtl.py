@@ -81,3 +81,7 @@ def test_bench_catches_unreset_register(tmp_path):
 
 def test_bench_catches_ungated_access(tmp_path):
     assert failures_with(tmp_path, "assign ready   = done & ~start;", "assign ready   = done;") > 0
+
+
+def test_bench_catches_replica_held_by_cal(tmp_path):
+    assert failures_with(tmp_path, "assign cal_rise = CAL & ~cal_last;", "assign cal_rise = CAL;") > 0

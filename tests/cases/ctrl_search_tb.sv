@@ -64,6 +64,7 @@ module ctrl_search_tb;
         check(outputs_known(), "no unknown output after reset");
         check(CAL_DONE === 1'b0 && CODE === 4'd0, "reset: CAL_DONE 0 and code 0");
         check(CMPB_R === 4'hf && AZ === 1'b0, "reset: replica bank off and no auto-zero");
+        check(PARK === 1'b1, "reset: replica bitline parked");
     endtask
 
     // Run one search on a replica that flips at code K; return the cycles counted
@@ -81,6 +82,7 @@ module ctrl_search_tb;
             #(PERIOD / 4);
             if (edges == 0) check(AZ === 1'b1 && CMPB_R === 4'hf, "start cycle applies code 0 in auto-zero");
             else            check(AZ === 1'b1 && (~CMPB_R) === CODE, "auto-zero in the high phase with the code");
+            check(PARK === 1'b0, "replica bitline released while searching");
             EN = 1'b1;
             #1;
             check(RD_NEXT === 1'b0 && WR_NEXT === 1'b0, "no access offered while a search runs");
@@ -105,6 +107,21 @@ module ctrl_search_tb;
         #10;
         check(CAL_DONE === 1'b1 && CODE === 4'(expected_code), "search does not restart");
         check(CMPB_R === 4'hf && AZ === 1'b0, "replica bank off after the search");
+        check(PARK === 1'b1, "replica bitline parked after the search");
+    endtask
+
+    // Hold CAL high through a search and after it: the replica must park once the
+    // search ends, with no auto-zero, and no second search may start
+    task automatic held_cal_search(input int k);
+        flip_code = k;
+        wait_low_phase();
+        CAL = 1'b1;
+        repeat (k + 6) @(posedge CLK);
+        #(PERIOD / 4);
+        check(CAL_DONE === 1'b1 && CODE === 4'(k), "held CAL: the search ends at its code");
+        check(PARK === 1'b1 && AZ === 1'b0, "held CAL: replica parked and not auto-zeroed");
+        wait_low_phase();
+        CAL = 1'b0;
     endtask
 
     // Offer one access in the low phase, as the processor's flops hold it up to the
@@ -140,6 +157,9 @@ module ctrl_search_tb;
         search(4, 4, 1'b0);
         search(14, 14, 1'b1);
         search(15, 15, 1'b0);
+
+        // Keep CAL high past the end of a search
+        held_cal_search(3);
 
         // Read and write after calibration
         access(1'b0, 1'b1);
