@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice before and during the first transistor-level build, and
 once more when the compensation bank's LSB grew, by reading it against the
 specification and working concrete cases through it (B1 to B4 are that review). D1 to D6
-come from a review of the corners and the drawn slice, and E1 to E4 from a review of the
-revised floorplan and write data before they were built. Each
+come from a review of the corners and the drawn slice, E1 to E4 from a review of the
+revised floorplan and write data before they were built, and P1 and P2 from a review of
+the clamp and the replica's park line, which differ from that plan. Each
 failing case below led to a change of the plan or the circuit, and each has the test
 or run that covers it. The status of every test, with its figure, is kept in
 docs/review.md.
@@ -312,3 +313,23 @@ docs/review.md.
      - medium
      - The replica column has its own pitch and a bank folded exactly like a column's.
      - the redrawn slice: DRC, LVS, C_RBL of both columns; compensation_bank at fs_hot
+   * - P1
+     - A CAL pulse of one cycle from a processor's flop falls one clock-to-output after
+       the sampling edge, before start rises, so PARK is released for that gap (133 ns
+       at ss_cold, where the weak nor3 pull-up held it at 0.174 V); a stronger driver
+       or a longer gap would empty RBLR in the code-0 step.
+     - low
+     - CAL must stay high until the clock falls after the edge that samples it; a
+       processor's flop holds it across two rising edges (stated in the interface).
+     - calib, macro, patterns and caledge raise CAL across the falling edge after the
+       sampling edge
+   * - P2
+     - PARK and AZ took CAL itself, so a CAL held high after the search kept the replica
+       auto-zeroed every high phase, with its sense inverter at its trip, and brought
+       back the idle current that the park removes.
+     - low
+     - AZ and PARK take CAL only until the synchronizer has passed it on
+       (CAL and not cal_last).
+     - the logic's Icarus bench holds CAL through and after a search and checks that
+       the replica is parked and not auto-zeroed (and a copy of the logic with the old
+       term fails it)
