@@ -14,13 +14,18 @@ XN2 OUT MID VSS VSS sg13_lv_nmos w=1u l=0.3u
 XP2 OUT MID VDD VDD sg13_lv_pmos w=4u l=0.2u
 .ends
 
-* code 15 from kit buffers, so every line switches; RE high from 1 us to 2 us
-VCODE code_src 0 {vdd}
-VRE re_src 0 PWL(0 0 990n 0 1010n {vdd} 1990n {vdd} 2010n 0)
-XBC0 code0 code_src vdd 0 sg13g2_buf_1
-XBC1 code1 code_src vdd 0 sg13g2_buf_1
-XBC2 code2 code_src vdd 0 sg13g2_buf_1
-XBC3 code3 code_src vdd 0 sg13g2_buf_1
+* codes 15, 5 and 10 from kit buffers, moved while RE is low; RE high from 1 to 2 us,
+* 3.5 to 4.5 us and 5.5 to 6.5 us
+VCODE0 code0_src 0 PWL(0 {vdd} 4.9u {vdd} 4.92u 0)
+VCODE1 code1_src 0 PWL(0 {vdd} 2.9u {vdd} 2.92u 0 4.9u 0 4.92u {vdd})
+VCODE2 code2_src 0 PWL(0 {vdd} 4.9u {vdd} 4.92u 0)
+VCODE3 code3_src 0 PWL(0 {vdd} 2.9u {vdd} 2.92u 0 4.9u 0 4.92u {vdd})
+VRE re_src 0 PWL(0 0 990n 0 1010n {vdd} 1990n {vdd} 2010n 0
++ 3490n 0 3510n {vdd} 4490n {vdd} 4510n 0 5490n 0 5510n {vdd} 6490n {vdd} 6510n 0)
+XBC0 code0 code0_src vdd 0 sg13g2_buf_1
+XBC1 code1 code1_src vdd 0 sg13g2_buf_1
+XBC2 code2 code2_src vdd 0 sg13g2_buf_1
+XBC3 code3 code3_src vdd 0 sg13g2_buf_1
 XBRE re_in re_src vdd 0 sg13g2_buf_1
 XRO re_drv re_in vdd 0 register_output
 * RE current, for the block's input load
@@ -56,7 +61,7 @@ CLM mrg_enb 0 {c_wordline}
 .control
 set num_threads=1
 save vdd re re_drv i(vre_sense) i(vddl) cmpb0 cmpb1 cmpb2 cmpb3 mrg_enb
-tran 1n 3u 0 5n
+tran 1n 7u 0 5n
 let vhalf = 0.5*v(vdd)[0]
 
 * RE rising: every line falls
@@ -139,5 +144,36 @@ let leak_off = -1e9*i_idle_off
 let leak_on = -1e9*i_idle_on
 echo "idle_re_low_na = $&leak_off"
 echo "idle_re_high_na = $&leak_on"
+
+* line levels against the code, late in every RE-high and RE-low window: a line is low
+* exactly when RE is high and its bit is set, MRG_ENB whenever RE is high
+compose check_at values 1.95u 2.95u 4.45u 5.45u 6.45u 6.95u
+compose check_code values 15 15 5 5 10 10
+compose check_re values 1 0 1 0 1 0
+let mismatches = 0
+let k = 0
+while k < 6
+  let t_check = check_at[k]
+  let code = check_code[k]
+  let re_high = check_re[k]
+  let bit = 0
+  while bit < 4
+    meas tran level find v(cmpb$&bit) at=$&t_check
+    let set = floor(code/2^bit) - 2*floor(code/2^(bit + 1))
+    let want_low = re_high*set
+    if (level lt vhalf) ne want_low
+      let mismatches = mismatches + 1
+      echo "code $&code, RE $&re_high: CMPB$&bit at $&level V"
+    end
+    let bit = bit + 1
+  end
+  meas tran level find v(mrg_enb) at=$&t_check
+  if (level lt vhalf) ne re_high
+    let mismatches = mismatches + 1
+    echo "code $&code, RE $&re_high: MRG_ENB at $&level V"
+  end
+  let k = k + 1
+end
+echo "line_mismatches = $&mismatches"
 .endc
 .end
