@@ -65,10 +65,12 @@ CMRG mrg_enb 0 {c_wordline}
 CCLAMP clamp 0 {c_wordline}
 CMB mbias 0 {c_wordline}
 
-* forcing paths to the replica's AZ and code lines: open (1e15 Ohm) in the transient,
-* 1 mOhm for the static operating points after it
+* forcing paths to the replica's AZ, PARK and code lines: open (1e15 Ohm) in the
+* transient, 1 mOhm for the static operating points after it. PARK is forced low there,
+* because the idle search logic would park RBLR at VSS.
 VFAZ force_az 0 0
 RFAZ force_az az 1e15
+RFPARK park 0 1e15
 * bank lines of code k (active low) from one swept level
 VCODE force_code 0 0
 BC0 force_c0 0 V={vdd}*(1 - floor(v(force_code) + 0.5) + 2*floor(v(force_code)/2 + 0.25))
@@ -87,6 +89,7 @@ RFC3 force_c3 cmpbr3 1e15
 .control
 set num_threads=1
 save vdd clk cal_done az rblr rep_q code0 code1 code2 code3 cmpbr0 cmpbr1 cmpbr2 cmpbr3
++ cmpb0 cmpb1 cmpb2 cmpb3
 
 * results kept across analyses (vectors made before the first one live in const)
 let az_levels = vector(16)
@@ -98,6 +101,7 @@ let cycles_first = 0
 let code_first = 0
 let cycles_second = 0
 let code_second = 0
+let line_errors = 0
 
 * cap the step at 5 ns: with 20 ns, and with 10 ns after the bank's units grew to
 * 0.3/7.5 um, the run at ff_hot stopped on "timestep too small" at a clock edge
@@ -140,6 +144,25 @@ while search < 2
   let search = search + 1
 end
 
+* code at the array bank during the reads of edges 13 and 14: CMPB[k] is low exactly
+* where CODE[k] is high, late in each read's high phase
+compose line_at values 13.95u 14.95u
+let read = 0
+while read < 2
+  let t_line = line_at[read]
+  let k = 0
+  while k < 4
+    meas tran line find v(cmpb$&k) at=$&t_line
+    meas tran code_bit find v(code$&k) at=$&t_line
+    if (line lt vhalf) ne (code_bit gt vhalf)
+      let line_errors = line_errors + 1
+      echo "read at $&t_line s: CMPB$&k at $&line V against CODE$&k at $&code_bit V"
+    end
+    let k = k + 1
+  end
+  let read = read + 1
+end
+
 * waveform for measure/az_settle.py, from a whole run only
 if ready eq 1
   set wr_singlescale
@@ -151,6 +174,7 @@ end
 * that auto-zero settles to) and held off (the static decision, code_static)
 if ready eq 1
   alter RFAZ 1m
+  alter RFPARK 1m
   alter RFC0 1m
   alter RFC1 1m
   alter RFC2 1m
@@ -175,6 +199,7 @@ if ready eq 1
   echo "code = $&code_first"
   echo "cycles = $&cycles_second"
   echo "code = $&code_second"
+  echo "line_code_errors = $&line_errors"
 else
   echo "a search did not finish: no figure"
 end

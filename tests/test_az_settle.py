@@ -34,7 +34,7 @@ def edge(time, at, rising=True):
 
 def search(phases, az_delay=60e-9, fall_delay=30e-9, code_delay=100e-9,
            stop_glitch=None, dip=None, settle_to=None, active_low=True, cal_glitch=None,
-           done_delay=80e-9):
+           done_delay=80e-9, parked=False):
     """Columns of a search as calib writes them.
 
     phases: (code, tau, error at AZ rise) for each auto-zero phase, one a cycle from
@@ -44,7 +44,8 @@ def search(phases, az_delay=60e-9, fall_delay=30e-9, code_delay=100e-9,
     where CAL_DONE rises done_delay after the edge. dip: (delay, width) of an AZ dip
     in the first phase. settle_to: the code whose level RBLR settles to, in place of
     the applied one. cal_glitch: width of an AZ pulse that starts just after CLK
-    falls ahead of the first phase.
+    falls ahead of the first phase. parked: RBLR sits at VSS before the first phase and
+    returns there within 50 ns of CAL_DONE rising.
     """
     cycles = len(phases) + 2
     time = np.arange(0.0, cycles * PERIOD + STEP / 2, STEP)
@@ -81,8 +82,9 @@ def search(phases, az_delay=60e-9, fall_delay=30e-9, code_delay=100e-9,
         set_bit = (codes >> bit) & 1
         lines[f"cmpbr{bit}"] = SUPPLY * ((1 - set_bit) if active_low else set_bit)
 
-    rblr = np.full_like(time, IDLE)
-    last_value, last_time = IDLE, 0.0
+    idle = 0.0 if parked else IDLE
+    rblr = np.full_like(time, idle)
+    last_value, last_time = idle, 0.0
     for index, (code, tau, error) in enumerate(phases):
         target = level(code if settle_to is None else settle_to)
         start, end = starts[index], ends[index]
@@ -94,6 +96,9 @@ def search(phases, az_delay=60e-9, fall_delay=30e-9, code_delay=100e-9,
         last_value = target + error * math.exp(-(end - start) / tau)
         last_time = end
     rblr[time >= last_time] = last_value
+    if parked:
+        release = edges[len(phases)] + done_delay
+        rblr *= 1.0 - np.clip((time - release) / 50e-9, 0.0, 1.0)
 
     columns = {"time": time, "vdd": np.full_like(time, SUPPLY), "clk": clk, "cal_done": done,
                "az": az, "rblr": rblr}
@@ -151,6 +156,18 @@ def test_fast_loop_passes_with_its_settling_time(tmp_path):
     assert found["az_settle_ns"] == pytest.approx(expected_ns(50e-9, -0.170), abs=1.0)
     assert found["az_settle_ns"] < LIMIT_NS
     assert found["az_error_mv"] == pytest.approx(170 * math.exp(-WIDTH / 50e-9), rel=0.02)
+
+
+def test_parked_start_counts_the_slew_from_vss(tmp_path):
+    # first phase from a parked RBLR at VSS, and the park again after the search
+    phases = [(0, 40e-9, -level(0)), (1, 40e-9, 0.004), (2, 40e-9, -0.003)]
+    write(tmp_path, search(phases, parked=True))
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result)
+    print(f"parked start: {found}")
+    assert found["az_settle_ns"] == pytest.approx(expected_ns(40e-9, -level(0)), abs=1.0)
+    assert found["az_settle_ns"] < LIMIT_NS
 
 
 def test_slow_loop_fails(tmp_path):
