@@ -40,7 +40,7 @@ XROW clk rst_n en we cal a a a a a a a
 + d_even d_odd d_even d_odd d_even d_odd d_even d_odd
 + d_even d_odd d_even d_odd d_even d_odd d_even d_odd
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ cal_done code0 code1 code2 code3 vdd 0 bacsub_row
++ cal_done code0 code1 code2 code3 vdd vdd vdd vdd 0 bacsub_row
 
 XCAPT clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 cap8 cap9 cap10 cap11 cap12 cap13 cap14 cap15

@@ -3,7 +3,11 @@
 + A0 A1 A2 A3 A4 A5 A6
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ CAL_DONE CODE0 CODE1 CODE2 CODE3 VDD VSS
++ CAL_DONE CODE0 CODE1 CODE2 CODE3 VDD VDD_ARRAY VDD_REPLICA VDD_MBIAS VSS
+
+* supply branches
+* The columns, the replica and mbias take their own supply pins so that a bench can meter
+* each branch; the macro ties them to VDD. VDD feeds the periphery, clock and row drivers.
 
 * access periphery
 XPER CLK RST_N EN WE CAL REP_Q
@@ -40,30 +44,30 @@ XLOADC6W VSS VSS PC6 VDD VSS bacsub_rowload
 * critical column on the slice, with the replica's own bank lines; the other 126 rows
 * of every column are lumped cells
 XCOL0 WWL0 RWL0 WWL127 RWL127 DQ0 CMPB0 CMPB1 CMPB2 CMPB3
-+ CMPBR0 CMPBR1 CMPBR2 CMPBR3 MRG_ENB MBIAS CLAMP PARK Q0 RBLR VDD VSS bacsub_column_critical
++ CMPBR0 CMPBR1 CMPBR2 CMPBR3 MRG_ENB MBIAS CLAMP PARK Q0 RBLR VDD_ARRAY VSS bacsub_column_critical
 
 * ordinary columns
-XCOL1 WWL0 RWL0 WWL127 RWL127 DQ1 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q1 VDD VSS bacsub_column
-XCOL2 WWL0 RWL0 WWL127 RWL127 DQ2 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q2 VDD VSS bacsub_column
-XCOL3 WWL0 RWL0 WWL127 RWL127 DQ3 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q3 VDD VSS bacsub_column
-XCOL4 WWL0 RWL0 WWL127 RWL127 DQ4 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q4 VDD VSS bacsub_column
-XCOL5 WWL0 RWL0 WWL127 RWL127 DQ5 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q5 VDD VSS bacsub_column
-XCOL6 WWL0 RWL0 WWL127 RWL127 DQ6 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q6 VDD VSS bacsub_column
-XCOL7 WWL0 RWL0 WWL127 RWL127 DQ7 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q7 VDD VSS bacsub_column
-XCOL8 WWL0 RWL0 WWL127 RWL127 DQ8 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q8 VDD VSS bacsub_column
-XCOL9 WWL0 RWL0 WWL127 RWL127 DQ9 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q9 VDD VSS bacsub_column
-XCOL10 WWL0 RWL0 WWL127 RWL127 DQ10 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q10 VDD VSS bacsub_column
-XCOL11 WWL0 RWL0 WWL127 RWL127 DQ11 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q11 VDD VSS bacsub_column
-XCOL12 WWL0 RWL0 WWL127 RWL127 DQ12 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q12 VDD VSS bacsub_column
-XCOL13 WWL0 RWL0 WWL127 RWL127 DQ13 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q13 VDD VSS bacsub_column
-XCOL14 WWL0 RWL0 WWL127 RWL127 DQ14 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q14 VDD VSS bacsub_column
-XCOL15 WWL0 RWL0 WWL127 RWL127 DQ15 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q15 VDD VSS bacsub_column
+XCOL1 WWL0 RWL0 WWL127 RWL127 DQ1 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q1 VDD_ARRAY VSS bacsub_column
+XCOL2 WWL0 RWL0 WWL127 RWL127 DQ2 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q2 VDD_ARRAY VSS bacsub_column
+XCOL3 WWL0 RWL0 WWL127 RWL127 DQ3 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q3 VDD_ARRAY VSS bacsub_column
+XCOL4 WWL0 RWL0 WWL127 RWL127 DQ4 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q4 VDD_ARRAY VSS bacsub_column
+XCOL5 WWL0 RWL0 WWL127 RWL127 DQ5 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q5 VDD_ARRAY VSS bacsub_column
+XCOL6 WWL0 RWL0 WWL127 RWL127 DQ6 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q6 VDD_ARRAY VSS bacsub_column
+XCOL7 WWL0 RWL0 WWL127 RWL127 DQ7 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q7 VDD_ARRAY VSS bacsub_column
+XCOL8 WWL0 RWL0 WWL127 RWL127 DQ8 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q8 VDD_ARRAY VSS bacsub_column
+XCOL9 WWL0 RWL0 WWL127 RWL127 DQ9 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q9 VDD_ARRAY VSS bacsub_column
+XCOL10 WWL0 RWL0 WWL127 RWL127 DQ10 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q10 VDD_ARRAY VSS bacsub_column
+XCOL11 WWL0 RWL0 WWL127 RWL127 DQ11 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q11 VDD_ARRAY VSS bacsub_column
+XCOL12 WWL0 RWL0 WWL127 RWL127 DQ12 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q12 VDD_ARRAY VSS bacsub_column
+XCOL13 WWL0 RWL0 WWL127 RWL127 DQ13 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q13 VDD_ARRAY VSS bacsub_column
+XCOL14 WWL0 RWL0 WWL127 RWL127 DQ14 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q14 VDD_ARRAY VSS bacsub_column
+XCOL15 WWL0 RWL0 WWL127 RWL127 DQ15 CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB MBIAS CLAMP Q15 VDD_ARRAY VSS bacsub_column
 
 * replica bitline and margin bias
-XREP RBLR AZ REP_Q VDD VSS bacsub_replica
+XREP RBLR AZ REP_Q VDD_REPLICA VSS bacsub_replica
 * mbias stays on: its gate node holds about 100 fF, which a gated stack would
 * take hundreds of ns to pull down at ss_cold at the start of every read
-XMB MBIAS VDD VDD VSS bacsub_mbias
+XMB MBIAS VDD_MBIAS VDD_MBIAS VSS bacsub_mbias
 
 * wire loads
 CRWL0 RWL0 VSS {c_wordline}
