@@ -1,4 +1,4 @@
-bacsub power: calibrate, write/read pairs on row 0 at 1 MHz, idle by supply branch, then 20 us of reads
+bacsub power: calibrate, two write/read pairs on row 0 at 1 MHz, idle by supply branch, then 20 us of reads
 .include macro/wires.sp
 .include macro/bacsub_column.sp
 .include macro/bacsub_rowload.sp
@@ -35,25 +35,22 @@ RQ charge 0 1e15
 
 VCLK clk_src 0 PULSE(0 {vdd} {0.5*tc-tr/2} {tr} {tr} {0.5*tc-tr} {tc})
 VRST rst_src 0 PWL(0 0 {0.05*tc} 0 {0.05*tc+tr} {vdd})
-* RST_N and CAL rise ahead of edge 0, so the search starts there and ends by edge 5 for
-* codes up to 3 (the bench checks CAL_DONE at the first access)
+* RST_N and CAL rise ahead of edge 0, so the search starts there; a code K ends it at
+* edge K + 2, so the first access at edge 4 leaves room for codes up to 1, against 0 at
+* tt (the bench checks CAL_DONE there)
 VCAL cal_src 0 PWL(0 0 {0.1*tc} 0 {0.1*tc+tr} {vdd} {tc} {vdd} {tc+tr} 0)
-* registered at edges 6 to 13: write, read, write, read, ...; idle (EN low) at edges 14
-* to 17; reads from edge 18 to 37, row 0 at even edges and row 127 at odd ones (each
-* source moves one cycle ahead, for its launch flop)
-VEN en_src 0 PWL(0 0 {5*tc} 0 {5*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0
-+ {17*tc} 0 {17*tc+tr} {vdd} {37*tc} {vdd} {37*tc+tr} 0)
-VWE we_src 0 PWL(0 0 {5*tc} 0 {5*tc+tr} {vdd} {6*tc} {vdd} {6*tc+tr} 0
-+ {7*tc} 0 {7*tc+tr} {vdd} {8*tc} {vdd} {8*tc+tr} 0
-+ {9*tc} 0 {9*tc+tr} {vdd} {10*tc} {vdd} {10*tc+tr} 0
-+ {11*tc} 0 {11*tc+tr} {vdd} {12*tc} {vdd} {12*tc+tr} 0)
-VA a_src 0 PULSE(0 {vdd} {18*tc} {tr} {tr} {tc-tr} {2*tc})
-* data: AAAA before, then 5555, AAAA, 5555, AAAA at the writes of edges 6, 8, 10, 12,
-* and AAAA held through the reads
-VDE d_even_src 0 PWL(0 0 {5*tc} 0 {5*tc+tr} {vdd} {7*tc} {vdd} {7*tc+tr} 0
-+ {9*tc} 0 {9*tc+tr} {vdd} {11*tc} {vdd} {11*tc+tr} 0)
-VDO d_odd_src 0 PWL(0 {vdd} {5*tc} {vdd} {5*tc+tr} 0 {7*tc} 0 {7*tc+tr} {vdd}
-+ {9*tc} {vdd} {9*tc+tr} 0 {11*tc} 0 {11*tc+tr} {vdd})
+* registered at edges 4 to 7: write, read, write, read; idle (EN low) at edges 8 and 9;
+* reads from edge 10 to 29, row 0 at even edges and row 127 at odd ones (each source
+* moves one cycle ahead, for its launch flop)
+VEN en_src 0 PWL(0 0 {3*tc} 0 {3*tc+tr} {vdd} {7*tc} {vdd} {7*tc+tr} 0
++ {9*tc} 0 {9*tc+tr} {vdd} {29*tc} {vdd} {29*tc+tr} 0)
+VWE we_src 0 PWL(0 0 {3*tc} 0 {3*tc+tr} {vdd} {4*tc} {vdd} {4*tc+tr} 0
++ {5*tc} 0 {5*tc+tr} {vdd} {6*tc} {vdd} {6*tc+tr} 0)
+VA a_src 0 PULSE(0 {vdd} {10*tc} {tr} {tr} {tc-tr} {2*tc})
+* data: AAAA before, then 5555 and AAAA at the writes of edges 4 and 6, and AAAA held
+* through the reads
+VDE d_even_src 0 PWL(0 0 {3*tc} 0 {3*tc+tr} {vdd} {5*tc} {vdd} {5*tc+tr} 0)
+VDO d_odd_src 0 PWL(0 {vdd} {3*tc} {vdd} {3*tc+tr} 0 {5*tc} 0 {5*tc+tr} {vdd})
 
 * inputs from the fixture's launch flops, every Q into a capture flop at the next edge,
 * all on the bench supply
@@ -77,34 +74,32 @@ XCAPT clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 .control
 set num_threads=1
 save vdd vdd#branch varray#branch vreplica#branch vmbias#branch charge clk cal_done
-+ cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 cap8 cap9 cap10 cap11 cap12 cap13 cap14 cap15
-+ q0 xrow.xcol0.rbl xrow.rblr xrow.rwl0 xrow.wwl0
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xrow.xcol0.rbl xrow.rblr
 * step cap 50 ns, as the macro bench
-tran 5n 39u 0 50n
+tran 5n 30.5u 0 50n
 let vhalf = 0.5*v(vdd)[0]
 let supply = v(vdd)[0]
-let complete = vecmax(time) gt 38.99u
+let complete = vecmax(time) gt 30.49u
 
 * the macro ignores EN until CAL_DONE: no figure without it at the first access
-meas tran done_at_access find v(cal_done) at=6.45u
+meas tran done_at_access find v(cal_done) at=4.45u
 
-* captured words: the reads of edges 7, 9, 11 and 13 (5555, AAAA, 5555, AAAA), then the
-* 20 reads from edge 18 (AAAA from row 0, 5555 from row 127), each just before the edge
-* after the one that captures it
+* read words: the reads of edges 5 and 7 (5555, AAAA), then the 20 reads from edge 10
+* (AAAA from row 0, 5555 from row 127), each Q 10 ns before the edge that captures it
 let errors = 0
 let r = 0
-while r < 24
-  if r lt 4
-    let edge = 7 + 2*r
-    let even_bit = 1 - r + 2*floor(r/2)
+while r < 22
+  if r lt 2
+    let edge = 5 + 2*r
+    let even_bit = 1 - r
   else
-    let edge = 14 + r
+    let edge = 8 + r
     let even_bit = edge - 2*floor(edge/2)
   end
-  let t_check = edge*1u + 1.9u
+  let t_check = edge*1u + 1.49u
   let b = 0
   while b < 16
-    meas tran got find v(cap$&b) at=$&t_check
+    meas tran got find v(q$&b) at=$&t_check
     let odd = b - 2*floor(b/2)
     let want = even_bit*(1 - odd) + (1 - even_bit)*odd
     if (got gt vhalf) ne want
@@ -116,31 +111,31 @@ while r < 24
   let r = r + 1
 end
 
-* VDD's charge over whole cycles: 8 cycles of the pairs, each from just before its
-* registering edge (edges 6 to 13), 2 idle cycles (edges 15 and 16) and the 20 reads
-meas tran q_start find v(charge) at=6.45u
-meas tran q_pairs_end find v(charge) at=14.45u
-meas tran q_idle_start find v(charge) at=15.45u
-meas tran q_idle_end find v(charge) at=17.45u
-meas tran q_reads_start find v(charge) at=18.45u
-meas tran q_reads_end find v(charge) at=38.45u
-let power_uw = 1e6*supply*(q_pairs_end - q_start)*1e-12/8u
+* the supplies' charge over whole cycles, each from just before its registering edge: 4
+* cycles of the pairs (edges 4 to 7), 2 idle cycles (edges 8 and 9) and the 20 reads
+meas tran q_start find v(charge) at=4.45u
+meas tran q_pairs_end find v(charge) at=8.45u
+meas tran q_idle_start find v(charge) at=8.45u
+meas tran q_idle_end find v(charge) at=10.45u
+meas tran q_reads_start find v(charge) at=10.45u
+meas tran q_reads_end find v(charge) at=30.45u
+let power_uw = 1e6*supply*(q_pairs_end - q_start)*1e-12/4u
 let leak_uw = 1e6*supply*(q_idle_end - q_idle_start)*1e-12/2u
 let reads_uw = 1e6*supply*(q_reads_end - q_reads_start)*1e-12/20u
 
 * check: the same averages from the supplies' current samples
-meas tran i_pairs avg i(vdd) from=6.45u to=14.45u
-meas tran i_pairs_array avg i(varray) from=6.45u to=14.45u
-meas tran i_pairs_replica avg i(vreplica) from=6.45u to=14.45u
-meas tran i_pairs_mbias avg i(vmbias) from=6.45u to=14.45u
+meas tran i_pairs avg i(vdd) from=4.45u to=8.45u
+meas tran i_pairs_array avg i(varray) from=4.45u to=8.45u
+meas tran i_pairs_replica avg i(vreplica) from=4.45u to=8.45u
+meas tran i_pairs_mbias avg i(vmbias) from=4.45u to=8.45u
 let check_pairs_uw = -1e6*supply*(i_pairs + i_pairs_array + i_pairs_replica + i_pairs_mbias)
 echo "check: from current samples, pairs $&check_pairs_uw uW"
 
 * idle power by branch
-meas tran i_idle avg i(vdd) from=15.45u to=17.45u
-meas tran i_idle_array avg i(varray) from=15.45u to=17.45u
-meas tran i_idle_replica avg i(vreplica) from=15.45u to=17.45u
-meas tran i_idle_mbias avg i(vmbias) from=15.45u to=17.45u
+meas tran i_idle avg i(vdd) from=8.45u to=10.45u
+meas tran i_idle_array avg i(varray) from=8.45u to=10.45u
+meas tran i_idle_replica avg i(vreplica) from=8.45u to=10.45u
+meas tran i_idle_mbias avg i(vmbias) from=8.45u to=10.45u
 let idle_periph_uw = -1e6*supply*i_idle
 let idle_array_uw = -1e6*supply*i_idle_array
 let idle_replica_uw = -1e6*supply*i_idle_replica
@@ -148,17 +143,17 @@ let idle_mbias_uw = -1e6*supply*i_idle_mbias
 let idle_uw = idle_periph_uw + idle_array_uw + idle_replica_uw + idle_mbias_uw
 
 * the reads' power by branch
-meas tran i_reads avg i(vdd) from=18.45u to=38.45u
-meas tran i_reads_array avg i(varray) from=18.45u to=38.45u
-meas tran i_reads_replica avg i(vreplica) from=18.45u to=38.45u
-meas tran i_reads_mbias avg i(vmbias) from=18.45u to=38.45u
+meas tran i_reads avg i(vdd) from=10.45u to=30.45u
+meas tran i_reads_array avg i(varray) from=10.45u to=30.45u
+meas tran i_reads_replica avg i(vreplica) from=10.45u to=30.45u
+meas tran i_reads_mbias avg i(vmbias) from=10.45u to=30.45u
 let reads_periph_uw = -1e6*supply*i_reads
 let reads_array_uw = -1e6*supply*i_reads_array
 let reads_replica_uw = -1e6*supply*i_reads_replica
 let reads_mbias_uw = -1e6*supply*i_reads_mbias
 
 * RBLR in the idle window, parked
-meas tran rblr_idle_mv avg v(xrow.rblr) from=15.45u to=17.45u
+meas tran rblr_idle_mv avg v(xrow.rblr) from=8.45u to=10.45u
 let rblr_idle_mv = 1e3*rblr_idle_mv
 
 * no figure from a transient that stopped early, or before CAL_DONE

@@ -238,7 +238,9 @@
   search ends. The likely cause, not yet checked on the waveform: RBLR is left near the
   inverter's trip after the last auto-zero and decays only by the stacks' nA of
   leakage, so the 120 fingers conduct through their trip for tens of microseconds.
-  Open: park RBLR at a rail once the search ends.
+  RBLR is now parked at VSS by XCLAMP_R whenever no search can be stepping, and the
+  power bench meters the replica, mbias, the columns and the periphery on their own
+  supply branches (figures below).
 
 ## Stops and run time with the drawn slice
 
@@ -634,3 +636,45 @@
   code 2 in both searches, code_static 2, az_settle_ns 9.7. Open: calib needs the 5 ns
   cap at ff_hot, as the other stops in "Simulation time and stops".
 
+
+## Clamp, park and write bitline kick
+
+- calib, first run with RBLR parked (tt, `signoff sim signoff/bacsub.toml calib --corner
+  tt`, extracted slice): az_settle_ns 706730 (extrapolated) with every phase 10.5 mV above
+  its static level, and no static flip up to code 15. The transient was right. The
+  static operating points after it ran with the idle search logic holding PARK high, so
+  XCLAMP_R pulled the auto-zero level 10.5 mV low and held the released RBLR at VSS.
+  calib now forces PARK low through its own 1 mOhm path in the operating points (1e15 Ohm
+  in the transient), as it forces AZ and the code lines. The same run then gave 33.6 ns
+  and code_static 1.
+- The first step of a search now starts RBLR from VSS, and at ss_cold its phase is the
+  slowest: 201.8 ns against 158 and 176 ns for the later ones (139.6 ns before the park,
+  when RBLR was left near the trip). calib, extracted slice, searches from reset and
+  after a reset pulse:
+
+  | Corner | Codes | Cycles | az_settle_ns | code_static | line_code_errors |
+  |---|---|---|---|---|---|
+  | tt | 0, 0 | 2, 2 | 33.6 | 1 | 0 |
+  | ss_cold | 1, 1 | 3, 3 | 201.8 | 1 | 0 |
+  | ff_hot | 2, 2 | 4, 4 | 10.35 | 2 | 0 |
+  | sf_cold | 0, 0 | 2, 2 | 33.4 | 1 | 0 |
+
+  The replica and the timing of PARK are unchanged, because every row holds. The slew
+  from VSS leaves 48 ns of the 250 ns at ss_cold.
+- access with D launched at every edge (ss_cold, extracted slice): the first deck, with
+  the search at edge 2 and 34 us of transient over its two runs, took 8.6 minutes of one
+  core. The toggling data registers, latches and write driver cost about half as much
+  again for each microsecond. The search now starts at edge 0, as in the macro bench,
+  and the reads at edge 10. That gives 30 us and 7.6 minutes.
+- The write bitlines still swing in read cycles, about 670 ns after the edge at
+  ss_cold, because the write data latch opens at every CLK fall. access at ss_cold gives
+  an RBL kick of -129.7 mV where WBLB falls during the '1' read after a '0', and +94 to
+  +101 mV where it rises. The falling kick comes about 150 ns after Q has risen (520.9 ns)
+  with RBL near 0.42 V, so RBL stays above the trip and the capture flop takes every
+  bit. A read still short of the trip at that time would lose it. Open until the latch
+  passes data in write cycles only.
+- Write of a '1' over a latched '0', then the read of that '1' at once (access,
+  ss_cold): the clamp holds RBL through the write, and RBL is at +28.5 mV when RWL127
+  rises, lifted by the bank's current after the clamp lets go. That read is the slowest
+  of the deck at 526.8 ns from CLK to Q, against 520.9 ns for the '1' read after a '0'.
+  Both were captured.
