@@ -1,4 +1,4 @@
-bacsub power: calibrate, two write/read pairs on row 0 at 1 MHz, idle by supply branch, then 20 us of reads
+bacsub power: calibrate, write/read pairs on row 0 at 1 MHz, then idle power by supply branch
 .include macro/wires.sp
 .include macro/bacsub_column.sp
 .include macro/bacsub_rowload.sp
@@ -39,16 +39,13 @@ VRST rst_src 0 PWL(0 0 {0.05*tc} 0 {0.05*tc+tr} {vdd})
 * edge K + 2, so the first access at edge 4 leaves room for codes up to 1, against 0 at
 * tt (the bench checks CAL_DONE there)
 VCAL cal_src 0 PWL(0 0 {0.1*tc} 0 {0.1*tc+tr} {vdd} {tc} {vdd} {tc+tr} 0)
-* registered at edges 4 to 7: write, read, write, read; idle (EN low) at edges 8 and 9;
-* reads from edge 10 to 29, row 0 at even edges and row 127 at odd ones (each source
-* moves one cycle ahead, for its launch flop)
-VEN en_src 0 PWL(0 0 {3*tc} 0 {3*tc+tr} {vdd} {7*tc} {vdd} {7*tc+tr} 0
-+ {9*tc} 0 {9*tc+tr} {vdd} {29*tc} {vdd} {29*tc+tr} 0)
+* registered at edges 4 to 7: write, read, write, read; idle (EN low) from edge 8 (each
+* source moves one cycle ahead, for its launch flop)
+VEN en_src 0 PWL(0 0 {3*tc} 0 {3*tc+tr} {vdd} {7*tc} {vdd} {7*tc+tr} 0)
 VWE we_src 0 PWL(0 0 {3*tc} 0 {3*tc+tr} {vdd} {4*tc} {vdd} {4*tc+tr} 0
 + {5*tc} 0 {5*tc+tr} {vdd} {6*tc} {vdd} {6*tc+tr} 0)
-VA a_src 0 PULSE(0 {vdd} {10*tc} {tr} {tr} {tc-tr} {2*tc})
-* data: AAAA before, then 5555 and AAAA at the writes of edges 4 and 6, and AAAA held
-* through the reads
+VA a_src 0 0
+* data: AAAA before, then 5555 and AAAA at the writes of edges 4 and 6
 VDE d_even_src 0 PWL(0 0 {3*tc} 0 {3*tc+tr} {vdd} {5*tc} {vdd} {5*tc+tr} 0)
 VDO d_odd_src 0 PWL(0 {vdd} {3*tc} {vdd} {3*tc+tr} 0 {5*tc} 0 {5*tc+tr} {vdd})
 
@@ -76,26 +73,21 @@ set num_threads=1
 save vdd vdd#branch varray#branch vreplica#branch vmbias#branch charge clk cal_done
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xrow.xcol0.rbl xrow.rblr
 * step cap 50 ns, as the macro bench
-tran 5n 30.5u 0 50n
+tran 5n 10.5u 0 50n
 let vhalf = 0.5*v(vdd)[0]
 let supply = v(vdd)[0]
-let complete = vecmax(time) gt 30.49u
+let complete = vecmax(time) gt 10.49u
 
 * the macro ignores EN until CAL_DONE: no figure without it at the first access
 meas tran done_at_access find v(cal_done) at=4.45u
 
-* read words: the reads of edges 5 and 7 (5555, AAAA), then the 20 reads from edge 10
-* (AAAA from row 0, 5555 from row 127), each Q 10 ns before the edge that captures it
+* read words: the reads of edges 5 and 7 (5555, AAAA), each Q 10 ns before the edge that
+* captures it
 let errors = 0
 let r = 0
-while r < 22
-  if r lt 2
-    let edge = 5 + 2*r
-    let even_bit = 1 - r
-  else
-    let edge = 8 + r
-    let even_bit = edge - 2*floor(edge/2)
-  end
+while r < 2
+  let edge = 5 + 2*r
+  let even_bit = 1 - r
   let t_check = edge*1u + 1.49u
   let b = 0
   while b < 16
@@ -112,16 +104,13 @@ while r < 22
 end
 
 * the supplies' charge over whole cycles, each from just before its registering edge: 4
-* cycles of the pairs (edges 4 to 7), 2 idle cycles (edges 8 and 9) and the 20 reads
+* cycles of the pairs (edges 4 to 7) and 2 idle cycles (edges 8 and 9)
 meas tran q_start find v(charge) at=4.45u
 meas tran q_pairs_end find v(charge) at=8.45u
 meas tran q_idle_start find v(charge) at=8.45u
 meas tran q_idle_end find v(charge) at=10.45u
-meas tran q_reads_start find v(charge) at=10.45u
-meas tran q_reads_end find v(charge) at=30.45u
 let power_uw = 1e6*supply*(q_pairs_end - q_start)*1e-12/4u
 let leak_uw = 1e6*supply*(q_idle_end - q_idle_start)*1e-12/2u
-let reads_uw = 1e6*supply*(q_reads_end - q_reads_start)*1e-12/20u
 
 * check: the same averages from the supplies' current samples
 meas tran i_pairs avg i(vdd) from=4.45u to=8.45u
@@ -142,16 +131,6 @@ let idle_replica_uw = -1e6*supply*i_idle_replica
 let idle_mbias_uw = -1e6*supply*i_idle_mbias
 let idle_uw = idle_periph_uw + idle_array_uw + idle_replica_uw + idle_mbias_uw
 
-* the reads' power by branch
-meas tran i_reads avg i(vdd) from=10.45u to=30.45u
-meas tran i_reads_array avg i(varray) from=10.45u to=30.45u
-meas tran i_reads_replica avg i(vreplica) from=10.45u to=30.45u
-meas tran i_reads_mbias avg i(vmbias) from=10.45u to=30.45u
-let reads_periph_uw = -1e6*supply*i_reads
-let reads_array_uw = -1e6*supply*i_reads_array
-let reads_replica_uw = -1e6*supply*i_reads_replica
-let reads_mbias_uw = -1e6*supply*i_reads_mbias
-
 * RBLR in the idle window, parked
 meas tran rblr_idle_mv avg v(xrow.rblr) from=8.45u to=10.45u
 let rblr_idle_mv = 1e3*rblr_idle_mv
@@ -167,11 +146,6 @@ if complete and (done_at_access gt vhalf)
   echo "idle_array_uw = $&idle_array_uw"
   echo "idle_periph_uw = $&idle_periph_uw"
   echo "rblr_idle_mv = $&rblr_idle_mv"
-  echo "reads_uw = $&reads_uw"
-  echo "reads_mbias_uw = $&reads_mbias_uw"
-  echo "reads_replica_uw = $&reads_replica_uw"
-  echo "reads_array_uw = $&reads_array_uw"
-  echo "reads_periph_uw = $&reads_periph_uw"
 else
   echo "transient stopped early or CAL_DONE low at the first access: no figure"
 end

@@ -678,3 +678,9 @@
   rises, lifted by the bank's current after the clamp lets go. That read is the slowest
   of the deck at 526.8 ns from CLK to Q, against 520.9 ns for the '1' read after a '0'.
   Both were captured.
+- power with the 20 us of reads in the same deck: 39 us of transient took 10.7 minutes of
+  one core, and cut to the search from edge 0, two write and read pairs and the reads
+  right after the idle cycles, 8.9 minutes. One pair in place of two took 8.2 minutes
+  and gave 2.54 uW against 2.91 uW, because its read follows no other read, so only half
+  of the columns' RBLs move. The reads now run in their own deck (power_reads), outside
+  the rows, and power keeps the two pairs and the idle cycles.
