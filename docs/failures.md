@@ -684,3 +684,18 @@
   and gave 2.54 uW against 2.91 uW, because its read follows no other read, so only half
   of the columns' RBLs move. The reads now run in their own deck (power_reads), outside
   the rows, and power keeps the two pairs and the idle cycles.
+- Power with RBLR parked, at tt, extracted slice (`signoff sim signoff/bacsub.toml power
+  --corner tt`, 3.5 minutes, and `... power_reads --corner tt`, 7.5 minutes). The idle
+  cycles follow the last read at once, and RBLR sits at 0.09 mV in them.
+
+  | Branch | Idle (uW) | 20 us of reads (uW) |
+  |---|---|---|
+  | mbias | 1.744 | 1.744 |
+  | replica (sense inverter and stacks) | 0.013 | 0.013 |
+  | columns (cells, write drivers, banks, sense amplifiers) | 0.042 | 1.213 |
+  | periphery, clock and row drivers | 0.139 | 0.304 |
+  | total | 1.939 | 3.276 |
+
+  power_uw is 2.912 uW over the two pairs (2.942 uW over four pairs in the first run of
+  the split deck). The last two cycles of the reads take 3.291 uW, so the write
+  bitlines, still driven in every cycle, draw no crowbar current after 18 us.
