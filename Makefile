@@ -8,7 +8,7 @@ KIT = $(PDK_ROOT)/ihp-sg13g2
 LAYOUT = build/layout/bacsub_slice.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all macro test pytest signoff layout layout-png currents crossings crossings-summary patterns-stops tools clean
+.PHONY: all macro test pytest signoff layout layout-png currents crossings crossings-summary patterns-stops power-reads tools clean
 
 # Run the whole macro at typical: calibrate, write, read
 all: macro
@@ -68,6 +68,10 @@ crossings: tools ctrl
 crossings-summary:
 	python3 measure/crossings.py build/crossings $(CROSSINGS) > build/crossings/summary.md
 	@cat build/crossings/summary.md
+
+# Run 20 us of reads with checkerboard stored at tt, outside CI (about 8 minutes of a core)
+power-reads: tools ctrl layout
+	signoff sim -j 1 $(CONFIG) power_reads --corner tt --out build/power_reads
 
 # Run the three patterns cases that stop in ngspice-45 in CI (a NaN iterate that every
 # retry starts from) on a copy of the deck with the 50 ns step cap under which they
