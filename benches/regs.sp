@@ -18,20 +18,29 @@ XLD in_d0 in_d0_n clk in_d0_n rst_n vdd 0 sg13g2_dfrbp_1
 XLRE in_re in_re_n clk in_re_n rst_n vdd 0 sg13g2_dfrbp_1
 XLWR in_wr_n in_wr clk in_wr rst_n vdd 0 sg13g2_dfrbp_1
 
+* second data bit toggling at every other edge, so that a write cycle moves its latch;
+* registered D1 is 1 0 0 1 in cycles 1 to 4 against D0's 0 1 0 1
+XLD1 in_d1_n in_d1 in_d0 in_d1 rst_n vdd 0 sg13g2_dfrbp_1
+
 * clock driver and the five registers under test; WR_Q is 1 in cycles 1 and 3
-XCLKDRV clk q_wr clki clkib we_ph clamp vdd 0 bacsub_clkdrv
+XCLKDRV clk q_wr clki clkib we_ph clamp wr_en wr_enb vdd 0 bacsub_clkdrv
 CCLAMP clamp 0 {c_wordline}
+XN_CLAMP_GATES 0 clamp 0 0 sg13_lv_nmos w=0.3u l=0.3u m=16
 Xa0 clki clkib in_a0 q_a0 vdd 0 bacsub_dff
 Xa1 clki clkib in_a1 q_a1 vdd 0 bacsub_dff
 Xd0 clki clkib in_d0 q_d0 vdd 0 bacsub_dff
 Xre clki clkib in_re rst_n q_re vdd 0 bacsub_dffr
 Xwr clki clkib in_wr rst_n q_wr vdd 0 bacsub_dffr
 
-* write data latch into its write driver and bitline pair
-XLATCH0 clki clkib q_d0 dl0 vdd 0 bacsub_latch
+* write data latches into their write drivers and bitline pairs
+XLATCH0 clki clkib wr_en wr_enb q_d0 dl0 vdd 0 bacsub_latch
 XWDRV0 dl0 wbl0 wblb0 vdd 0 bacsub_wdrv
 CWBL0 wbl0 0 100f
 CWBLB0 wblb0 0 100f
+XLATCH1 clki clkib wr_en wr_enb q_d1 dl1 vdd 0 bacsub_latch
+XWDRV1 dl1 wbl1 wblb1 vdd 0 bacsub_wdrv
+CWBL1 wbl1 0 100f
+CWBLB1 wblb1 0 100f
 
 * predecoder input pairs on A, RE and WE_PH
 XN_PAIR_A0 pair_a0 q_a0 0 0 sg13_lv_nmos w=0.3u l=0.3u
@@ -51,16 +60,20 @@ CQRE q_re 0 35f
 CQWR q_wr 0 {c_wordline}
 CWEPH we_ph 0 {c_wordline}
 CDL0 dl0 0 {c_wordline}
-CCLKI clki 0 {2*c_wordline}
-CCLKIB clkib 0 {2*c_wordline}
+CQD1 q_d1 0 {c_wordline}
+CDL1 dl1 0 {c_wordline}
+CCLKI clki 0 {c_clock}
+CCLKIB clkib 0 {c_clock}
+CWR_EN wr_en 0 {c_clock}
+CWR_ENB wr_enb 0 {c_clock}
 
-* clock load of the other 20 registers and 15 latches
+* clock load of the other 20 registers and 14 latches
 Xa2 clki clkib 0 q_a2 vdd 0 bacsub_dff
 Xa3 clki clkib vdd q_a3 vdd 0 bacsub_dff
 Xa4 clki clkib 0 q_a4 vdd 0 bacsub_dff
 Xa5 clki clkib vdd q_a5 vdd 0 bacsub_dff
 Xa6 clki clkib 0 q_a6 vdd 0 bacsub_dff
-Xd1 clki clkib vdd q_d1 vdd 0 bacsub_dff
+Xd1 clki clkib in_d1 q_d1 vdd 0 bacsub_dff
 Xd2 clki clkib 0 q_d2 vdd 0 bacsub_dff
 Xd3 clki clkib vdd q_d3 vdd 0 bacsub_dff
 Xd4 clki clkib 0 q_d4 vdd 0 bacsub_dff
@@ -75,21 +88,20 @@ Xd12 clki clkib 0 q_d12 vdd 0 bacsub_dff
 Xd13 clki clkib vdd q_d13 vdd 0 bacsub_dff
 Xd14 clki clkib 0 q_d14 vdd 0 bacsub_dff
 Xd15 clki clkib vdd q_d15 vdd 0 bacsub_dff
-XLATCH1 clki clkib q_d1 dl1 vdd 0 bacsub_latch
-XLATCH2 clki clkib q_d2 dl2 vdd 0 bacsub_latch
-XLATCH3 clki clkib q_d3 dl3 vdd 0 bacsub_latch
-XLATCH4 clki clkib q_d4 dl4 vdd 0 bacsub_latch
-XLATCH5 clki clkib q_d5 dl5 vdd 0 bacsub_latch
-XLATCH6 clki clkib q_d6 dl6 vdd 0 bacsub_latch
-XLATCH7 clki clkib q_d7 dl7 vdd 0 bacsub_latch
-XLATCH8 clki clkib q_d8 dl8 vdd 0 bacsub_latch
-XLATCH9 clki clkib q_d9 dl9 vdd 0 bacsub_latch
-XLATCH10 clki clkib q_d10 dl10 vdd 0 bacsub_latch
-XLATCH11 clki clkib q_d11 dl11 vdd 0 bacsub_latch
-XLATCH12 clki clkib q_d12 dl12 vdd 0 bacsub_latch
-XLATCH13 clki clkib q_d13 dl13 vdd 0 bacsub_latch
-XLATCH14 clki clkib q_d14 dl14 vdd 0 bacsub_latch
-XLATCH15 clki clkib q_d15 dl15 vdd 0 bacsub_latch
+XLATCH2 clki clkib wr_en wr_enb q_d2 dl2 vdd 0 bacsub_latch
+XLATCH3 clki clkib wr_en wr_enb q_d3 dl3 vdd 0 bacsub_latch
+XLATCH4 clki clkib wr_en wr_enb q_d4 dl4 vdd 0 bacsub_latch
+XLATCH5 clki clkib wr_en wr_enb q_d5 dl5 vdd 0 bacsub_latch
+XLATCH6 clki clkib wr_en wr_enb q_d6 dl6 vdd 0 bacsub_latch
+XLATCH7 clki clkib wr_en wr_enb q_d7 dl7 vdd 0 bacsub_latch
+XLATCH8 clki clkib wr_en wr_enb q_d8 dl8 vdd 0 bacsub_latch
+XLATCH9 clki clkib wr_en wr_enb q_d9 dl9 vdd 0 bacsub_latch
+XLATCH10 clki clkib wr_en wr_enb q_d10 dl10 vdd 0 bacsub_latch
+XLATCH11 clki clkib wr_en wr_enb q_d11 dl11 vdd 0 bacsub_latch
+XLATCH12 clki clkib wr_en wr_enb q_d12 dl12 vdd 0 bacsub_latch
+XLATCH13 clki clkib wr_en wr_enb q_d13 dl13 vdd 0 bacsub_latch
+XLATCH14 clki clkib wr_en wr_enb q_d14 dl14 vdd 0 bacsub_latch
+XLATCH15 clki clkib wr_en wr_enb q_d15 dl15 vdd 0 bacsub_latch
 
 * Definitions, all at 50% of the supply unless stated:
 *   closed          the later of CLKI rising and CLKIB falling, when a master or the latch stops passing
@@ -99,10 +111,16 @@ XLATCH15 clki clkib q_d15 dl15 vdd 0 bacsub_latch
 *                   to MASTER_B at the falling edge) and less 200 ns of search logic for RE and WR_Q
 *   we_ph_lead_ns   WE_PH falling to the earlier A register Q; _pct against that register's CLK to Q
 *   latch_lead_ns   closed to the D register's Q leaving its rail by 10% of the supply
-*   capture_errors  old bit not captured, Q not held until the next edge, or latch output not the data
+*   capture_errors  old bit not captured, Q not held until the next edge, latch output not the data
+*                   in a write cycle, or latch output moved by the data in a read cycle
+*   wr_en_lead_ns   closed to WR_EN or WR_ENB leaving its rail by 10%
+*   wr_en_slack_ns  WR_EN and WR_ENB within 10% of their rails to CLKIB rising at the next opening
+*   read_swing_mv   largest move of a latch output in the low phase of read cycle 2, while its D differs
+*   clamp_fall_ns   CLK to CLAMP below 10% at the edges that end a write
+*   clamp_lead_ns   CLAMP below 10% to RE's Q at 50%, which RWL follows through the row decoder
 .control
 set num_threads=1
-save vdd clk clki clkib we_ph dl0
+save vdd clk clki clkib we_ph dl0 dl1 wr_en wr_enb clamp q_d1
 + in_a0 in_a1 in_d0 in_re in_wr q_a0 q_a1 q_d0 q_re q_wr
 + xa0.d_in xa1.d_in xd0.d_in xre.d_in xwr.d_in
 + xa0.master_b xa1.master_b xd0.master_b xre.master_b xwr.master_b
@@ -134,6 +152,10 @@ let we_fall = 0
 let we_rise = 0
 let latch_pass = 0
 let latch_glitch = 0
+let en_lead = 1
+let en_slack = 1
+let clamp_fall = 0
+let clamp_lead = 1
 
 * measure rising edges 1 to 4
 echo "regs: rising edges"
@@ -237,33 +259,86 @@ while edge le 4
       let latch_glitch = swing
     end
   end
+
+  * check that the write enable moves only behind the shut latch, and settles before it opens
+  meas tran en_old find v(wr_en) at=$&t_start > /dev/null
+  if en_old lt half
+    meas tran t_en_move when v(wr_en)=low rise=1 from=$&t_start > /dev/null
+    meas tran t_enb_move when v(wr_enb)=high fall=1 from=$&t_start > /dev/null
+    meas tran t_en_set when v(wr_en)=high rise=1 from=$&t_start > /dev/null
+    meas tran t_enb_set when v(wr_enb)=low fall=1 from=$&t_start > /dev/null
+  else
+    meas tran t_en_move when v(wr_en)=high fall=1 from=$&t_start > /dev/null
+    meas tran t_enb_move when v(wr_enb)=low rise=1 from=$&t_start > /dev/null
+    meas tran t_en_set when v(wr_en)=low fall=1 from=$&t_start > /dev/null
+    meas tran t_enb_set when v(wr_enb)=high rise=1 from=$&t_start > /dev/null
+  end
+  let lead = min(t_en_move, t_enb_move) - t_closed
+  if lead lt en_lead
+    let en_lead = lead
+  end
+  if edge lt 4
+    meas tran t_open when v(clkib)=half rise=1 from=$&t_fall > /dev/null
+    let slack = t_open - max(t_en_set, t_enb_set)
+    if slack lt en_slack
+      let en_slack = slack
+    end
+  end
+
+  * check that the clamp lets go of RBL before the read's RE rises
+  if edge eq 2 or edge eq 4
+    meas tran t_clamp when v(clamp)=low fall=1 from=$&t_start > /dev/null
+    meas tran t_re when v(q_re)=half rise=1 from=$&t_start > /dev/null
+    if t_clamp - t_clk gt clamp_fall
+      let clamp_fall = t_clamp - t_clk
+    end
+    if t_re - t_clamp lt clamp_lead
+      let clamp_lead = t_re - t_clamp
+    end
+  end
   let edge = edge + 1
 end
 
-* measure falling edges: the write phase opens in cycles 1 and 3, new data pass in 2 and 3
+* measure falling edges: the write phase and the latches open in cycles 1 and 3; D0
+* moves in read cycle 2, D1 in write cycle 3
 echo "regs: falling edges"
+let read_swing = 0
 let cycle = 1
 while cycle le 3
   let t_fall = cycle*1u - 30n
   let t_end = cycle*1u + 430n
   meas tran t_clk_fall when v(clk)=half fall=1 from=$&t_fall > /dev/null
+  foreach bit 0 1
+    meas tran latch_end find v(dl$bit) at=$&t_end > /dev/null
+    meas tran data_end find v(q_d$bit) at=$&t_end > /dev/null
+    if cycle ne 2
+      if (latch_end gt half) ne (data_end gt half)
+        let errors = errors + 1
+        echo "regs: write cycle $&cycle, latch $bit did not pass its data"
+      end
+    else
+      meas tran latch_start find v(dl$bit) at=$&t_fall > /dev/null
+      meas tran latch_top max v(dl$bit) from=$&t_fall to=$&t_end > /dev/null
+      meas tran latch_bottom min v(dl$bit) from=$&t_fall to=$&t_end > /dev/null
+      let swing = max(latch_top - latch_start, latch_start - latch_bottom)
+      if swing gt read_swing
+        let read_swing = swing
+      end
+      if (latch_end gt half) eq (data_end gt half)
+        let errors = errors + 1
+        echo "regs: read cycle 2, latch $bit took its data"
+      end
+    end
+  end
   if cycle ne 2
     meas tran t_we when v(we_ph)=half rise=1 from=$&t_fall > /dev/null
     if t_we - t_clk_fall gt we_rise
       let we_rise = t_we - t_clk_fall
     end
   end
-  if cycle gt 1
-    meas tran t_latch when v(dl0)=half cross=1 from=$&t_fall > /dev/null
-    if t_latch - t_clk_fall gt latch_pass
-      let latch_pass = t_latch - t_clk_fall
-    end
-  end
-  meas tran latch_end find v(dl0) at=$&t_end > /dev/null
-  meas tran data_end find v(q_d0) at=$&t_end > /dev/null
-  if (latch_end gt half) ne (data_end gt half)
-    let errors = errors + 1
-    echo "regs: cycle $&cycle, the latch did not pass its data"
+  if cycle eq 3
+    meas tran t_latch when v(dl1)=half cross=1 from=$&t_fall > /dev/null
+    let latch_pass = t_latch - t_clk_fall
   end
   let cycle = cycle + 1
 end
@@ -282,6 +357,11 @@ if ok eq 1
   let we_ph_rise_ns = we_rise*1e9
   let latch_pass_ns = latch_pass*1e9
   let latch_glitch_mv = latch_glitch*1e3
+  let wr_en_lead_ns = en_lead*1e9
+  let wr_en_slack_ns = en_slack*1e9
+  let read_swing_mv = read_swing*1e3
+  let clamp_fall_ns = clamp_fall*1e9
+  let clamp_lead_ns = clamp_lead*1e9
   let we_ph_glitch_mv = we_top*1e3
   echo "clk_to_q_ns = $&clk_to_q_ns"
   echo "insertion_ns = $&insertion_ns"
@@ -297,6 +377,11 @@ if ok eq 1
   echo "we_ph_glitch_mv = $&we_ph_glitch_mv"
   echo "latch_pass_ns = $&latch_pass_ns"
   echo "latch_glitch_mv = $&latch_glitch_mv"
+  echo "wr_en_lead_ns = $&wr_en_lead_ns"
+  echo "wr_en_slack_ns = $&wr_en_slack_ns"
+  echo "read_swing_mv = $&read_swing_mv"
+  echo "clamp_fall_ns = $&clamp_fall_ns"
+  echo "clamp_lead_ns = $&clamp_lead_ns"
 end
 .endc
 .end

@@ -1,5 +1,5 @@
 Clock driver and write phase
-.subckt bacsub_clkdrv CLK WR_Q CLKI CLKIB WE_PH CLAMP VDD VSS
+.subckt bacsub_clkdrv CLK WR_Q CLKI CLKIB WE_PH CLAMP WR_EN WR_ENB VDD VSS
 
 * receive CLK in two small gates; each 0.6 um2 more on the pin slows the buf_2 edge by 10 ns at ss_cold
 * drive CLKIB in three stages, about 130 fF with the clock wire
@@ -25,8 +25,17 @@ XN_PHASE WE_PH PHASE_B VSS VSS sg13_lv_nmos w=0.6u l=0.3u $ 5 fF predecoder pair
 XP_PHASE WE_PH PHASE_B VDD VDD sg13_lv_pmos w=3u l=0.2u ng=2 $ P/N 5 for the rise at ss_cold
 
 * clamp line, WE_PH through its own two stages: 16 clamp gates and the row's wire
-XN_CLAMP1 CLAMP_B WE_PH VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ one small gate on WE_PH
-XP_CLAMP1 CLAMP_B WE_PH VDD VDD sg13_lv_pmos w=1.2u l=0.2u $ P/N 4
-XN_CLAMP CLAMP CLAMP_B VSS VSS sg13_lv_nmos w=0.6u l=0.3u $ releases RBL well before RWL rises
-XP_CLAMP CLAMP CLAMP_B VDD VDD sg13_lv_pmos w=2.4u l=0.2u $ P/N 4
+XN_CLAMP1 CLAMP_B WE_PH VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ the clamp's rise has the write phase: small
+XP_CLAMP1 CLAMP_B WE_PH VDD VDD sg13_lv_pmos w=2.4u l=0.2u $ sets the release; 1.2 um let CLAMP fall after RE at ss_cold
+XN_CLAMP CLAMP CLAMP_B VSS VSS sg13_lv_nmos w=1.8u l=0.3u ng=2 $ releases RBL ahead of RE's rise; 0.6 um did not
+XP_CLAMP CLAMP CLAMP_B VDD VDD sg13_lv_pmos w=2.4u l=0.2u $ P/N 1.3: only the release is timed
+
+* write enable of the data latches, WR_Q through three stages: 16 latches and the row's
+* wire on each line; it moves in the high phase only and has hundreds of ns to settle
+XN_WR1 WR_B WR_Q VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ one small gate on WR_Q, which register_clk_to_q times
+XP_WR1 WR_B WR_Q VDD VDD sg13_lv_pmos w=1.2u l=0.2u $ P/N 4
+XN_WR_EN WR_EN WR_B VSS VSS sg13_lv_nmos w=1.2u l=0.3u $ 16 enable N pass gates, 6 um2
+XP_WR_EN WR_EN WR_B VDD VDD sg13_lv_pmos w=4.8u l=0.2u ng=2 $ P/N 4
+XN_WR_ENB WR_ENB WR_EN VSS VSS sg13_lv_nmos w=1.2u l=0.3u $ 16 enable P pass gates, 18 um2
+XP_WR_ENB WR_ENB WR_EN VDD VDD sg13_lv_pmos w=4.8u l=0.2u ng=2 $ P/N 4
 .ends

@@ -13,7 +13,7 @@ XCTRL CLK RST_N EN WE CAL REP_Q RD_NEXT WR_NEXT AZ PARK CAL_DONE
 + CMPBR0 CMPBR1 CMPBR2 CMPBR3 CODE0 CODE1 CODE2 CODE3 VDD VSS bacsub_ctrl
 
 * clock and write phase
-XCLK CLK WR_Q CLKI CLKIB WE_PH CLAMP VDD VSS bacsub_clkdrv
+XCLK CLK WR_Q CLKI CLKIB WE_PH CLAMP WR_EN WR_ENB VDD VSS bacsub_clkdrv
 
 * command registers, cleared by RST_N
 XRE CLKI CLKIB RD_NEXT RST_N RE VDD VSS bacsub_dffr
@@ -28,7 +28,7 @@ XA4 CLKI CLKIB A4 AQ4 VDD VSS bacsub_dff
 XA5 CLKI CLKIB A5 AQ5 VDD VSS bacsub_dff
 XA6 CLKI CLKIB A6 AQ6 VDD VSS bacsub_dff
 
-* write data: register, then a latch open while CLK is low
+* write data: register, then a latch open while CLK is low in a write cycle
 XD0 CLKI CLKIB D0 DR0 VDD VSS bacsub_dff
 XD1 CLKI CLKIB D1 DR1 VDD VSS bacsub_dff
 XD2 CLKI CLKIB D2 DR2 VDD VSS bacsub_dff
@@ -45,22 +45,22 @@ XD12 CLKI CLKIB D12 DR12 VDD VSS bacsub_dff
 XD13 CLKI CLKIB D13 DR13 VDD VSS bacsub_dff
 XD14 CLKI CLKIB D14 DR14 VDD VSS bacsub_dff
 XD15 CLKI CLKIB D15 DR15 VDD VSS bacsub_dff
-XL0 CLKI CLKIB DR0 DQ0 VDD VSS bacsub_latch
-XL1 CLKI CLKIB DR1 DQ1 VDD VSS bacsub_latch
-XL2 CLKI CLKIB DR2 DQ2 VDD VSS bacsub_latch
-XL3 CLKI CLKIB DR3 DQ3 VDD VSS bacsub_latch
-XL4 CLKI CLKIB DR4 DQ4 VDD VSS bacsub_latch
-XL5 CLKI CLKIB DR5 DQ5 VDD VSS bacsub_latch
-XL6 CLKI CLKIB DR6 DQ6 VDD VSS bacsub_latch
-XL7 CLKI CLKIB DR7 DQ7 VDD VSS bacsub_latch
-XL8 CLKI CLKIB DR8 DQ8 VDD VSS bacsub_latch
-XL9 CLKI CLKIB DR9 DQ9 VDD VSS bacsub_latch
-XL10 CLKI CLKIB DR10 DQ10 VDD VSS bacsub_latch
-XL11 CLKI CLKIB DR11 DQ11 VDD VSS bacsub_latch
-XL12 CLKI CLKIB DR12 DQ12 VDD VSS bacsub_latch
-XL13 CLKI CLKIB DR13 DQ13 VDD VSS bacsub_latch
-XL14 CLKI CLKIB DR14 DQ14 VDD VSS bacsub_latch
-XL15 CLKI CLKIB DR15 DQ15 VDD VSS bacsub_latch
+XL0 CLKI CLKIB WR_EN WR_ENB DR0 DQ0 VDD VSS bacsub_latch
+XL1 CLKI CLKIB WR_EN WR_ENB DR1 DQ1 VDD VSS bacsub_latch
+XL2 CLKI CLKIB WR_EN WR_ENB DR2 DQ2 VDD VSS bacsub_latch
+XL3 CLKI CLKIB WR_EN WR_ENB DR3 DQ3 VDD VSS bacsub_latch
+XL4 CLKI CLKIB WR_EN WR_ENB DR4 DQ4 VDD VSS bacsub_latch
+XL5 CLKI CLKIB WR_EN WR_ENB DR5 DQ5 VDD VSS bacsub_latch
+XL6 CLKI CLKIB WR_EN WR_ENB DR6 DQ6 VDD VSS bacsub_latch
+XL7 CLKI CLKIB WR_EN WR_ENB DR7 DQ7 VDD VSS bacsub_latch
+XL8 CLKI CLKIB WR_EN WR_ENB DR8 DQ8 VDD VSS bacsub_latch
+XL9 CLKI CLKIB WR_EN WR_ENB DR9 DQ9 VDD VSS bacsub_latch
+XL10 CLKI CLKIB WR_EN WR_ENB DR10 DQ10 VDD VSS bacsub_latch
+XL11 CLKI CLKIB WR_EN WR_ENB DR11 DQ11 VDD VSS bacsub_latch
+XL12 CLKI CLKIB WR_EN WR_ENB DR12 DQ12 VDD VSS bacsub_latch
+XL13 CLKI CLKIB WR_EN WR_ENB DR13 DQ13 VDD VSS bacsub_latch
+XL14 CLKI CLKIB WR_EN WR_ENB DR14 DQ14 VDD VSS bacsub_latch
+XL15 CLKI CLKIB WR_EN WR_ENB DR15 DQ15 VDD VSS bacsub_latch
 
 * array bank code and margin lines
 XLINE CODE0 CODE1 CODE2 CODE3 RE CMPB0 CMPB1 CMPB2 CMPB3 MRG_ENB VDD VSS bacsub_linedrv
@@ -73,6 +73,8 @@ XPRE AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 AQ6 RE WE_PH
 * wire loads of the periphery's own lines
 CCLKI CLKI VSS {c_clock}
 CCLKIB CLKIB VSS {c_clock}
+CWR_EN WR_EN VSS {c_clock}
+CWR_ENB WR_ENB VSS {c_clock}
 CWE_PH WE_PH VSS {c_periph}
 CAZ AZ VSS {c_periph}
 CPARK PARK VSS {c_periph}
