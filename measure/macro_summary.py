@@ -3,7 +3,7 @@
 import re
 import sys
 
-FIGURES = ("bit_errors", "code", "cycles", "access_ns")
+FIGURES = ("bit_errors", "code", "cycles", "access_ns", "wbl_hold_mv", "wwl_glitch_mv")
 LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
@@ -39,6 +39,8 @@ def main(argv):
     print(f"code         {figures['code']:.0f}")
     print(f"cycles       {figures['cycles']:.0f} (CAL edge to CAL_DONE)")
     print(f"access time  {figures['access_ns']:.1f} ns (CLK 50% to Q 50%)")
+    print(f"held word    {figures['wbl_hold_mv']:.1f} mV off the rails (WBL and WBLB as WWL closes)")
+    print(f"WWL glitch   {figures['wwl_glitch_mv']:.2f} mV (unaddressed write wordlines)")
     return 0 if figures["bit_errors"] == 0 else 1
 
 

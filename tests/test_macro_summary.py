@@ -14,6 +14,7 @@ cycles = 3
 code = 1
 bit_errors = 0
 wwl_glitch_mv = 0.12
+wbl_hold_mv = 3.4
 access_ns = 412.5
 """
 
@@ -24,7 +25,14 @@ def run(path):
 
 def test_reads_each_figure_by_name():
     figures = macro_summary.read_figures(GOOD)
-    assert figures == {"cycles": 3.0, "code": 1.0, "bit_errors": 0.0, "access_ns": 412.5}
+    assert figures == {
+        "cycles": 3.0,
+        "code": 1.0,
+        "bit_errors": 0.0,
+        "access_ns": 412.5,
+        "wbl_hold_mv": 3.4,
+        "wwl_glitch_mv": 0.12,
+    }
 
 
 def test_prints_figures_and_passes(tmp_path):
@@ -34,6 +42,7 @@ def test_prints_figures_and_passes(tmp_path):
     assert result.returncode == 0
     assert "access time  412.5 ns" in result.stdout
     assert "code         1" in result.stdout
+    assert "held word    3.4 mV" in result.stdout
 
 
 def test_bit_errors_fail(tmp_path):
@@ -48,6 +57,14 @@ def test_missing_figure_fails(tmp_path):
     result = run(log)
     assert result.returncode == 1
     assert "access_ns" in result.stderr
+
+
+def test_missing_held_word_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(GOOD.replace("wbl_hold_mv = 3.4\n", ""))
+    result = run(log)
+    assert result.returncode == 1
+    assert "wbl_hold_mv" in result.stderr
 
 
 def test_no_figures_when_cal_done_low(tmp_path):
