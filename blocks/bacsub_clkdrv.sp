@@ -26,9 +26,9 @@ XP_PHASE WE_PH PHASE_B VDD VDD sg13_lv_pmos w=3u l=0.2u ng=2 $ P/N 5 for the ris
 
 * clamp line, WE_PH through its own two stages: 16 clamp gates and the row's wire
 XN_CLAMP1 CLAMP_B WE_PH VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ the clamp's rise has the write phase: small
-XP_CLAMP1 CLAMP_B WE_PH VDD VDD sg13_lv_pmos w=2.4u l=0.2u $ sets the release; 1.2 um let CLAMP fall after RE at ss_cold
-XN_CLAMP CLAMP CLAMP_B VSS VSS sg13_lv_nmos w=1.8u l=0.3u ng=2 $ releases RBL ahead of RE's rise; 0.6 um did not
-XP_CLAMP CLAMP CLAMP_B VDD VDD sg13_lv_pmos w=2.4u l=0.2u $ P/N 1.3: only the release is timed
+XP_CLAMP1 CLAMP_B WE_PH VDD VDD sg13_lv_pmos w=2.4u l=0.2u $ times the release with the N below
+XN_CLAMP CLAMP CLAMP_B VSS VSS sg13_lv_nmos w=3.6u l=0.3u ng=4 $ releases RBL by RE's rise at sf_cold, far ahead of RWL
+XP_CLAMP CLAMP CLAMP_B VDD VDD sg13_lv_pmos w=2.4u l=0.2u $ P/N 0.7: only the release is timed
 
 * write enable of the data latches, WR_Q through three stages: 16 latches and the row's
 * wire on each line; it moves in the high phase only and has hundreds of ns to settle

@@ -459,6 +459,41 @@
   same buf_2 CLK net, against four launching flops here, so the pin edge there is slower
   and CLK to Q and the latch time at ss_cold will be longer in the row benches.
 
+## Write data path
+
+- After the wire estimates moved to the drawn pitch, the row is 116.6 um and
+  c_wordline 23.3 fF. The regs bench still put 2*c_wordline (46.6 fF) on each clock
+  phase and gave 84.5 ns of CLK to Q and a data_latch_lead of 20.1% at ss_cold, 0.45 V
+  (signoff sim regs, schematic). The clock phases now carry c_clock (23.3 fF), the
+  periphery's own estimate: 79.5 ns and 22.6%. The slowest register is D0, whose Q
+  drives the latch input and a c_wordline wire. Its margin to the 80 ns row is 0.5 ns,
+  and any load added on CLKI, CLKIB or a register's Q will use it up.
+- The latch's pass path is a clocked transmission gate on D_B in series with one on
+  WR_EN and WR_ENB. Each enable device is twice its clock device, so the clock load did
+  not change. The series pair raised the pass time from CLK falling to the latch
+  output from 81.9 to 90.4 ns at ss_cold, 0.45 V, well within the 500 ns write phase.
+- The regs bench toggles D0 at every edge, and WR_Q is 1 in cycles 1 and 3, so D0 wrote
+  the same bit in both write cycles and no write moved the latch. A second data bit
+  (D1 = 1 0 0 1 in cycles 1 to 4, from a kit flop toggled by D0) now shows the pass in
+  cycle 3. D0 and D1 both change in read cycle 2, in opposite directions, and neither
+  latch output moves by more than 0.15 mV at ss_cold or ff_hot, at either supply.
+- macro bench, first cut of the clamp figure: the highest RBL from CLAMP reaching 90%
+  to its fall gave 429 mV at tt, because a read of '1' leaves RBL high and the clamp
+  starts from there. The bench now prints how far the write bitlines kick RBL below VSS
+  under the clamp (0.8 mV at tt) and RBL as the clamp lets go (0.8 mV).
+- Clamp driver, first cut (P 1.2 um in the first stage, N 0.6 um in the second): at
+  ss_cold, 0.45 V, CLAMP fell below 10% 73.8 ns after CLK, which is 0.9 ns after RE's
+  Q reached 50% (0.6 ns after at ff_hot, 0.55 V). RWL follows RE through the row
+  decoder, about 156 ns after the edge at ss_cold, so RBL was still released in time,
+  but with no margin against RE. The release is timed by the first stage's P and the
+  second stage's N. With 2.4 and 1.8 um, CLAMP fell 63.9 ns after CLK at ss_cold, 9.0
+  ns before RE's Q, but 0.7 ns after it at sf_cold, 0.45 V, where the slow NMOS sets
+  both WE_PH's fall and CLAMP's. A 3.6 um N gained 0.7 ns there: CLAMP now falls with
+  RE's Q at sf_cold (0.015 ns after it) and 0.15 to 9.1 ns ahead of it at every other
+  corner and supply (signoff sim regs, schematic). In the macro at tt it falls 23.4 ns
+  before RWL rises. Releasing earlier would mean taking CLAMP from PHASE_B and loading
+  WE_PH's own path. The clamp device in the sense amplifier is unchanged.
+
 ## Replica auto-zero
 
 - The old settling figure could not fail: it took the last time RBLR was 2 mV from its
