@@ -95,13 +95,14 @@ while r < 4
 end
 
 * access, the worst of the reads in cycles 12 (row 127 just after a write: Q1 rises)
-* and 13 (row 0 after row 127: Q0 rises, Q1 falls)
+* and 13 (row 0 after row 127: Q0 rises, Q1 falls); each Q is timed at its first
+* crossing, so that a wrong word still gives a time and bit_errors stands
 meas tran t_clk when v(clk)=vhalf rise=1 from=12.3u
-meas tran t_rise when v(q1)=vhalf rise=1 from=12.3u
+meas tran t_rise when v(q1)=vhalf cross=1 from=12.3u
 let t_acc = t_rise - t_clk
 meas tran t_clk when v(clk)=vhalf rise=1 from=13.3u
-meas tran t_rise when v(q0)=vhalf rise=1 from=13.3u
-meas tran t_fall when v(q1)=vhalf fall=1 from=13.3u
+meas tran t_rise when v(q0)=vhalf cross=1 from=13.3u
+meas tran t_fall when v(q1)=vhalf cross=1 from=13.3u
 let t_acc = 1e9*max(t_acc, max(t_rise, t_fall) - t_clk)
 
 * unaddressed write wordline: row 127 through cycle 6 and the high phase of cycle 7,

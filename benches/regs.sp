@@ -24,8 +24,6 @@ XLD1 in_d1_n in_d1 in_d0 in_d1 rst_n vdd 0 sg13g2_dfrbp_1
 
 * clock driver and the five registers under test; WR_Q is 1 in cycles 1 and 3
 XCLKDRV clk q_wr clki clkib we_ph clamp wr_en wr_enb vdd 0 bacsub_clkdrv
-CCLAMP clamp 0 {c_wordline}
-XN_CLAMP_GATES 0 clamp 0 0 sg13_lv_nmos w=0.3u l=0.3u m=16
 Xa0 clki clkib in_a0 q_a0 vdd 0 bacsub_dff
 Xa1 clki clkib in_a1 q_a1 vdd 0 bacsub_dff
 Xd0 clki clkib in_d0 q_d0 vdd 0 bacsub_dff
@@ -41,6 +39,10 @@ XLATCH1 clki clkib wr_en wr_enb q_d1 dl1 vdd 0 bacsub_latch
 XWDRV1 dl1 wbl1 wblb1 vdd 0 bacsub_wdrv
 CWBL1 wbl1 0 100f
 CWBLB1 wblb1 0 100f
+
+* clamp line: the 16 sense amplifiers' clamp gates and the row's wire
+XN_CLAMP_GATES 0 clamp 0 0 sg13_lv_nmos w=0.3u l=0.3u m=16
+CCLAMP clamp 0 {c_wordline}
 
 * predecoder input pairs on A, RE and WE_PH
 XN_PAIR_A0 pair_a0 q_a0 0 0 sg13_lv_nmos w=0.3u l=0.3u

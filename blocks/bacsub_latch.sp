@@ -6,8 +6,8 @@ XN_IN D_B D VSS VSS sg13_lv_nmos w=0.9u l=0.3u $ settles in the high phase, then
 XP_IN D_B D VDD VDD sg13_lv_pmos w=3.6u l=0.2u ng=2 $ P/N 4; L 0.2: most P current per gate area
 
 * pass the data while CLK is low
-* The clock gates sit on D_B and the enable gates on LATCH. WR_EN then moves only behind
-* a shut clock gate, and in read cycles D_B swings only the node between the two.
+* The clock gates sit on D_B and the enable gates on LATCH, so in a read cycle D_B moves
+* only the node between them. WR_EN moves in the high phase, behind the shut clock gate.
 XN_PASS D_B CLKIB PASS VSS sg13_lv_nmos w=0.6u l=0.3u $ into the 14 fF output gate; 16 latches load the clock
 XP_PASS D_B CLKI PASS VDD sg13_lv_pmos w=1.8u l=0.3u $ P 3x the N: the rising LATCH set the pass time
 

@@ -481,6 +481,11 @@
   to its fall gave 429 mV at tt, because a read of '1' leaves RBL high and the clamp
   starts from there. The bench now prints how far the write bitlines kick RBL below VSS
   under the clamp (0.8 mV at tt) and RBL as the clamp lets go (0.8 mV).
+- macro with the planted read_stack_gate fault at tt: 60 bit errors (the 15 columns of
+  schematic cells, four reads each), but the access measure waited for Q1 to fall in
+  the last read, which the inverted word never does. signoff voided the run, and the
+  fault would have given no figure. Each Q is now timed at its first crossing after
+  the edge.
 - Clamp driver, first cut (P 1.2 um in the first stage, N 0.6 um in the second): at
   ss_cold, 0.45 V, CLAMP fell below 10% 73.8 ns after CLK, which is 0.9 ns after RE's
   Q reached 50% (0.6 ns after at ff_hot, 0.55 V). RWL follows RE through the row
