@@ -185,15 +185,14 @@ drawing described here (SIGNOFF PASS).
 | ff_hot | 2 | 160.6 | 438.6 | 34.5 | 126.1 | 25.0 | 116.1 |
 
 The slice_margin limit is 40 mV. The project's row slice_rbl_trip_ss_cold bounds
-rbl_trip_ns at ss_cold to 350 ns. This bound comes from the read budget at ss_cold. Q
-must reach the capture flop 312 ns before the next edge, so by 688 ns. CLK to RWL takes
-about 156 ns, the sense amplifier to Q about 31 ns, and the worst of 20 seeds about
-120 ns more than the nominal one. That leaves about 380 ns.
+rbl_trip_ns at ss_cold to 300 ns, the share that the read budget at ss_cold gives RBL
+from VSS to the sense amplifier's trip.
 
 At ss_cold the replica's net current at the trip is close to zero near code 0, so the
 trim there can be 0 or 1. The same bench on the column-end drawing that came before
 this one (same C_RBL within 0.05 fF) trimmed to code 0 and gave rbl_trip_ns = 303.2 ns
-at ss_cold, which is still inside the 350 ns row.
+at ss_cold, 3 ns over the row. The row therefore holds with little room, and a drawing
+change that moves the trim to code 0 will show there first.
 
 The banks' matching is checked by the macro's compensation_bank row (0 to 1 LSB) at
 fs_hot over 20 seeds, on the extracted slice: `signoff sim -j 2 signoff/bacsub.toml margin
