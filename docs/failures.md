@@ -498,6 +498,12 @@
   corner and supply (signoff sim regs, schematic). In the macro at tt it falls 23.4 ns
   before RWL rises. Releasing earlier would mean taking CLAMP from PHASE_B and loading
   WE_PH's own path. The clamp device in the sense amplifier is unchanged.
+- Note: in the macro bench (signoff sim macro, extracted slice) CLAMP falls below 10%
+  90.9 ns before RWL reaches 50% at ss_cold and 9.5 ns before it at ff_hot, and RBL
+  starts the read after a write at 29.5 and 14.9 mV. At ss_cold the falling WBLB still
+  pulls RBL 61 mV below VSS under the clamp (1.0 mV at ff_hot), and RBL is back within
+  0.6 mV of VSS when the clamp lets go. The dip is set by the drawn 0.3/0.3 um clamp
+  device and ends inside the write phase, so it was left.
 
 ## Replica auto-zero
 
