@@ -25,17 +25,22 @@ SystemVerilog synthesized to sg13g2_stdcell and simulated as the stdcells' trans
   |  +--+---------+------+----+  |       +-- bacsub_sa (skewed inverter) --> Q        |
   |     | RD/WR   | CODE | CMPB_R, AZ (search only)  ----------------------------------+
   |     v  _NEXT  v      +--> RBLR bank: bacsub_replica (127 stacks) + bacsub_cmp
-  +--> bacsub_clkdrv --> CLKI/CLKIB, WE_PH      REP_Q --> bacsub_ctrl (one flop)
-       bacsub_dffr (RE, WR), bacsub_dff (A, D) --> bacsub_latch (D, open while CLK low)
+  |                    PARK --> RBLR clamp (parks RBLR at VSS while no search runs)
+  +--> bacsub_clkdrv --> CLKI/CLKIB, WE_PH, WR_EN, CLAMP (RBL clamp in every bacsub_sa)
+       bacsub_dffr (RE, WR), bacsub_dff (A, D) --> bacsub_latch (D, open while CLK is
+       low in a write cycle)       REP_Q --> bacsub_ctrl (one flop)
        bacsub_linedrv: CODE, RE --> CMPB[3:0], MRG_ENB (16 banks)
        bacsub_predec --> 128 x bacsub_rowdrv (NAND3 + RWL, WWL drivers)
        bacsub_mbias --> MBIAS (margin current, mirrored in every bank)
 ```
 
-The critical column (bit 0) is built on bacsub_slice: eight cells of the column, eight
-replica stacks, the column's and the replica's banks and the column's sense amplifier.
-That slice is drawn by layout/bacsub_slice.py, DRC clean and LVS matched, and judged
-alone, extracted, in signoff/bacsub_slice.toml; docs/layout.md describes it.
+The critical column (bit 0) is built on bacsub_slice: eight cells of the column and
+eight replica stacks, each column with its bank folded under it and the column's sense
+amplifier below that, the two columns side by side at the 5.375 um pitch that the array
+tiles. That slice is drawn by layout/bacsub_slice.py, DRC clean and LVS matched, and
+judged alone, extracted, in signoff/bacsub_slice.toml; docs/layout.md describes it and
+the macro's floorplan (a 346 um column, a 105.5 um row, about 36,500 um2 for the array,
+banks, sense amplifiers and row drivers).
 
 ## Results
 
@@ -96,6 +101,8 @@ failed stands in signoff/pending with its reason.
 | `make test` | The tests: pytest on the measurement scripts and the logic, then `make layout` and `signoff run` on the two configurations that the Makefile's CONFIGS names: signoff/bacsub_slice.toml (the drawn slice alone, DRC, LVS, extraction, slice_margin and the layout fault, under a minute) and signoff/bacsub.toml (every bench at every corner of its rows, the currents table at every corner and both supply ends among them). This is what CI runs (`.ci/run`). The last full run took 50 minutes on 8 cores: 43 for the rows and 8 for the planted fault's macro run after them. |
 | `make layout` | Draws the slice into build/layout/bacsub_slice.gds; `make layout-png` redraws docs/slice_layout.png. |
 | `make currents` | The currents table alone, at every corner and both supply ends. |
+| `make patterns-stops` | The patterns cases that ngspice stops in CI, outside CI, on a copy of the deck with a 50 ns step cap (docs/stops.md). |
+| `make power-reads` | 20 us of reads at tt with checkerboard stored, outside CI, power by supply branch. |
 | `make crossings` | Each block's shortest bench at ss, 0 C and ff, 70 C, at 0.45 and 0.55 V, outside CI (about 23 minutes on two cores); the results are in docs/crossings.md. |
 | `make tables` | Regenerates the 0.45 V device tables in tables/ and docs/id_vs_l.png (needs matplotlib). |
 
@@ -112,7 +119,7 @@ at one corner (add `--samples 20` for mismatch, `--at vdd=0.55` for the supply).
 | EN, WE | in | access enable; WE = 1 writes, WE = 0 reads; registered at the rising edge |
 | A[6:0], D[15:0] | in | word address and write data, registered at the rising edge |
 | Q[15:0] | out | read data, valid the access time after the rising edge of a read cycle; capture it at the next rising edge |
-| CAL | in | a rising CAL while idle starts one calibration search |
+| CAL | in | a rising CAL while idle starts one calibration search; hold it high until CLK falls after the edge that samples it (two rising edges from a processor's flop) |
 | CAL_DONE, CODE[3:0] | out | search finished, and the settled code |
 
 The processor launches A, EN, WE and D from its own flops at the rising edge that
@@ -120,9 +127,13 @@ captures Q; the macro registers them at the next rising edge. Each custom regist
 delays its input past the clock driver's insertion delay, so a kit flop's fastest
 clock-to-output at ff_hot, 0.55 V does not break hold. A read cycle raises the addressed
 RWL for the whole cycle, with the array bank's code and margin devices on. A write cycle
-passes the registered data through a latch that opens while CLK is low, and opens the
-addressed WWL in the CLK-low phase only (WE_PH), so it closes at the next edge before
-the registers move. The macro ignores EN until CAL_DONE is high, so you must run one
+passes the registered data through a latch that opens while CLK is low in write cycles
+only, and opens the addressed WWL in the CLK-low phase only (WE_PH), so it closes at the
+next edge before the registers move. In every other cycle the latch holds the last
+written word and the write drivers keep the write bitlines at it, so D may change in
+any cycle. While the write phase is open, a small NMOS in each sense amplifier clamps
+the read bitline to VSS against the write bitlines' swing, and it lets go before the
+next read's RWL rises. The macro ignores EN until CAL_DONE is high, so you must run one
 search after reset. An access offered in the cycle in which a search starts is dropped
 whole, and one offered at the edge that raises CAL_DONE is done whole.
 
@@ -130,7 +141,9 @@ One search step takes one clock cycle. In the high phase the replica's sense amp
 is auto-zeroed, its first inverter shorted so that the replica bitline parks at its
 own trip, with the step's code on the replica's bank. In the low phase the replica
 bitline moves with the sign of code current minus leakage, and one flop samples the
-result at the next rising edge. The code steps ahead and backs off by one when the
+result at the next rising edge. Between searches the replica bitline is parked at VSS
+by a copy of the columns' clamp, so the replica's sense inverter draws no current at
+its trip, and the first step of a search auto-zeroes it from there. The code steps ahead and backs off by one when the
 replica flips, so a code K settles after K + 2 cycles (16 at K = 14); the search stops
 at 15 without a flip. For a replica that first flips at code 3, counting edges from the
 first one that samples CAL high, the values just after each edge are:
@@ -153,7 +166,7 @@ first one that samples CAL high, the values just after each edge are:
 | measure/ | the measurement and table scripts (with tests in tests/) |
 | tables/ | the generated 0.45 V device tables |
 | signoff/ | the locked limits (copied unchanged), the configuration and the pending list |
-| docs/ | device choice, currents, review status and design failures |
+| docs/ | device choice, currents, layout, review status, the patterns runs that ngspice stops, and design failures |
 | doc/ | the design review table |
 
 The device lengths and the changes from the published cell are in docs/devices.md, the
@@ -163,6 +176,7 @@ docs/failures.md.
 
 ## Not built yet
 
-The real-number SystemVerilog model, the logic's self-checking bench, reset test and
-OpenROAD flow, the extracted slice in the macro's benches, and the datasheet come next. Every row,
-cell and fault not built or not met stands in signoff/pending, which CI prints.
+The real-number SystemVerilog model with its agreement row and the second planted
+circuit fault, the logic's self-checking bench, reset test and OpenROAD flow, and the
+datasheet come next. Every row, cell and fault not built or not met stands in
+signoff/pending, which CI prints.

@@ -313,6 +313,18 @@
   of the step that moves the input lands on the latch's other state. The errors are of
   the simulation, not of the circuit: patterns and caledge now cap the step at 10 ns.
 
+- With the clamp, the park line, the enabled write-data latch and the floorplan's wire
+  loads (commit d87adca), patterns at ss_cold, 0.45 V stopped at 10.05 us with
+  "Timestep too small" (trouble with node clk), where the run before these changes
+  (1e4ad94, old latch) gave 0 bit errors and RBL 28.3 mV at RWL's rise. ff_hot 0.45 V
+  gave 0 bit errors on d87adca. The stop is the ngspice defect above, which moves with
+  the circuit; the case joins the 'tool:' runs of the patterns row (docs/stops.md).
+- The stand-in for the stopping patterns runs (`make patterns-stops`, a 50 ns step cap)
+  gave 0 bit errors at tt and fs_hot, 0.45 V and 7 bit errors at ff_hot, 0.55 V: the even
+  bits of row 0's last read of 5555. That is the signature of the capture flop's latch
+  carried over in one implicit step at a 50 ns cap (above), not confirmed on this run's
+  waveforms, so the stand-in is recorded as a failure.
+
 ## Attempts at missed limits
 
 - Read speed at ss_cold (patterns at ss_cold 0.45 V, read_mismatch_ss_cold). Attempt 1:
@@ -335,6 +347,19 @@
   gives about 549 ns, at the limit. It is in the history (merge 3dbfc5d) and was taken
   back out (9ccb989), because the full configuration could not be run again on it in
   the time left; the row stays unmet.
+- Read speed at ss_cold on the drawn floorplan's loads. The wire estimates now take
+  the drawn cell pitch (a 308.5 um column, a 37.7 um bank run under it), C_RBL at
+  ss_cold is 114.1 fF in the slice bench against 98.9 fF before, and the clock, phase
+  and Q wires sit at the periphery level. `signoff sim -j 2 signoff/bacsub.toml margin
+  --corner ss_cold --samples 20` (commit d066872, extracted slice) gave 433.7 to
+  555.1 ns from RWL to Q, one seed over 550 ns, mean 493 ns. The access bench at the
+  nominal seed on the merged circuits (d87adca) gives Q 524.7 ns after the edge (CLK to
+  RWL 171.4, RWL to the sense stage 295.0, sense stage to Q 52.3 ns), and adding the
+  worst seed's 62 ns over the mean puts Q about 590 ns after the edge, about 410 ns
+  before the capture edge against the kit flop's 312 ns setup. So the captured word
+  holds with about 100 ns to spare on this estimate, while read_mismatch_ss_cold stays
+  unmet by 5 ns. The row has its three attempts above; it stays in signoff/pending
+  with this figure, and no fourth attempt was made.
 - replica_autozero_settling. Attempt 1: 40 fingers of the column's first stage, 514 ns
   at ss_cold. Attempt 2: 120 fingers with 8 um switches, 397 ns. Attempt 3: the
   three-stage switch driver, 169 ns, and with the column's new first stage 106 ns at
