@@ -73,9 +73,9 @@ crossings-summary:
 power-reads: tools ctrl layout
 	signoff sim -j 1 $(CONFIG) power_reads --corner tt --out build/power_reads
 
-# Run the three patterns cases that stop in ngspice-45 in CI (a NaN iterate that every
-# retry starts from) on a copy of the deck with the 50 ns step cap under which they
-# finished before, outside CI; docs/stops.md records the results
+# Run the patterns cases that stop in ngspice-45 in CI (a NaN iterate that every retry
+# starts from) on a copy of the deck with the 50 ns step cap under which they finished
+# before, outside CI; docs/stops.md records the results
 STOPS := build/stops
 
 patterns-stops: tools ctrl layout
@@ -84,7 +84,7 @@ patterns-stops: tools ctrl layout
 	@grep -q 't_stop 0 50n' $(STOPS)/patterns.sp || { echo "patterns-stops: the deck's tran line has moved" >&2; exit 1; }
 	sed 's#"benches/patterns.sp"#"$(STOPS)/patterns.sp"#' $(CONFIG) > $(STOPS)/bacsub.toml
 	@status=0; \
-	signoff sim -j 2 $(STOPS)/bacsub.toml patterns --corner tt,fs_hot --at vdd=0.45 \
+	signoff sim -j 1 $(STOPS)/bacsub.toml patterns --corner ss_cold --at vdd=0.45 \
 		--samples 0 --out $(STOPS)/v045 > $(STOPS)/v045.log 2>&1 & low=$$!; \
 	signoff sim -j 1 $(STOPS)/bacsub.toml patterns --corner ff_hot --at vdd=0.55 \
 		--samples 0 --out $(STOPS)/v055 > $(STOPS)/v055.log 2>&1 & high=$$!; \

@@ -47,46 +47,52 @@ banks, sense amplifiers and row drivers).
 The figures are transistor level on the kit's models, with the synthesized search logic
 as kit stdcell transistors. "Extracted" marks rows whose bench holds the critical column:
 there the drawn slice is simulated from its Magic extraction (capacitance only) and the
-rest of the column carries estimated wire loads (macro/wires.sp, less the slice's
-share). "Schematic" rows have nothing drawn. The "full run" is `signoff run
-signoff/bacsub.toml` on a clone of commit 626d99f, as `make test` runs it; patterns and
-caledge come from `signoff sim` on their decks as of commit 29c71ec (step capped at 10
-ns), the circuits of 626d99f; the clean-clone CI run of dc76eca repeated every figure
-of the table that it had reached by its end. Later commits change no circuit and no
-measurement. The table that signoff writes
-(build/signoff/bacsub/spec/table.md) holds every value of the last run you make.
+rest of the column carries the floorplan's wire estimates (macro/wires.sp, less the
+slice's share). "Schematic" rows have nothing drawn. Unless a row says otherwise, each
+figure comes from the clean-clone CI run of commit d87adca (`bash .ci/run` with an empty
+HOME, which runs `signoff run` on both configurations); later commits change no circuit
+and no bench. The table that signoff writes (build/signoff/bacsub/spec/table.md) holds
+every value of the last run you make.
 
 | Row | Limit | Figure | Where | View | Status |
 |---|---|---|---|---|---|
-| function_tt: macro bit errors | 0 | 0 (code 0, 2 cycles, access 99.9 ns) | tt | extracted | met |
-| patterns: bit errors on the captured words, 0.45 and 0.55 V | 0 | 0 at ff_hot 0.45, ss_cold (both), sf_cold (both), tt 0.55 and fs_hot 0.55; no figure at ff_hot 0.55, tt 0.45 and fs_hot 0.45 (ngspice stops) | every corner | extracted | unmet |
+| function_tt: macro bit errors | 0 | 0 (code 0, 2 cycles, access 126.1 ns) | tt | extracted | met |
+| patterns: bit errors on the captured words, 0.45 and 0.55 V | 0 | 0 in 9 runs (every corner at both supply ends, except below); ss_cold 0.45 V and ff_hot 0.55 V give no figure (ngspice stops, docs/stops.md) | every corner | extracted | unmet (tool) |
 | patterns_0v40 (stretch) | 0 | 0 | tt, 0.40 V | extracted | met |
-| read_access, full row's line loads, bit captured | 1000 ns | 446.0 ns | ss_cold | extracted | met |
-| sense_margin_0, worst of 20 seeds | 40 mV | 119.7 mV | ff_hot | extracted | met |
-| sense_margin_1, worst of 20 seeds | 40 mV | 272.0 mV | ff_hot | extracted | met |
+| read_access, full row's line loads, bit captured | 1000 ns | 524.7 ns | ss_cold | extracted | met |
+| sense_margin_0, worst of 20 seeds | 40 mV | 117.6 mV | ff_hot | extracted | met |
+| sense_margin_1, worst of 20 seeds | 40 mV | 268.0 mV | ff_hot | extracted | met |
 | hold_snm, worst of 20 seeds | 60 mV | 144.2 mV | fs_hot, worst of all five | schematic | met |
 | calibration_cycles | 16 | 4 | ff_hot, worst of all five | extracted | met |
 | calibration_headroom | 14 | 2 | ff_hot, worst of all five | extracted | met |
 | calibration_code_ff_hot | at least 1 | 2 | ff_hot | extracted | met |
-| replica_autozero_settling | 250 ns | 141.2 ns (9.7 ns at ff_hot) | ss_cold, worst of all five | extracted | met |
-| active_power | 5 uW | 4.37 uW | tt | extracted | met |
+| replica_autozero_settling | 250 ns | 202.1 ns (10.4 ns at ff_hot) | ss_cold, worst of all five | extracted | met |
+| active_power | 5 uW | 2.86 uW | tt | extracted | met |
 | model_access_agreement, logic_bench, logic_reset, flow rows | | not built | | | pending |
-| slice_margin (signoff/bacsub_slice.toml) | 40 mV | 126.1 mV (143.6 at tt, 158.1 at ss_cold) | ff_hot | extracted | met |
-| read_mismatch_ss_cold (own row), 20 seeds | 550 ns | 356.6 to 566.3 ns from RWL to Q | ss_cold | extracted | unmet |
+| slice_margin (signoff/bacsub_slice.toml) | 40 mV | 126.1 mV (155.7 at ss_cold) | ff_hot | extracted | met |
+| slice_rbl_trip_ss_cold (own row of the slice) | 300 ns | 263.0 ns | ss_cold | extracted | met |
+| read_mismatch_ss_cold (own row), 20 seeds | 550 ns | 433.7 to 555.1 ns from RWL to Q | ss_cold | extracted | unmet |
 | write_time_1, write_time_0 (own rows), 20 seeds | 500 ns | 50.4 ns and 64.2 ns | ss_cold, worst of sf_cold and ss_cold | schematic | met |
-| compensation_bank (own row), 20 seeds | 0 to 1 LSB | 0.32 to 0.60 LSB | ff_hot, fs_hot | extracted | met |
+| compensation_bank (own row), 20 seeds | 0 to 1 LSB | 0.30 to 0.52 LSB | ff_hot, fs_hot | extracted | met |
 | cell_to_margin (own row) | at least 3 | 3.34 (ff_hot, 0.55 V) to 3.84 | every corner, 0.45 and 0.55 V | schematic | met |
-| register_clk_to_q (own row) | 80 ns | 74.9 ns | ss_cold | schematic | met |
-| register_hold (own row), 20 seeds | at least 2 ns | 7.43 ns | ff_hot, 0.55 V | schematic | met |
-| write_phase_lead (own row) | at least 20% | 35.6% | ss_cold, worst of every corner at 0.45 and 0.55 V | schematic | met |
-| data_latch_lead (own row) | at least 20% | 22.3% | ss_cold, worst of every corner at 0.45 and 0.55 V | schematic | met |
-| cal_edge_access (own row): accesses around three searches | 0 faults | 0 at ss_cold (17 accesses done, 7 dropped) and at ff_hot (12 and 12), no partial pulse | ss_cold, ff_hot | extracted | met |
+| register_clk_to_q (own row) | 80 ns | 78.1 ns | ss_cold | schematic | met |
+| register_hold (own row), 20 seeds | at least 2 ns | 7.37 ns | ff_hot, 0.55 V | schematic | met |
+| write_phase_lead (own row) | at least 20% | 33.9% | ss_cold, worst of every corner at 0.45 and 0.55 V | schematic | met |
+| data_latch_lead (own row) | at least 20% | 22.8% | ss_cold, worst of every corner at 0.45 and 0.55 V | schematic | met |
+| cal_edge_access (own row): accesses around three searches | 0 faults | 0 at ss_cold (15 accesses done, 9 dropped) and at ff_hot (12 and 12), no partial pulse | ss_cold, ff_hot | extracted | met |
+| line_code_calib, line_code_access (own rows): CMPB against CODE in every read | 0 bits | 0 | every corner (calib), ss_cold (access) | extracted | met |
 
-The slice alone (signoff/bacsub_slice.toml) is DRC clean and LVS matched, 1433.5 um2 with
-136.0 fF of extracted wiring. The currents table (bitline currents and C_RBL at every
-corner and 0.55 V) and the read budget at ss_cold are in docs/currents.md; they were made
-before the code units grew to 0.3/7.5 um (docs/failures.md, "Compensation bank
-residual"). The open rows and their reasons are in signoff/pending.
+The slice alone (signoff/bacsub_slice.toml) ends SIGNOFF PASS: DRC clean, LVS matched,
+1029.6 um2, and the planted missing contact caught by LVS. In the macro's benches the
+write data reach the bitlines only in write cycles and RBL is clamped in the write phase:
+with D changing at every launch edge, the access bench at ss_cold sees no RBL kick that
+it resolves and starts the read of a '1' right after its write with RBL at 27.7 mV, and
+the macro at tt holds the write bitlines within 0.10 mV of the written word while WWL
+closes. Idle power at tt is 1.92 uW, of which mbias takes 1.74 uW and the parked replica
+13 nW (power, idle cycles after the pairs). The read budget at ss_cold is in
+docs/currents.md; that page's currents tables were made before the code units grew to
+0.3/7.5 um and before the floorplan's wire estimates (stated there). The open rows and
+their reasons are in signoff/pending.
 
 ## Setting up and running
 

@@ -39,47 +39,8 @@ uses its figure. Alone, at the same ten points:
 
     make currents
 
-Each point takes a few seconds. The tables below were made with
-`signoff sim signoff/bacsub.toml currents --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.45,0.55`
-on the read path of the branch wt-readpath (shared RBL contacts, the four-stack mbias
-with its copied margin switch, the long-L sense amplifier). They predate the code units
-of 0.3/7.5 um: with those, lsb_na is about 79 nA at ff_hot and 29 nA at fs_hot, and the
-search ends at code 2 there and at 0 or 1 at tt and the cold corners (calib, full run
-of 626d99f); the other currents are unchanged.
-
-## Results
-
-Every figure below is from the schematic, with estimated wire loads (macro/wires.sp).
-Currents are in nA, C_RBL in fF.
-
-| Corner | V_trip (mV) | I_cell | I_mrg | LSB | I_leak,max | I_leak,min | C_RBL | I_cell/I_mrg |
-|---|---|---|---|---|---|---|---|---|
-| tt | 166.4 | 1029 | 276.7 | 11.95 | 2.133 | 0.993 | 91.3 | 3.72 |
-| ss_cold | 171.4 | 243.0 | 64.70 | 2.781 | 0.0261 | 0.0120 | 90.4 | 3.76 |
-| ff_hot | 161.4 | 2436 | 712.2 | 33.42 | 120.3 | 56.56 | 92.1 | 3.42 |
-| sf_cold | 194.5 | 493.4 | 137.1 | 19.02 | 0.112 | 0.0511 | 91.6 | 3.60 |
-| fs_hot | 138.8 | 1729 | 450.7 | 9.304 | 44.65 | 21.28 | 91.3 | 3.84 |
-| tt, 0.55 V | 214.0 | 2960 | 816.8 | 36.64 | 2.274 | 1.024 | 92.0 | 3.62 |
-
-I_cell/I_mrg at 0.55 V from the same run (row cell_to_margin): 3.62 at tt, 3.70 at
-ss_cold, 3.34 at ff_hot, 3.57 at sf_cold and 3.59 at fs_hot.
-
-| Corner | I_leak,max at RBL = VDD | I_rep | I_mbias |
-|---|---|---|---|
-| tt | 2.942 | 2.133 | 3877 |
-| ss_cold | 0.0359 | 0.0261 | 906.3 |
-| ff_hot | 165.4 | 120.3 | 9968 |
-| sf_cold | 0.150 | 0.112 | 1920 |
-| fs_hot | 63.70 | 44.65 | 6315 |
-| tt, 0.55 V | 3.206 | 2.274 | 11439 |
-
-C_RBL agrees within 0.1% between 100 MHz and 1 GHz at every corner, and the imaginary
-part is at least 9 times the real part at 100 MHz (ff_hot is the lowest). At 10 MHz with
-RBL at the trip the SA's gain still adds Miller charge (110 fF at ff_hot), so 10 MHz is
-not used. The first circuit's 94.6 fF at tt split into the 46 fF wire estimate, 41 fF
-for the 128 cells, 4.9 fF for the SA input and 2.7 fF for the bank. Against it, the
-shared RBL contacts remove 7.8 fF, the larger margin switch adds 0.6 fF and the new SA
-input adds 3.9 fF, which gives the 91.3 fF above.
+Each point takes a few seconds. The tables below are the currents bench of the
+clean-clone CI run of commit d87adca, which runs the same ten points.
 
 ## Against the budgets
 
@@ -88,71 +49,94 @@ to L = 0.3 um for both devices, which gives the best ratio of read current at ss
 leakage at ff_hot, and that stack leaks more. The 127 stacks carry 120 nA at ff_hot with
 RBL at the trip and 165 nA with RBL at VDD. The replica is built from the same stack and
 matches the column (I_rep equals I_leak,max at every corner), so the code search sees
-this leakage. At ff_hot, 120 nA against a 33.4 nA LSB asks for a code of about 4.
+this leakage. At ff_hot, 120 nA against a 79.5 nA LSB asks for a code of 2, which the
+search returns.
 
-**C_RBL.** The budget is 60 fF or less, and the column has 90 to 92 fF (98 fF at
-ff_hot, 0.55 V, where the SA's gain adds Miller charge). The wire estimate alone takes
-46 fF. This is over budget, and it is listed in docs/failures.md.
+**C_RBL.** The budget is 60 fF or less, and the column has 115.7 to 117.3 fF at
+0.45 V (124.9 fF at ff_hot, 0.55 V, where the SA's gain adds Miller charge). The wire
+estimate of the drawn 308.5 um column and the 37.7 um bank run alone takes 69 fF. This
+is over budget, and it is listed in docs/failures.md.
 
 **I_cell/I_mrg.** The budget asks for about 3 or more at every corner. The ratio is
 3.42 to 3.84 over the corners at 0.45 V and 3.34 to 3.70 at 0.55 V. The mbias stacks sit
 below the trip at the cold corners (MBIAS at 0.10 V at ss_cold) and near it at ff_hot,
 so the ratio is about 10% higher at ss_cold than at ff_hot. With the code current added,
-at the code that the replica's leakage asks for (I_rep/LSB rounded up, a static
-estimate; the calib bench gives the real code), I_cell / (I_mrg + I_code) is 2.88 at
-ff_hot (code 4), 3.16 at sf_cold (code 1), 3.33 at ss_cold (code 3), 3.48 at fs_hot
-(code 5) and 3.56 at tt (code 1). The ff_hot figure is under the planned 3, and the
-margin bench judges it: the '0' read at ff_hot keeps 123.7 mV below the trip over 20
-seeds.
+at the codes that the search returns in the CI run (calib), I_cell / (I_mrg + I_code) is
+2.80 at ff_hot (code 2), 3.23 at ss_cold (code 1), 3.40 at fs_hot (code 2), 3.60 at
+sf_cold and 3.72 at tt (code 0). The ff_hot figure is under the planned 3, and the
+margin bench judges it: the '0' read at ff_hot keeps 117.6 mV below the trip over 20
+seeds (sense_margin_0).
 
 **'1' read after '0' at ss_cold.** The budget asks for
 (I_mrg + I_code - I_leak) x 400 ns >= C_RBL x V_trip. With C_RBL x V_trip =
-90.4 fF x 0.1714 V = 15.5 fC, the left side is 25.9 fC at code 0, so RBL charges to the
-trip in about 240 ns of margin current alone. The margin bench gives 417 ns from RWL to
-Q at code 0 (nominal) with the old wordline open for the first 91 ns, and 497 ns over
-20 seeds.
+115.7 fF x 0.1713 V = 19.8 fC, the left side is 30.1 fC at code 1 and 25.9 fC at code 0,
+so RBL charges to the trip in about 263 ns at code 1 and 306 ns at code 0. The slice
+bench gives 263.0 ns at code 1 (slice_rbl_trip_ss_cold), and the margin bench 433.7 to
+555.1 ns from RWL to Q over 20 seeds.
 
 ## Read access at ss_cold
 
-The access bench reads row 0 and then row 127 back to back on the critical column, with
-the other 15 columns' banks and access gates on every shared line, the inputs launched
-by kit flops and Q0 captured by a kit flop at the next edge. The '1' read after a '0'
-with the other rows at 0 is the slowest read. Each part below was measured in that
-run (`signoff sim signoff/bacsub.toml access --corner ss_cold`, schematic, code 3 from
-the search), from 50% to 50%; the capture setup is the kit flop's, from the design
-review's check of sg13g2_dfrbp_1 at ss_cold, 0.45 V.
+The access bench reads the critical column on the full row's line loads (the other 15
+columns' banks and access gates on every shared line, the floorplan's wire estimates of
+macro/wires.sp, the extracted slice), with the inputs launched by kit flops, D changing
+at every launch edge and Q0 captured by a kit flop at the next edge. It runs a read of
+row 0, a write of '1' to row 127 over a latched '0', the read of that '1' at once, and
+back-to-back reads of the two rows in both directions. The '1' read right after its
+write is the slowest, 6 ns slower than the '1' read after another row's '0'. The parts
+below are from that read, 50% to 50%, measured in `signoff sim signoff/bacsub.toml
+access --corner ss_cold` on commit d87adca (code 1 from the search); the capture setup
+is the kit flop's, from a separate check of sg13g2_dfrbp_1 at ss_cold, 0.45 V.
 
 | Part | Planned (ns) | Measured (ns) |
 |---|---|---|
-| CLK to RWL127: clock driver, address register, predecoder, row driver | 200 | 156.1 |
-| RWL127 to the sense stage's output: RBL to the trip, then the first stage | 300 + part of 150 | 238.5 |
-| sense stage to Q | rest of 150 | 26.3 |
-| CLK to Q (access_ns) | 650 | 420.9 |
+| CLK to RWL: clock driver, address register, predecoder, row driver | 200 | 171.4 |
+| RWL to the sense stage's output: RBL to the trip, then the first stage | 300 + part of 150 | 295.0 |
+| sense stage to Q, into the pin-and-route estimate and the capture flop | rest of 150 | 52.3 |
+| CLK to Q (access_ns, from the CLK pin) | 650 | 524.7 |
 | setup of the capturing kit flop for a rising D | 300 | about 312 |
-| reserve | 50 | about 267 |
+| reserve at the nominal seed | 50 | about 169 |
 
-The capture flop held the right bit in both reads. The margin bench gives the spread
-of the part from RWL to Q over 20 seeds (read_mismatch_ss_cold).
+The capture flop held the right bit in every read (capture_misses 0), RBL stood at
+27.7 mV when RWL rose for the read after the write (the clamp held it at VSS through the
+write phase, and the margin current lifts it once the clamp lets go), and D changing in
+the read cycles moved RBL by less than the bench resolves (rbl_kick_mv 0). The CLK to RWL
+part grew by 15 ns and the sense stage to Q by 26 ns against the run before the
+floorplan's loads, from the clock wires and the Q estimate now at the periphery level.
+
+The margin bench gives the spread from RWL to Q over 20 seeds: 433.7 to 555.1 ns, mean
+493 ns (`signoff sim -j 2 signoff/bacsub.toml margin --corner ss_cold --samples 20`,
+commit d066872). Adding the worst seed's 62 ns over the mean to the access run puts Q
+about 590 ns after the edge, about 410 ns ahead of the capture edge, against the 312 ns
+setup. The own row read_mismatch_ss_cold (550 ns) is missed by 5 ns (docs/failures.md).
 
 ## Active power
 
 benches/power.sp runs the reduced macro (bacsub_row with the synthesized control) at
-1 MHz. It applies a reset, CAL at 2 us and, after the check that CAL_DONE is high at the
-first access, four write and read pairs on row 0 (cycles 12 to 19). The writes alternate
-5555 and AAAA, and row 0 starts at AAAA, so every write flips every cell. The macro's VDD
-is a source of its own, and the input buffers and capture flops run from a second one.
-A charge meter on VDD's current gives power_uw over the 8 cycles of the pairs (12.45 to
-20.45 us) and leak_uw over 2 idle cycles with EN low (21.45 to 23.45 us). The clock runs
-in the idle cycles, so leak_uw holds the clock and control power as well as leakage.
-The deck also prints the same averages from VDD's current samples as a check.
+1 MHz. It applies a reset and CAL at the first edge and, after the check that CAL_DONE
+is high at the first access, two write and read pairs on row 0 (edges 4 to 7). The
+writes alternate 5555 and AAAA, and row 0 starts at AAAA, so every write flips every
+cell. The macro's supply branches each have a source of their own: the periphery, clock
+and row drivers, the 16 columns, the replica and mbias; the input buffers and capture
+flops run from another. A charge meter on the four branches gives power_uw over the 4
+cycles of the pairs and leak_uw over the 2 idle cycles after them (EN low, clock
+running), and each branch's average current gives the idle power by part.
 
-| Figure (tt, 0.45 V, 27 C, schematic) | Value | Limit |
+| Figure (tt, 0.45 V, 27 C, extracted slice, CI run of d87adca) | Value | Limit |
 |---|---|---|
-| power_uw | 2.879 uW | 5 uW (active_power) |
-| leak_uw | 1.961 uW | none |
+| power_uw | 2.857 uW | 5 uW (active_power) |
+| leak_uw (idle, every branch) | 1.936 uW | none |
+| mbias, idle | 1.744 uW | |
+| replica, idle (RBLR parked at 0.09 mV) | 0.013 uW | |
+| columns, idle | 0.029 uW | |
+| periphery, clock and row drivers, idle | 0.138 uW | |
 | bit_errors | 0 | |
 
-The four always-on mbias stacks take 3.88 uA of it at tt (1.74 uW, the currents bench's
-i_mbias_na), against 0.37 uW for the single stack of the first circuit, whose run gave
-1.354 uW and 0.588 uW. The run (`signoff sim signoff/bacsub.toml power --corner tt`)
-takes about 6 minutes on one core. The check from current samples agrees within 0.3%.
+The four always-on mbias stacks take 3.88 uA at tt, nine tenths of the idle power.
+Before the replica bitline was parked after the search, the idle figure was 3.41 uW,
+because RBLR sat near the 120-finger sense inverter's trip for tens of microseconds.
+
+20 us of reads with checkerboard stored run outside CI (`make power-reads`, about 7.5
+minutes of a core). Run on the write-data latch of that time (commit 7c9607e, the
+bitlines still driven in every cycle), it gave 3.276 uW over the reads, of which the
+columns took 1.213 uW and mbias 1.744 uW, and 3.291 uW in the last two cycles, so
+nothing drifts over the 20 us.
