@@ -207,8 +207,13 @@ UNIT_PITCH = round(PITCH / STRIPS, 4)
 
 def cell_rails(canvas, tied):
     """VSS rail at y = 0, shared with the mirrored neighbour, and the tie strip in y."""
-    h = CELL_HEIGHT
     canvas.box(METAL1, -0.52 if tied else 0.0, 0, TAP_X + 0.3, 0.1)
+    tie_strip(canvas)
+
+
+def tie_strip(canvas):
+    """Substrate tie in y at TAP_X, one cell high."""
+    h = CELL_HEIGHT
     canvas.box(ACTIV, TAP_X, 0, TAP_X + 0.3, h)
     canvas.box(PSD, TAP_X - 0.03, 0, TAP_X + 0.33, h)
     canvas.box(METAL1, TAP_X, 0, TAP_X + 0.3, h)
@@ -311,13 +316,7 @@ def replica_stack(canvas):
     canvas.box(METAL2, VDD_X - 0.1, 0, VDD_X + 0.1, h)
     canvas.box(METAL1, access[0] - 0.08, access[1] - 0.13, TAP_X + 0.3, access[1] + 0.13)
     canvas.box(METAL1, READ_X - 0.6, 0, TAP_X + 0.3, 0.1)
-    canvas.box(ACTIV, TAP_X, 0, TAP_X + 0.3, h)
-    canvas.box(PSD, TAP_X - 0.03, 0, TAP_X + 0.33, h)
-    canvas.box(METAL1, TAP_X, 0, TAP_X + 0.3, h)
-    y = 0.0
-    while y < h - 0.4:
-        canvas.cont(TAP_X + 0.15, y)
-        y += 0.6
+    tie_strip(canvas)
 
 
 def columns(top):
@@ -662,7 +661,7 @@ def slice_bank(top):
     # sits where the column has its sense amplifier
     rail = (SA_Y - 0.1, SA_Y + 0.3)
     column_margin = margin_strip(Canvas(top), False, SA_Y + SA_TIE - 0.03)
-    replica_margin = margin_strip(Canvas(top, PITCH), True, MARGIN_Y + 0.07)
+    margin_strip(Canvas(top, PITCH), True, MARGIN_Y + 0.07)
     ports["Q"], sa_right = sense_amplifier(Canvas(top, SA_X, SA_Y, mirror=True))
     canvas.box(METAL1, SA_X, SA_Y + SA_TIE - 0.03, MARGIN_X + MARGIN_W + 1.1, SA_Y + SA_TIE + 0.33)
     canvas.box(METAL1, VSS_X - 0.15, rail[0], SA_X + 0.2, rail[1])
