@@ -394,6 +394,10 @@
   caledge and the 5 ns step cap of calib, the full run took 50 minutes (spec 2555 s,
   faults 462 s). The patterns runs are about 60% of it; a tolerance of 1e-3 in the
   netlist would roughly halve them, and the stops it brings are not measured yet.
+  The clean-clone CI run of d87adca (clamp, park line, enabled latch, floorplan's wire
+  loads, a patterns transient 1 us longer, regs at every corner) took 54 minutes (rows
+  2684 s, the planted fault's macro run 537 s), against 56 minutes before; no fourth
+  attempt at 30 minutes was made.
 
 ## Read path at ss_cold
 
