@@ -89,10 +89,9 @@ with D changing at every launch edge, the access bench at ss_cold sees no RBL ki
 it resolves and starts the read of a '1' right after its write with RBL at 27.7 mV, and
 the macro at tt holds the write bitlines within 0.10 mV of the written word while WWL
 closes. Idle power at tt is 1.92 uW, of which mbias takes 1.74 uW and the parked replica
-13 nW (power, idle cycles after the pairs). The read budget at ss_cold is in
-docs/currents.md; that page's currents tables were made before the code units grew to
-0.3/7.5 um and before the floorplan's wire estimates (stated there). The open rows and
-their reasons are in signoff/pending.
+13 nW (power, idle cycles after the pairs). The bitline currents at every
+corner and both supply ends, the read budget at ss_cold and the power by part are in
+docs/currents.md. The open rows and their reasons are in signoff/pending.
 
 ## Setting up and running
 

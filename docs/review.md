@@ -15,30 +15,30 @@ repeats the CI run's figures.
 | R2 write wordline open while the registers move | macro and patterns write rows 0 and 127 back to back with different data and read both; wwl_glitch_mv, wwl_close_ns, wwl_lead_ns | macro tt: 0 bit errors, 1.67 mV, WWL closed 34.2 ns after the edge; patterns 0 bit errors in 9 of 11 runs (CI run of d87adca) | closed |
 | R3 replica bank on the array's lines | calib code at ff_hot at least 1; margin's trim loop from code 0 | ff_hot code 2 in both searches (CI run of d87adca) | closed |
 | R4 access bench cannot make the slowest read | access: rows 0 and 127 back to back, both directions, and a read right after a write, with the full row's line loads | 524.7 ns at ss_cold, the bit captured by a kit flop (CI run of d87adca) | closed |
-| R5 drawn slice never simulated | every top builds the critical column on bacsub_slice; the slice's layout key in the models configuration | macro, patterns, access, margin, calib, power and caledge simulate the extracted slice (full run); slice_margin 126.1 mV at ff_hot on the slice alone | closed |
+| R5 drawn slice never simulated | every top builds the critical column on bacsub_slice; the slice's layout key in the models configuration | macro, patterns, access, margin, calib, power and caledge simulate the extracted slice; slice_margin 126.1 mV at ff_hot on the slice alone (CI run of d87adca) | closed |
 | R6 fixed margin PMOS against P/N skew | currents at every corner and 0.55 V; patterns sf_cold; read_access; sense_margin_0 | I_cell/I_mrg 3.34 to 3.84 at every corner and both supply ends (row cell_to_margin); patterns 0 bit errors at sf_cold 0.45 and 0.55 V; sense_margin_0 117.6 mV (CI run of d87adca) | closed |
-| R7 repeated search with RBLR still charged | calib: second search after reads and a reset pulse | the same code in both searches at tt (0), ff_hot (2), sf_cold (0) and fs_hot (2); at ss_cold 1 then 0 (full run) | closed: at ss_cold the leakage is 0.026 nA against a 29 nA step, so code 0 or 1 follows the replica's decision offset of a few pA; either leaves RBL within one LSB of balance |
+| R7 repeated search with RBLR still charged | calib: second search after reads and a reset pulse | the same code in both searches at every corner: tt 0, ss_cold 1, ff_hot 2, sf_cold 0, fs_hot 2 (CI run of d87adca) | closed: RBLR is now parked at VSS between searches, and every step presets it by the auto-zero |
 | R8 steps counted in a slow clock | Icarus bench with known flip codes; CAL_DONE checked at every bench's first access | cycles = K + 2 for K = 0, 1, 4, 14 and 16 for 15 (tests/test_ctrl_rtl.py) | partly: the early-access bench case is not built |
 | R9 access top without replica | access holds replica, bank, SA and mbias and runs CAL | CAL_DONE high at the first read; figures printed (full run) | closed |
 | R10 REP_Q into several cones | netlist check; logic bench with REP_Q moving at the edge | REP_Q drives one flop's D only (tests/test_ctrl_netlist.py) | partly: the logic bench around the model is not built |
 | S1 one mbias stack sets every margin current | margin at ss_cold over 20 seeds (own row read_mismatch_ss_cold) | 433.7 to 555.1 ns from RWL to Q on the floorplan's loads, one seed over 550 ns (CI run of d87adca) | open: the row is unmet after three recorded attempts; the captured word holds with about 100 ns to spare (docs/currents.md) |
-| S2 write ability without mismatch | write over 20 seeds at sf_cold and ss_cold (own rows) | 6.9 ns at sf_cold, 64.3 ns at ss_cold, against 500 ns (full run) | closed |
-| S3 margin current hides a dead bank | array bank alone at the trimmed code, 20 seeds at ff_hot and fs_hot (own row compensation_bank) | 0.32 to 0.60 LSB (full run) with code units of 0.3/7.5 um and an 18 um auto-zero PMOS | closed |
+| S2 write ability without mismatch | write over 20 seeds at sf_cold and ss_cold (own rows) | 50.4 ns (write_time_1) and 64.2 ns (write_time_0) worst, at ss_cold, against 500 ns (CI run of d87adca) | closed |
+| S3 margin current hides a dead bank | array bank alone at the trimmed code, 20 seeds at ff_hot and fs_hot (own row compensation_bank) | 0.30 to 0.52 LSB on the redrawn banks (CI run of d87adca) | closed |
 | C1 bank lines loaded by one column | access at ss_cold with the other 15 columns' banks and gates on every shared line | 524.7 ns, CMPB and MRG_ENB from bacsub_linedrv (CI run of d87adca) | closed |
 | C2 no budget left for the '1' read at ss_cold | custom periphery; access and margin at ss_cold | CLK to RWL 171.4 ns, RWL to the sense stage 295.0 ns, sense stage to Q 52.3 ns (access, `signoff sim` on d87adca); 433.7 to 555.1 ns over 20 seeds (margin, CI run) | closed for the captured word; read_mismatch_ss_cold stays open (S1) |
-| C3 benches judged Q before the edge | macro, patterns and access judge the words that kit flops hold after the capture edge | macro tt 0 bit errors (full run) | closed: the ff_hot errors of the captured words were the simulation's: with a 50 ns step a kit capture flop's master latch jumped to its other state when Q fell in the CLK-high phase, and a 10 ns step cap keeps it (patterns at ff_hot 0.45 V, 7 bit errors against 0; docs/failures.md) |
+| C3 benches judged Q before the edge | macro, patterns and access judge the words that kit flops hold after the capture edge | macro tt 0 bit errors, access capture_misses 0, patterns 0 bit errors in 9 runs (CI run of d87adca) | closed: the ff_hot errors of the captured words were the simulation's: with a 50 ns step a kit capture flop's master latch jumped to its other state when Q fell in the CLK-high phase, and a 10 ns step cap keeps it (docs/failures.md) |
 | C4 settling figure could not fail | measure/az_settle.py against the static level; tests/test_az_settle.py (a 5 us loop fails, a 50 ns loop passes) | see R1 | closed |
 | C5 margins at an idealized code | margin at ss_cold at codes 0, 2 and 3 | 357 to 497 ns (code 0), 336 to 461 ns (code 2), 326 to 447 ns (code 3), 20 seeds each (signoff sim, before the floorplan's wire loads; not run again) | closed by those runs; the margin bench in CI reads at its own trim code (0 or 1 at ss_cold) |
 | C6 hardest '0' never read by the critical column | patterns order: '1' after '0' with the other rows at 0, '0' after '1' with them at 1 | the second transient reads row 127's '1' and then row 0's '0' on every column; patterns at fs_hot 0.45 and 0.55 V give 0 bit errors (CI run of d87adca) | closed |
 | C7 patterns runs stop without a figure | every patterns run | 9 of the 11 runs give 0 bit errors; ss_cold 0.45 V and ff_hot 0.55 V stop in ngspice (CI run of d87adca); see D6 | open (tool) |
-| C8 write wordline closes just ahead of the address | regs at every corner and both supplies (rows write_phase_lead, data_latch_lead); macro and patterns print wwl_lead_ns | WE_PH leads the address register by 35 to 48% of its clock-to-output, the latch by 22 to 31% (regs, signoff sim); macro tt 6.64 ns | closed |
+| C8 write wordline closes just ahead of the address | regs at every corner and both supplies (rows write_phase_lead, data_latch_lead); macro and patterns print wwl_lead_ns | write_phase_lead 33.9%, data_latch_lead 22.8% at ss_cold, the worst of every corner at both supplies; macro tt wwl_lead_ns 5.85 (CI run of d87adca) | closed |
 | A1 capture setup at ss_cold | access at ss_cold with the captured bit | Q 524.7 ns after the edge, 481 ns before the capture edge at the nominal seed; about 410 ns at the worst seed (estimate from margin's spread) | closed |
-| A2 inputs launched at the sampling edge | regs hold margin, 20 seeds at ff_hot 0.55 V (row register_hold); benches launch inputs from kit flops | 7.43 ns worst of 20 seeds (regs, signoff sim) | closed |
-| A3 READY changing in the cycle it gates | the logic's Icarus test; caledge at ss_cold and ff_hot, an access at every edge around three searches (row cal_edge_access) | ss_cold: 17 accesses done and 7 dropped, ff_hot: 12 and 12, each as CAL_DONE allows, no partial pulse, 0 bit errors (signoff sim on the released deck) | closed |
-| A4 every mbias stack costs a cell current | power at tt prints the mbias current | 3.88 uA, 1.74 uW of the 4.41 uW (power, signoff sim) | closed |
+| A2 inputs launched at the sampling edge | regs hold margin, 20 seeds at ff_hot 0.55 V (row register_hold); benches launch inputs from kit flops | 7.37 ns worst of 20 seeds (CI run of d87adca) | closed |
+| A3 READY changing in the cycle it gates | the logic's Icarus test; caledge at ss_cold and ff_hot, an access at every edge around three searches (row cal_edge_access) | ss_cold: 15 accesses done and 9 dropped, ff_hot: 12 and 12, each as CAL_DONE allows, no partial pulse, 0 bit errors (CI run of d87adca) | closed |
+| A4 every mbias stack costs a cell current | power at tt prints the mbias branch | 3.88 uA, 1.74 uW of the 2.86 uW (power, CI run of d87adca) | closed |
 | B1 '0' read at sf_cold at code 1 with the larger LSB | margin at sf_cold with read_code = 1, 20 seeds | margin0_mv 161.9 to 176.9 mV, margin1_mv 250.5 mV worst (signoff sim, schematic slice) | closed |
 | B2 leakage at a step edge between the hot corner's supply ends | none in CI | the bank's comment states the trim may leave up to one LSB either way there | closed, no change |
-| B3 5 ns step cap in calib at every corner | calib run times in the full run | 402 to 475 s a corner (full run, 8 jobs on 8 cores) | closed |
+| B3 5 ns step cap in calib at every corner | calib run times | kept at every corner; the CI run of d87adca took 54 minutes in all | closed |
 | B4 stale texts after the LSB change | docs | updated, except the currents tables, which say that they predate the change | closed |
 | D1 wire estimates at a 1.8 um cell pitch; slice does not tile | slice redrawn at the 5.375 um column pitch; wires.sp from the floorplan; access, margin and patterns at ss_cold | C_RBL 114.1 fF at ss_cold (slice bench), 115.7 fF (currents); access 524.7 ns; margin 433.7 to 555.1 ns; patterns at ss_cold 0.45 V stops in ngspice, 0.55 V gives 0 bit errors (CI run of d87adca) | closed for the floorplan; read_mismatch_ss_cold open (S1) |
 | D2 write bitlines swing in a read | write data latch enabled by WR_Q; RBL shielded from WBLB by a VDD line; access and patterns with D changing at every launch edge | rbl_kick_mv 0 in access at ss_cold; macro at tt: write bitlines move 0.41 mV in reads, RBL 0.73 mV (CI run); RBL-to-WBLB coupling 7 aF over eight cells (extraction) | closed |
