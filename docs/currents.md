@@ -136,7 +136,8 @@ Before the replica bitline was parked after the search, the idle figure was 3.41
 because RBLR sat near the 120-finger sense inverter's trip for tens of microseconds.
 
 20 us of reads with checkerboard stored run outside CI (`make power-reads`, about 7.5
-minutes of a core). Run on the write-data latch of that time (commit 7c9607e, the
-bitlines still driven in every cycle), it gave 3.276 uW over the reads, of which the
-columns took 1.213 uW and mbias 1.744 uW, and 3.291 uW in the last two cycles, so
-nothing drifts over the 20 us.
+minutes of a core). On commit 298dab0 (the circuits of d87adca, with the write data
+latched in write cycles only) it gave 3.310 uW over the reads, of which the columns took
+1.246 uW, mbias 1.744 uW, the periphery 0.304 uW and the replica 0.013 uW, 0 read errors,
+and 3.323 uW in the last two cycles, so the held write bitlines draw no crowbar current
+as the reads go on.

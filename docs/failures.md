@@ -320,7 +320,7 @@
   gave 0 bit errors on d87adca. The stop is the ngspice defect above, which moves with
   the circuit; the case joins the 'tool:' runs of the patterns row (docs/stops.md).
 - The stand-in for the stopping patterns runs (`make patterns-stops`, a 50 ns step cap)
-  gave 0 bit errors at tt and fs_hot, 0.45 V and 7 bit errors at ff_hot, 0.55 V: the even
+  gave 0 bit errors at ss_cold, tt and fs_hot, 0.45 V and 7 bit errors at ff_hot, 0.55 V: the even
   bits of row 0's last read of 5555. That is the signature of the capture flop's latch
   carried over in one implicit step at a 50 ns cap (above), not confirmed on this run's
   waveforms, so the stand-in is recorded as a failure.

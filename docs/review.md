@@ -48,7 +48,7 @@ repeats the CI run's figures.
 | D6 patterns runs stop in ngspice | pending row with a 'tool:' reason; make patterns-stops with a 50 ns step cap | the stops moved with the circuit: tt and fs_hot 0.45 V now give 0 bit errors in CI, ss_cold 0.45 V and ff_hot 0.55 V stop; stand-ins in docs/stops.md (ff_hot 0.55 V: 7 bit errors at the 50 ns cap) | open (tool) |
 | E1 write kicks the floating RBL | clamp NMOS in every sense amplifier on CLAMP, from WE_PH; access and patterns at ss_cold read a '1' right after writing it over a latched '0' after a '0' read | RBL at RWL's rise 27.7 mV (access, ss_cold), 28.1 mV (macro, tt); under the clamp at ss_cold RBL dips 61 mV below VSS and is back within 0.6 mV when the clamp lets go (macro, `signoff sim`) | closed |
 | E2 write enable moves while the row's WWL is open | WR_EN and WR_ENB in series with the latch's clocked pass gates; regs at every corner and both supplies; macro with write-write-read and write-read-write while D changes every cycle | data_latch_lead 22.8%, write_phase_lead 33.9% (ss_cold, worst of all); latch output moves at most 0.16 mV in a read cycle (regs); wbl_hold_mv 0.10 at tt (CI run) | closed |
-| E3 floating write bitlines and crowbar current | the latch keeps the bitlines at the held word; power with 20 us of reads (make power-reads, outside CI) | see docs/currents.md, "Active power" | closed |
+| E3 floating write bitlines and crowbar current | the latch keeps the bitlines at the held word; power with 20 us of reads (make power-reads, outside CI) | 3.310 uW over the 20 us, 3.323 uW in the last two cycles, columns 1.246 uW (`make power-reads` on 298dab0) | closed |
 | E4 interleaved bank does not fit a pitch | replica column with its own pitch and a translated copy of the column's folded bank | slice SIGNOFF PASS (1029.6 um2); compensation_bank 0.30 to 0.52 LSB at ff_hot and fs_hot (CI run) | closed |
 | P1 one-cycle CAL leaves PARK released | interface: CAL high until CLK falls after the sampling edge | benches hold CAL so | closed by the interface rule |
 | P2 held CAL kept the replica auto-zeroed | AZ and PARK take CAL and not cal_last | the logic's Icarus bench holds CAL through a search; a copy with the old term fails it (pytest) | closed |
