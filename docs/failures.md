@@ -396,8 +396,9 @@
   netlist would roughly halve them, and the stops it brings are not measured yet.
   The clean-clone CI run of d87adca (clamp, park line, enabled latch, floorplan's wire
   loads, a patterns transient 1 us longer, regs at every corner) took 54 minutes (rows
-  2684 s, the planted fault's macro run 537 s), against 56 minutes before; no fourth
-  attempt at 30 minutes was made.
+  2684 s, the planted fault's macro run 537 s), against 56 minutes before, and a second
+  clean-clone run of 74a892f, with the same circuits and figures, 58 minutes (rows
+  3007 s, fault 446 s); no fourth attempt at 30 minutes was made.
 
 ## Read path at ss_cold
 
