@@ -51,20 +51,13 @@ def test_bit_errors_fail(tmp_path):
     assert run(log).returncode == 1
 
 
-def test_missing_figure_fails(tmp_path):
+@pytest.mark.parametrize("line", ["access_ns = 412.5\n", "wbl_hold_mv = 3.4\n"])
+def test_missing_figure_fails(tmp_path, line):
     log = tmp_path / "run.log"
-    log.write_text(GOOD.replace("access_ns = 412.5\n", ""))
+    log.write_text(GOOD.replace(line, ""))
     result = run(log)
     assert result.returncode == 1
-    assert "access_ns" in result.stderr
-
-
-def test_missing_held_word_fails(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text(GOOD.replace("wbl_hold_mv = 3.4\n", ""))
-    result = run(log)
-    assert result.returncode == 1
-    assert "wbl_hold_mv" in result.stderr
+    assert line.split()[0] in result.stderr
 
 
 def test_no_figures_when_cal_done_low(tmp_path):
