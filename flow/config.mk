@@ -24,7 +24,7 @@ export POST_CTS_TCL = $(BACSUB_ROOT)/flow/post_cts.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Tracks on the cells' grid, and a lighter layer adjustment
+# Tracks on the cells' grid, and a layer adjustment of 0.3 that eases detailed routing
 export MAKE_TRACKS = $(BACSUB_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(BACSUB_ROOT)/flow/fastroute.tcl
 

@@ -793,3 +793,17 @@
   power_uw is 2.912 uW over the two pairs (2.942 uW over four pairs in the first run of
   the split deck). The last two cycles of the reads take 3.291 uW, so the write
   bitlines, still driven in every cycle, draw no crowbar current after 18 us.
+
+## Control logic on the stock flow
+
+- With a fifth of the 1.486 ns period as output budget, the slow corner's setup slack
+  was -0.27 ns, and with a tenth it was -0.06 ns, on the path from cal_last through the
+  ready gating to WR_NEXT. The flow's repair could not shorten it. The path starts
+  behind 0.36 ns of clock tree (three sg13g2_buf_2 levels for 12 registers under the
+  fanout limit of 8), and neither sg13g2_buf_8 in the tree, a tighter ABC period nor a
+  larger setup margin helped. The registers that capture RD_NEXT and WR_NEXT are clocked
+  by CLKI, after the custom clock driver, so the outputs now keep 5 % of the period, and
+  the worst slack is 0.034 ns (docs/flow.md).
+- The first command bench simulated its FO4 chain on the kit's stdcell netlist, and
+  signoff rejected its figures because the command never read $SIGNOFF_NETLIST. The
+  chain now takes sg13g2_inv_1 from that netlist, and from the kit only when run by hand.
