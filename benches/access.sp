@@ -185,6 +185,15 @@ while run < 2
     let ready = 0
     echo "run $&run: the transient stopped early"
   end
+
+  * waveform table for measure/access.py and the datasheet's plots
+  set wr_singlescale
+  set wr_vecnames
+  if run eq 0
+    wrdata access_run0.txt vdd clk q0 rwl0 rwl127 v(xcol0.rbl)
+  else
+    wrdata access_run1.txt vdd clk q0 rwl0 rwl127 v(xcol0.rbl)
+  end
   meas tran done_at_access find v(cal_done) at=10.45u
 
   if done_at_access lt vhalf

@@ -126,6 +126,11 @@ meas tran t_read when v(q0)=vhalf rise=1 from=1250n
 let read_time = 1e9*(t_read - t_rwl)
 set one_plot = $curplot
 
+* waveform tables for measure/margins.py and the datasheet's plots
+set wr_singlescale
+set wr_vecnames
+wrdata margin_one.txt vdd q0 rwl0 rwl127 v(xcol0.rbl)
+
 * '0' after '1' with every other row storing 1 (least leakage)
 alterparam bit0 = 1
 alterparam bit127 = 0
@@ -137,6 +142,7 @@ let level_zero = rbl_zero
 meas tran t_rwl_zero when v(rwl127)=vhalf rise=1 from=1200n
 meas tran t_read_zero when v(q0)=vhalf fall=1 from=1250n
 let read_zero_time = 1e9*(t_read_zero - t_rwl_zero)
+wrdata margin_zero.txt vdd q0 rwl0 rwl127 v(xcol0.rbl)
 
 * trip of the same sense amplifier: RBL held, Q at half the supply
 alter RF 1m
