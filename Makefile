@@ -8,7 +8,7 @@ KIT = $(PDK_ROOT)/ihp-sg13g2
 LAYOUT = build/layout/bacsub_slice.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all macro test pytest signoff layout layout-png currents crossings crossings-summary patterns-stops power-reads tools clean
+.PHONY: all macro test pytest signoff layout layout-png currents crossings crossings-summary patterns-stops power-reads sheet-runs plots tools clean
 
 # Run the whole macro at typical: calibrate, write, read
 all: macro
@@ -90,6 +90,30 @@ patterns-stops: tools ctrl layout
 		--samples 0 --out $(STOPS)/v055 > $(STOPS)/v055.log 2>&1 & high=$$!; \
 	wait $$low || status=1; wait $$high || status=1; \
 	cat $(STOPS)/v045.log $(STOPS)/v055.log; exit $$status
+
+# Run the benches that the datasheet's plots read, outside CI: two chains of one
+# simulation each, about 45 minutes; a failed run is listed and its chain goes on
+SHEET := build/sheet
+comma := ,
+sheet_run = signoff sim -j 1 $(CONFIG) $(2) --out $(SHEET)/$(1) > $(SHEET)/$(1).log 2>&1 \
+	|| echo "sheet-runs: $(1) failed, see $(SHEET)/$(1).log"
+
+sheet-runs: tools ctrl layout
+	@mkdir -p $(SHEET)
+	@( $(call sheet_run,access_ss_cold,access --corner ss_cold); \
+	  $(call sheet_run,access_tt,access --corner tt --at vdd=0.45$(comma)0.5$(comma)0.54$(comma)0.55); \
+	  $(call sheet_run,margin_ss_cold,margin --corner ss_cold --samples 0); \
+	  $(call sheet_run,margin_ff_hot_seeds,margin --corner ff_hot --samples 20); \
+	  $(call sheet_run,calib_corners_a,calib --corner ss_cold$(comma)ff_hot) ) & first=$$!; \
+	( $(call sheet_run,snm_fs_hot,snm --corner fs_hot); \
+	  $(call sheet_run,power_tt,power --corner tt --at vdd=0.45$(comma)0.5$(comma)0.54$(comma)0.55); \
+	  $(call sheet_run,calib_tt,calib --corner tt --at temp=0$(comma)27$(comma)70); \
+	  $(call sheet_run,calib_corners_b,calib --corner sf_cold$(comma)fs_hot) ) & second=$$!; \
+	wait $$first; wait $$second
+
+# Redraw the datasheet's plots from the runs of sheet-runs (needs matplotlib)
+plots:
+	python3 doc/plots.py $(SHEET) --out doc
 
 # Stop early without the kit or a tool
 tools:

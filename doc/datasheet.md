@@ -1,0 +1,250 @@
+# bacsub datasheet
+
+bacsub is a 2 kb SRAM hard macro (128 words by 16 bits) for IHP SG13G2. It reads and
+writes at 0.45 V on the same supply as near-threshold logic, so you need no separate
+memory supply. The array is 8T: a 6T latch with a two-NMOS read stack on its own read
+wordline (RWL) and read bitline (RBL). RBL is not precharged. In a read it settles by
+the balance of the selected cell's read current, the leakage of the 127 unselected read
+stacks, a margin current and a compensation current from a 4-bit PMOS bank. The bank's
+code is set by a calibration search on a replica bitline that is built for the largest
+leakage (marginal bitline leakage compensation, after T.-H. Kim, J. Liu and C. H. Kim,
+"A Voltage Scalable 0.26 V, 64 kb 8T SRAM With Vmin Lowering Techniques and Deep Sleep
+Mode", IEEE JSSC 2009, Section III-B). A skewed inverter senses each column.
+
+The macro is synchronous to the rising edge of CLK at 1 MHz. You must run one
+calibration search after reset before the first access, and the macro ignores EN until
+the search has finished.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| VDD, VSS | supply | | one supply for array, periphery and logic |
+| CLK | in | 1 | a rising edge starts a cycle |
+| RST_N | in | 1 | asynchronous reset of the search logic, active low: code 0, search idle, CAL_DONE low |
+| EN | in | 1 | access enable, registered at the rising edge; ignored while CAL_DONE is low |
+| WE | in | 1 | 1 writes, 0 reads; registered at the rising edge |
+| A | in | 7 | word address, registered at the rising edge |
+| D | in | 16 | write data, registered at the rising edge; may change in any cycle |
+| Q | out | 16 | read data, valid the access time after the rising edge of a read cycle |
+| CAL | in | 1 | a rising CAL while no search runs starts one search |
+| CAL_DONE | out | 1 | high once a search has finished |
+| CODE | out | 4 | the settled compensation code |
+
+## Timing
+
+Drive A, EN, WE and D from flops clocked by the rising edge of CLK, the edge at which
+you also capture Q. The macro registers them at the next rising edge. A read cycle keeps
+the addressed RWL high for the whole cycle, and Q settles the access time after the
+edge. Capture Q at the following rising edge. A write cycle passes the registered data
+through a latch that opens while CLK is low, and raises the addressed write wordline
+(WWL) in the CLK-low phase only, so the write ends at the next edge before the
+registers move. While a write is open, every RBL is clamped to VSS. Q is defined only
+in read cycles, from the access time to the next rising edge, so do not rely on it
+holding the last read word through other cycles.
+
+```
+                   edge k                         edge k+1                        edge k+2
+CLK       ____________/---------------\_______________/---------------\_______________/---------------\___
+A EN WE   ==============X========== read of a ==========X========= write of b ==========X===== next ======
+D         ==============X===============================X========== data of b ==========X=================
+RWL[a]    _________________/----------------------------\_________________________________________________
+WWL[b]    _____________________________________________________________/---------------\__________________
+Q         ======= earlier word ========X==== word a ======X================= not a read ==================
+                      |<-------------->|
+                            t_acc
+```
+
+| Parameter | Value | Condition | View | Run |
+|---|---|---|---|---|
+| CLK period, duty | 1 us, 50% | every bench | | |
+| Read access t_acc, CLK 50% to Q 50% | 524.7 ns (limit 1000 ns) | ss_cold, 0.45 V, nominal | extracted | CI run of d87adca |
+| CLK to RWL | 171.4 ns | ss_cold, 0.45 V | extracted | `signoff sim ... access --corner ss_cold`, commit d87adca |
+| RWL to the sense stage's output | 295.0 ns | ss_cold, 0.45 V | extracted | same run |
+| Sense stage to Q | 52.3 ns | ss_cold, 0.45 V | extracted | same run |
+| RWL to Q of a '1' read after a '0', 20 seeds | 433.7 to 555.1 ns (own limit 550 ns, unmet) | ss_cold, 0.45 V | extracted | CI run of d87adca |
+| Register clock to output | 78.1 ns (limit 80 ns) | ss_cold, 0.45 V | schematic | CI run of d87adca |
+| Input hold margin, 20 seeds | 7.37 ns (at least 2 ns) | ff_hot, 0.55 V | schematic | CI run of d87adca |
+| Write of a 1, of a 0, worst of 20 seeds | 50.4 ns, 64.2 ns (limit 500 ns) | ss_cold, 0.45 V | schematic | CI run of d87adca |
+| WE_PH lead over the address register | 33.9% (at least 20%) | ss_cold, worst of every corner at 0.45 and 0.55 V | schematic | CI run of d87adca |
+| Data latch lead over the data register | 22.8% (at least 20%) | ss_cold, worst of every corner at 0.45 and 0.55 V | schematic | CI run of d87adca |
+
+The access time includes the input registers, the decoder on the full row's line loads
+and a kit flop's input capacitance on Q. The capturing flop needs about 312 ns of setup
+for a rising Q at ss_cold, 0.45 V (a separate check of sg13g2_dfrbp_1), so at the
+nominal seed about 169 ns are left over. The worst of 20 seeds at ss_cold is 555.1 ns
+from RWL to Q, 5 ns over the project's own 550 ns row, and puts Q about 590 ns after
+the edge, still ahead of the capture flop's setup. That row stays unmet and listed.
+
+Each custom input register delays its input past the clock driver's insertion delay,
+so a kit flop's fastest clock-to-output at ff_hot, 0.55 V does not break hold. No other
+setup or hold time of the inputs has been characterized.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 0.45 | 0.45 | 0.55 | V |
+| Temperature | 0 | 27 | 70 | C |
+| CLK frequency | | 1 | | MHz |
+| CLK duty cycle | | 50 | | % |
+
+Every figure is taken at five corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff,
+70 C), sf_cold (sf, 0 C) and fs_hot (fs, 70 C), at 0.45 V unless a row says otherwise.
+The benches feed every input through kit stdcell buffers or flops with 20 ns edges. The
+macro has no sleep mode and no retention supply.
+
+## Calibration
+
+A rising CAL while no search runs starts one search. Hold CAL high until CLK falls after
+the rising edge that samples it, which two rising edges from one of your flops give.
+The search steps the code on the replica's bank one step a cycle. In the high phase the
+replica's sense amplifier is auto-zeroed with the step's code applied. In the low phase
+the replica bitline moves with the sign of code current minus leakage, and one flop
+samples the result at the next rising edge. The code steps ahead and backs off by one
+when the replica flips, so a code K settles after K + 2 cycles. The search stops at 15
+without a flip. For a replica that first flips at code 3, counting edges from the first
+one that samples CAL high:
+
+| Edge | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| Code on the replica's bank in that cycle | 0 | 1 | 2 | 3 | 4 | off |
+| Sampled replica output | | 0 | 0 | 0 | 1 | 1 |
+| CODE | previous | 1 | 2 | 3 | 4 | 3 |
+| CAL_DONE | 1 after an earlier search, 0 after reset | 0 | 0 | 0 | 0 | 1 |
+
+CODE holds the settled code from the edge that raises CAL_DONE, and every column's bank
+uses it in every read. An access that you offer in the cycle in which a search starts is
+dropped whole, and one offered at the edge that raises CAL_DONE is done whole. Between
+searches the replica bitline is parked at VSS, so the replica draws no current at its
+trip.
+
+The code grows with leakage, so it is highest at the fast and hot corners. The
+static code in the table is the first code at which the released replica flips, from
+its operating points at each code, as a check on the search.
+
+| Corner | Code | Static code | Cycles | Auto-zero settling |
+|---|---|---|---|---|
+| tt, 27 C | 0 | 1 | 2 | 33.6 ns |
+| ss_cold | 1 | 1 | 3 | 202.1 ns |
+| ff_hot | 2 | 2 | 4 | 10.4 ns |
+| sf_cold | 0 | 1 | 2 | 33.4 ns |
+| fs_hot | 2 | 2 | 4 | 18.7 ns |
+| tt, 0 C | 0 | 1 | 2 | 51.8 ns |
+| tt, 70 C | 1 | 1 | 3 | 19.9 ns |
+
+The table is from `signoff sim signoff/bacsub.toml calib` at each corner and at tt with
+`--at temp=0,27,70`, on commit 78258a9 with the slice extracted. Both searches of each
+run ended at the same code. The five corners give the same codes and settling as the
+CI run of d87adca. The limits are 16 cycles, a code of 14 or less, a code of at least 1
+at ff_hot and 250 ns of auto-zero settling, and every run meets them.
+
+![Code against corner and temperature](code.png)
+
+The code at tt moves from 0 to 1 between 27 C and 70 C. The margins below are taken at
+the code of a search at the same corner and temperature, so run a search again after
+the die temperature has changed.
+
+## Results
+
+Unless a row says otherwise, each figure comes from the clean-clone CI run of commit
+d87adca, which runs `signoff run` on both configurations. Later commits change no
+circuit and no bench figure. "Extracted" means that the critical column's drawn slice
+is simulated from its Magic extraction (capacitance only) with the rest of the column
+on the floorplan's wire estimates. "Schematic" means that nothing of the bench is drawn.
+No figure here comes from a model.
+
+| Figure | Limit | Value | Where | View |
+|---|---|---|---|---|
+| Bit errors, whole macro from reset | 0 | 0 (code 0, access 126.1 ns) | tt | extracted |
+| Bit errors, all-0, all-1 and checkerboard on the full row | 0 | 0 in 9 runs; ss_cold at 0.45 V and ff_hot at 0.55 V give no figure because ngspice stops | every corner, 0.45 and 0.55 V | extracted |
+| Bit errors at 0.40 V (stretch) | 0 | 0 | tt | extracted |
+| Read access | 1000 ns | 524.7 ns | ss_cold | extracted |
+| Sensing margin of a '0' read, worst of 20 seeds | 40 mV | 117.6 mV | ff_hot | extracted |
+| Sensing margin of a '1' read, worst of 20 seeds | 40 mV | 268.0 mV | ff_hot | extracted |
+| Hold static noise margin, worst of 20 seeds | 60 mV | 144.2 mV | fs_hot, worst of all five | schematic |
+| Calibration cycles | 16 | 4 | ff_hot, worst of all five | extracted |
+| Calibration code | at most 14, at least 1 at ff_hot | 2 | ff_hot | extracted |
+| Replica auto-zero settling | 250 ns | 202.1 ns | ss_cold, worst of all five | extracted |
+| Active power, write and read pairs at 1 MHz | 5 uW | 2.86 uW | tt | extracted |
+| Idle power, clock running | | 1.92 uW (mbias 1.74 uW) | tt | extracted |
+| Array bank alone at the trimmed code, 20 seeds | 0 to 1 LSB | 0.30 to 0.52 LSB | ff_hot, fs_hot | extracted |
+| Cell read current over margin current | at least 3 | 3.34 to 3.84 | every corner, 0.45 and 0.55 V | schematic |
+| CMPB lines against CODE in every read | 0 bits | 0 | every corner | extracted |
+
+The margin of a '0' read is the SA's own trip less RBL at the capture edge, and that of
+a '1' read is RBL less the trip. The bench takes both in the same seed after the same
+search. The '0' margin is the smaller one because the cell must sink the margin current
+and the code current together. At ff_hot the cell carries 2.8 times their sum.
+
+### Reads at the worst corners
+
+![RBL and Q in reads at ss_cold](read_ss_cold.png)
+
+The slowest corner for a read is ss_cold. The plot shows the access bench's run with
+every other row storing 0: a read of row 0 storing 0 after a '1', then a read of row
+127 storing 1. RBL charges from VSS through the margin and code currents once RWL127
+rises, and Q rises 518.7 ns after the edge. The slowest read of the run, 524.7 ns, is
+the '1' read right after its write. These times come from measure/access.py on the
+bench's written waveforms, and equal the bench's own figures (`signoff sim
+signoff/bacsub.toml access --corner ss_cold`, commit 78258a9, extracted).
+
+![RBL and Q in the margin bench](margins.png)
+
+The fastest and hottest corner is where leakage threatens a '0' read. The left plot
+shows the seeds with the smallest '0' and '1' margins at ff_hot out of 20 (seeds 17 and
+5, 117.6 mV and 268.0 mV), each against its own trip (dashed). The right plot is the
+nominal run at ss_cold, where the '0' margin is 158.1 mV and the '1' margin 185.1 mV.
+These are `signoff sim signoff/bacsub.toml margin --corner ff_hot --samples 20` and
+`--corner ss_cold --samples 0` on commit 78258a9, extracted. measure/margins.py takes the
+margins from the written RBL and agrees with the bench's printed figures to 0.05 mV.
+
+### Supply
+
+![Read access and power against supply at tt](supply.png)
+
+| Supply | Read access | Active power | Idle power |
+|---|---|---|---|
+| 0.45 V | 122.8 ns | 2.86 uW | 1.92 uW |
+| 0.50 V | 73.5 ns | 5.28 uW | 3.77 uW |
+
+The table is from `signoff sim signoff/bacsub.toml access` and `power` at tt with
+`--at vdd=0.45,0.5,0.55` on commit 78258a9, extracted. At 0.55 V both transients stopped
+with "timestep too small" and gave no figure, the ngspice stop that docs/stops.md
+describes, so 0.55 V is missing from the plot. Power rises faster than the supply
+because mbias, nine tenths of the idle power at 0.45 V, nearly doubles its current
+at 0.50 V. At ff_hot, 0.55 V mbias alone draws 20.9 uA (docs/crossings.md).
+
+### Hold
+
+![Hold butterfly at fs_hot](butterfly.png)
+
+The hold static noise margin is the smaller lobe of the cell's butterfly with both
+wordlines low and the write bitlines at VDD. The plot is the worst of 20 seeds at fs_hot
+(144.2 mV, the lobe that holds a '1'), from `signoff sim signoff/bacsub.toml snm
+--corner fs_hot` on commit 78258a9, schematic. It equals the CI figure. At 0.55 V the
+nominal margin is 221.5 mV at ff_hot and 242.0 mV at ss_cold (docs/crossings.md).
+
+## Layout
+
+![The drawn slice](../docs/slice_layout.png)
+
+The drawn core is an eight-cell slice of the critical column beside eight replica read
+stacks, each column with its compensation bank folded under it and the column's sense
+amplifier below that. It is 18.02 by 57.15 um (1029.6 um2), DRC clean and LVS matched
+in signoff/bacsub_slice.toml. The cell pitch is 2.41 um and the column pitch 5.375 um.
+The floorplan of the whole macro (a 346.2 um column and a 105.5 um row) takes about
+36,500 um2 for the array, banks, sense amplifiers and row drivers, without the control
+logic, registers and bank line drivers. docs/layout.md describes both.
+
+## Real-number model
+
+The figures of this section are added by the model's bench.
+
+## Plots
+
+doc/plots.py made every PNG of this datasheet except the slice's picture, which `make
+layout-png` draws from the slice's GDS. To redraw them, run the benches (`make
+sheet-runs`, about 45 minutes on two cores, outside CI) and then `make plots`, which
+needs matplotlib. The script reads the run folders under build/sheet, prints every
+figure that it plots, and stops with an error if a run is missing or stopped.
