@@ -207,7 +207,7 @@ def plot_butterfly(root, out):
     axes.set_ylabel("QB (V)")
     axes.set_aspect("equal")
     axes.set_title(f"Hold at fs_hot, 0.45 V ({worst})", fontsize=8)
-    # lobes holding Q low (upper left) and Q high (lower right), with their squares' sides
+    # label the lobes holding Q low (upper left) and Q high (lower right) with their squares' sides
     axes.text(0.04, 0.28, f"'0'\n{zero * 1e3:.0f} mV", fontsize=7)
     axes.text(0.27, 0.05, f"'1'\n{one * 1e3:.0f} mV", fontsize=7)
     axes.legend(fontsize=7, loc="upper right")

@@ -109,6 +109,7 @@ failed stands in signoff/pending with its reason.
 | `make patterns-stops` | The patterns cases that ngspice stops in CI, outside CI, on a copy of the deck with a 50 ns step cap (docs/stops.md). |
 | `make power-reads` | 20 us of reads at tt with checkerboard stored, outside CI, power by supply branch. |
 | `make crossings` | Each block's shortest bench at ss, 0 C and ff, 70 C, at 0.45 and 0.55 V, outside CI (about 23 minutes on two cores); the results are in docs/crossings.md. |
+| `make sheet-runs`, `make plots` | The benches behind the datasheet's plots, outside CI (about 45 minutes on two cores, into build/sheet), then the plots themselves from those runs (doc/plots.py, needs matplotlib). |
 | `make tables` | Regenerates the 0.45 V device tables in tables/ and docs/id_vs_l.png (needs matplotlib). |
 
 While designing, `signoff sim signoff/bacsub.toml BENCH --corner ss_cold` runs one bench
@@ -172,7 +173,7 @@ first one that samples CAL high, the values just after each edge are:
 | tables/ | the generated 0.45 V device tables |
 | signoff/ | the locked limits (copied unchanged), the configuration and the pending list |
 | docs/ | device choice, currents, layout, review status, the patterns runs that ngspice stops, and design failures |
-| doc/ | the design review table |
+| doc/ | the design review table, the datasheet and its plots, and the script that draws them |
 
 The device lengths and the changes from the published cell are in docs/devices.md, the
 bitline currents in docs/currents.md, the design review in doc/design_review.rst and
@@ -183,5 +184,5 @@ docs/failures.md.
 
 The real-number SystemVerilog model with its agreement row and the second planted
 circuit fault, the logic's self-checking bench, reset test and OpenROAD flow, and the
-datasheet come next. Every row, cell and fault not built or not met stands in
+datasheet's model section come next. The datasheet (doc/datasheet.md) covers the rest. Every row, cell and fault not built or not met stands in
 signoff/pending, which CI prints.
