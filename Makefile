@@ -101,12 +101,12 @@ sheet_run = signoff sim -j 1 $(CONFIG) $(2) --out $(SHEET)/$(1) > $(SHEET)/$(1).
 sheet-runs: tools ctrl layout
 	@mkdir -p $(SHEET)
 	@( $(call sheet_run,access_ss_cold,access --corner ss_cold); \
-	  $(call sheet_run,access_tt,access --corner tt --at vdd=0.45$(comma)0.5$(comma)0.54$(comma)0.55); \
+	  $(call sheet_run,access_tt,access --corner tt --at vdd=0.45$(comma)0.5); \
 	  $(call sheet_run,margin_ss_cold,margin --corner ss_cold --samples 0); \
 	  $(call sheet_run,margin_ff_hot_seeds,margin --corner ff_hot --samples 20); \
 	  $(call sheet_run,calib_corners_a,calib --corner ss_cold$(comma)ff_hot) ) & first=$$!; \
 	( $(call sheet_run,snm_fs_hot,snm --corner fs_hot); \
-	  $(call sheet_run,power_tt,power --corner tt --at vdd=0.45$(comma)0.5$(comma)0.54$(comma)0.55); \
+	  $(call sheet_run,power_tt,power --corner tt --at vdd=0.45$(comma)0.5$(comma)0.52$(comma)0.54); \
 	  $(call sheet_run,calib_tt,calib --corner tt --at temp=0$(comma)27$(comma)70); \
 	  $(call sheet_run,calib_corners_b,calib --corner sf_cold$(comma)fs_hot) ) & second=$$!; \
 	wait $$first; wait $$second

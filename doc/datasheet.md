@@ -203,17 +203,21 @@ margins from the written RBL and agrees with the bench's printed figures to 0.05
 
 ![Read access and power against supply at tt](supply.png)
 
-| Supply | Read access | Active power | Idle power |
-|---|---|---|---|
-| 0.45 V | 122.8 ns | 2.86 uW | 1.92 uW |
-| 0.50 V | 73.5 ns | 5.28 uW | 3.77 uW |
+| Supply | Read access | Active power | Idle power | mbias, idle |
+|---|---|---|---|---|
+| 0.45 V | 122.8 ns | 2.86 uW | 1.92 uW | 1.74 uW |
+| 0.50 V | 73.5 ns | 5.28 uW | 3.77 uW | 3.51 uW |
+| 0.52 V | | 6.59 uW | 4.74 uW | 4.49 uW |
+| 0.54 V | | 8.14 uW | 5.94 uW | 5.64 uW |
 
 The table is from `signoff sim signoff/bacsub.toml access` and `power` at tt with
-`--at vdd=0.45,0.5,0.55` on commit 78258a9, extracted. At 0.55 V both transients stopped
-with "timestep too small" and gave no figure, the ngspice stop that docs/stops.md
-describes, so 0.55 V is missing from the plot. Power rises faster than the supply
-because mbias, nine tenths of the idle power at 0.45 V, nearly doubles its current
-at 0.50 V. At ff_hot, 0.55 V mbias alone draws 20.9 uA (docs/crossings.md).
+`--at vdd=...` on commit 78258a9, extracted, with no bit error in any power run. The
+access transients at 0.52, 0.54 and 0.55 V stopped with "timestep too small" in the
+bench's clock buffer (xbclk.net1), and the power transient at 0.55 V on the bench's
+charge meter node, so those points are missing. These stops have not been analysed
+further; the one that ngspice makes in the patterns runs is described in docs/stops.md. Power rises much faster than the supply because mbias, nine tenths of the idle
+power at 0.45 V, nearly doubles its current by 0.50 V. The active power limit of 5 uW
+applies at 0.45 V. At ff_hot, 0.55 V mbias alone draws 20.9 uA (docs/crossings.md).
 
 ### Hold
 
