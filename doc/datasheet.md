@@ -46,8 +46,8 @@ holding the last read word through other cycles.
 ```
                    edge k                         edge k+1                        edge k+2
 CLK       ____________/---------------\_______________/---------------\_______________/---------------\___
-A EN WE   ==============X========== read of a ==========X========= write of b ==========X===== next ======
-D         ==============X===============================X========== data of b ==========X=================
+A EN WE   == read of a =X========= write of b ==========X============ next =============X=================
+D         ==============X========== data of b ==========X===============================X=================
 RWL[a]    _________________/----------------------------\_________________________________________________
 WWL[b]    _____________________________________________________________/---------------\__________________
 Q         ======= earlier word ========X==== word a ======X================= not a read ==================
@@ -89,7 +89,7 @@ setup or hold time of the inputs has been characterized.
 | CLK frequency | | 1 | | MHz |
 | CLK duty cycle | | 50 | | % |
 
-Every figure is taken at five corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff,
+The benches use five corners: tt (27 C), ss_cold (ss, 0 C), ff_hot (ff,
 70 C), sf_cold (sf, 0 C) and fs_hot (fs, 70 C), at 0.45 V unless a row says otherwise.
 The benches feed every input through kit stdcell buffers or flops with 20 ns edges. The
 macro has no sleep mode and no retention supply.
@@ -170,7 +170,7 @@ No figure here comes from a model.
 | Idle power, clock running | | 1.92 uW (mbias 1.74 uW) | tt | extracted |
 | Array bank alone at the trimmed code, 20 seeds | 0 to 1 LSB | 0.30 to 0.52 LSB | ff_hot, fs_hot | extracted |
 | Cell read current over margin current | at least 3 | 3.34 to 3.84 | every corner, 0.45 and 0.55 V | schematic |
-| CMPB lines against CODE in every read | 0 bits | 0 | every corner | extracted |
+| CMPB lines against CODE in every read | 0 bits | 0 | every corner (calib), ss_cold (access) | extracted |
 
 The margin of a '0' read is the SA's own trip less RBL at the capture edge, and that of
 a '1' read is RBL less the trip. The bench takes both in the same seed after the same
