@@ -35,7 +35,8 @@ module bacsub_model (
     // Steps: each keeps the fastest bitline's move under 0.5 mV
     localparam real DV_STEP = 0.5e-3;
     localparam real DT_MIN = 0.1;
-    localparam real DT_MAX = 10.0;
+    localparam real DT_MAX = 20.0;
+    localparam real DV_PROBE = 1e-3;
 
     // Block figures, read from the parameter file
     real vdd;
@@ -63,7 +64,7 @@ module bacsub_model (
     int      rwl_old, rwl_new;     // rows whose read wordline is high, -1 for none
     logic    bank_on, clamp_on, wwl_open;
     realtime wwl_opened;
-    real     due [BITS];           // time of a pending Q change, 0 for none
+    real     due [BITS];           // time of the last Q change
     logic    due_value [BITS];
     real     energy;
     int      cycles;
@@ -286,8 +287,9 @@ module bacsub_model (
 
     // Integrate every read bitline and the replica's
     initial begin : bitlines
-        real current [BITS];
+        real current [BITS], conductance [BITS];
         real v_last, dt, fastest, t_cross, replica;
+        realtime t_start;
         for (int r = 0; r < ROWS; r++) array[r] = 'x;
         for (int c = 0; c < BITS; c++) begin
             rbl[c] = 0.0;
@@ -311,29 +313,44 @@ module bacsub_model (
             fastest = 0.0;
             for (int c = 0; c < BITS; c++) begin
                 current[c] = bitline_current(c, rbl[c]);
+                conductance[c] = (current[c] - bitline_current(c, rbl[c] + DV_PROBE)) / DV_PROBE;
+                if (conductance[c] < 0.0) conductance[c] = 0.0;
                 if ($abs(current[c]) > fastest) fastest = $abs(current[c]);
             end
+            if (!park && !az) begin
+                replica = bank_current(~cmpb_replica, 1'b0, rblr)
+                        - (ROWS - 1) * at(STACK0, rblr) - at(CLAMP_OFF, rblr) - i_az_offset;
+            end
+
+            // Wait for the step, or less if a line moves
             dt = DV_STEP * c_rbl / (fastest + 1e-15) * 1e9;
             if (dt < DT_MIN) dt = DT_MIN;
             if (dt > DT_MAX) dt = DT_MAX;
+            t_start = $realtime;
+            fork
+                #(dt);
+                @(rwl_old or rwl_new or bank_on or clamp_on or CODE or park or az or cmpb_replica);
+            join_any
+            disable fork;
+            dt = $realtime - t_start;
 
+            // Step each bitline semi-implicitly, so that a cell holding RBL against the bank
+            // settles there without ringing at any step
             for (int c = 0; c < BITS; c++) begin
                 v_last = rbl[c];
-                rbl[c] = v_last + current[c] / c_rbl * dt * 1e-9;
+                rbl[c] = v_last + current[c] * dt * 1e-9 / (c_rbl + conductance[c] * dt * 1e-9);
                 if (rbl[c] < 0.0) rbl[c] = 0.0;
                 if (rbl[c] > vdd) rbl[c] = vdd;
                 energy += vdd * bank_current(bank_on ? CODE : 4'd0, bank_on, v_last) * dt * 1e-9;
 
                 // Sense: Q follows RBL across the trip after a slope-dependent delay
                 if ((v_last < v_trip) != (rbl[c] < v_trip)) begin
-                    t_cross = $realtime + dt * (v_trip - v_last) / (rbl[c] - v_last);
+                    t_cross = t_start + dt * (v_trip - v_last) / (rbl[c] - v_last);
                     due_value[c] = rbl[c] >= v_trip;
                     due[c] = t_cross + sense_delay(due_value[c] ? 0 : 1,
                                                    $abs(current[c]) / c_rbl * 1e-6);
-                end
-                if (due[c] > 0.0 && $realtime + dt >= due[c]) begin
-                    Q[c] <= #(due[c] - $realtime) due_value[c];
-                    due[c] = 0.0;
+                    if (due[c] <= $realtime) Q[c] = due_value[c];
+                    else Q[c] <= #(due[c] - $realtime) due_value[c];
                 end
             end
 
@@ -342,15 +359,8 @@ module bacsub_model (
             // flip by i_az_offset, the net current at which the replica block flips.
             if (park) rblr = 0.0;
             else if (az) rblr = v_trip_replica;
-            else begin
-                replica = bank_current(~cmpb_replica, 1'b0, rblr)
-                        - (ROWS - 1) * at(STACK0, rblr) - at(CLAMP_OFF, rblr) - i_az_offset;
-                rblr += replica / c_rblr * dt * 1e-9;
-            end
-            rep_q <= rblr > v_trip_replica;
-
-            // Next step
-            #(dt);
+            else rblr += replica / c_rblr * dt * 1e-9;
+            rep_q = rblr > v_trip_replica;
         end
     end
 

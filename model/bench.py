@@ -143,7 +143,7 @@ def transistor_case(header, netlist):
         body = body.replace(old, new)
     lines = ["bacsub model: the transistors' read case", f".include {header}",
              f".include {netlist}", body, ".control", "set num_threads=1",
-             "save clk cal_done q0 cap0", "tran 5n 12.3u 0 20n", "let half = 0.5*v(vdd)[0]",
+             "save vdd clk cal_done q0 cap0", "tran 5n 13.05u 0 20n", "let half = 0.5*v(vdd)[0]",
              "meas tran done find v(cal_done) at=10.45u"]
     for edge, bit in CASE_READS:
         t_from = edge + 0.3
@@ -151,7 +151,7 @@ def transistor_case(header, netlist):
         lines += [f"meas tran t_clk when v(clk)=$&half rise=1 from={t_from}u",
                   f"meas tran t_q when v(q0)=$&half {direction}=1 from={t_from}u",
                   f"let access{edge} = 1e9*(t_q - t_clk)",
-                  f"meas tran got{edge} find v(cap0) at={edge + 1.49}u",
+                  f"meas tran got{edge} find v(cap0) at={edge + 1.99}u",
                   f"echo access{edge}_ns = $&access{edge}",
                   f"echo captured{edge}_v = $&got{edge}"]
     lines += ["echo done_v = $&done", ".endc", ".end", ""]
