@@ -116,6 +116,19 @@ plots:
 	python3 doc/plots.py $(SHEET) --out doc
 
 # Stop early without the kit or a tool
+# Run the model bench at every corner, then the model's full-array patterns with each
+# corner's parameters (about 10 minutes on five cores); writes docs/model.md
+MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+model-patterns: tools ctrl layout
+	@mkdir -p build/model
+	@pids=""; for corner in $(MODEL_CORNERS); do \
+		echo "model-patterns: model bench at $$corner"; \
+		signoff sim -j 1 $(CONFIG) model --corner $$corner --out build/model/$$corner \
+			> build/model/$$corner.out 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	[ $$status -eq 0 ] || { echo "model-patterns: a model bench run failed, see build/model/*.out" >&2; exit 1; }
+	python3 model/patterns.py build/model docs/model.md
+
 tools:
 	@test -n "$(PDK_ROOT)" || { echo "bacsub: PDK_ROOT is not set" >&2; exit 1; }
 	@test -d $(KIT)/libs.tech/ngspice || { echo "bacsub: no ihp-sg13g2 kit under $(PDK_ROOT)" >&2; exit 1; }

@@ -30,10 +30,22 @@ module bacsub_model (
     localparam int BANK_OFF = 9;   // bank with every device off, from VDD
     localparam int CLAMP_ON = 10;  // clamp device on, into VSS
     localparam int CLAMP_OFF = 11;
-    localparam int TABLES = 12;
+    localparam int FILE_TABLES = 12;
 
-    // Steps: each keeps the fastest bitline's move under 0.5 mV
-    localparam real DV_STEP = 0.5e-3;
+    // Tables derived from them: the bank and clamp on RBL as the lines stand, the
+    // unselected stacks, and a selected cell over its own stack
+    localparam int LINES = 12;     // bank less clamp
+    localparam int BANK = 13;      // bank alone, for the energy
+    localparam int BASE = 14;      // every stack storing 1
+    localparam int DELTA = 15;     // one stack storing 0 over one storing 1
+    localparam int CELL0 = 16;
+    localparam int CELL1 = 17;
+    localparam int TABLES = 18;
+
+    // Steps: each bitline moves about 1 mV near the trip and 5 mV elsewhere
+    localparam real DV_NEAR = 1e-3;
+    localparam real DV_FAR = 5e-3;
+    localparam real NEAR = 20e-3;
     localparam real DT_MIN = 0.1;
     localparam real DT_MAX = 20.0;
     localparam real DV_PROBE = 1e-3;
@@ -154,12 +166,18 @@ module bacsub_model (
             endcase
         end
         $fclose(handle);
+        for (int n = 0; n < points; n++) begin
+            table_of[BASE][n] = ROWS * table_of[STACK1][n];
+            table_of[DELTA][n] = table_of[STACK0][n] - table_of[STACK1][n];
+            table_of[CELL0][n] = table_of[READ0][n] - table_of[STACK0][n];
+            table_of[CELL1][n] = table_of[READ1][n] - table_of[STACK1][n];
+        end
         if (found != 34 || points < 2 || vdd <= 0 || c_rbl <= 0 || c_rblr <= 0)
             $fatal(1, "model: incomplete parameter file %s", file);
     end
 
     // Interpolate a current table at a bitline voltage
-    function automatic real at(input int index, input real v);
+    function real at(input int index, input real v);
         real position, fraction;
         int n;
         position = v / vdd * (points - 1);
@@ -184,7 +202,7 @@ module bacsub_model (
     endfunction
 
     // Bank current from VDD: I_off plus each code bit's unit; margin while reading
-    function automatic real bank_current(input logic [3:0] code, input logic margin, input real v);
+    function real bank_current(input logic [3:0] code, input logic margin, input real v);
         real current;
         current = at(BANK_OFF, v);
         for (int k = 0; k < 4; k++)
@@ -194,21 +212,25 @@ module bacsub_model (
     endfunction
 
     // Net current into one read bitline
-    function automatic real bitline_current(input int column, input real v);
+    function real bitline_current(input int column, input real v);
         real current;
         int row;
-        current = bank_current(bank_on ? CODE : 4'd0, bank_on, v);
-        current -= zeros[column] * at(STACK0, v) + (ROWS - zeros[column]) * at(STACK1, v);
+        current = at(LINES, v) - at(BASE, v) - zeros[column] * at(DELTA, v);
         for (int w = 0; w < 2; w++) begin
             row = w == 0 ? rwl_old : rwl_new;
-            if (row >= 0 && !(w == 1 && rwl_old == row)) begin
-                if (array[row][column] === 1'b0) current -= at(READ0, v) - at(STACK0, v);
-                else current -= at(READ1, v) - at(STACK1, v);
-            end
+            if (row >= 0 && !(w == 1 && rwl_old == row))
+                current -= array[row][column] === 1'b0 ? at(CELL0, v) : at(CELL1, v);
         end
-        current -= clamp_on ? at(CLAMP_ON, v) : at(CLAMP_OFF, v);
         return current;
     endfunction
+
+    // Rebuild the line tables after the bank or the clamp moves
+    task automatic update_lines();
+        for (int n = 0; n < points; n++) begin
+            table_of[BANK][n] = bank_current(bank_on ? CODE : 4'd0, bank_on, n * vdd / (points - 1));
+            table_of[LINES][n] = table_of[BANK][n] - table_of[clamp_on ? CLAMP_ON : CLAMP_OFF][n];
+        end
+    endtask
 
     // Count the zeros of each column, which set its leakage
     task automatic count_zeros();
@@ -288,8 +310,9 @@ module bacsub_model (
     // Integrate every read bitline and the replica's
     initial begin : bitlines
         real current [BITS], conductance [BITS];
-        real v_last, dt, fastest, t_cross, replica;
+        real v_last, dt, dt_limit, limit, t_cross, replica;
         realtime t_start;
+        logic [5:0] lines_last;
         for (int r = 0; r < ROWS; r++) array[r] = 'x;
         for (int c = 0; c < BITS; c++) begin
             rbl[c] = 0.0;
@@ -308,14 +331,21 @@ module bacsub_model (
         rep_q = 1'b0;
         dt = DT_MIN;
         #(DT_MIN / 2);
+        update_lines();
         forever begin
             // dV/dt = (I_code + I_mrg - I_leak - I_cell - I_clamp) / C_RBL
-            fastest = 0.0;
+            if ({bank_on, clamp_on, CODE} !== lines_last) begin
+                update_lines();
+                lines_last = {bank_on, clamp_on, CODE};
+            end
+            dt_limit = DT_MAX;
             for (int c = 0; c < BITS; c++) begin
                 current[c] = bitline_current(c, rbl[c]);
                 conductance[c] = (current[c] - bitline_current(c, rbl[c] + DV_PROBE)) / DV_PROBE;
                 if (conductance[c] < 0.0) conductance[c] = 0.0;
-                if ($abs(current[c]) > fastest) fastest = $abs(current[c]);
+                limit = ($abs(rbl[c] - v_trip) < NEAR ? DV_NEAR : DV_FAR) * c_rbl
+                      / ($abs(current[c]) + 1e-15) * 1e9;
+                if (limit < dt_limit) dt_limit = limit;
             end
             if (!park && !az) begin
                 replica = bank_current(~cmpb_replica, 1'b0, rblr)
@@ -323,9 +353,7 @@ module bacsub_model (
             end
 
             // Wait for the step, or less if a line moves
-            dt = DV_STEP * c_rbl / (fastest + 1e-15) * 1e9;
-            if (dt < DT_MIN) dt = DT_MIN;
-            if (dt > DT_MAX) dt = DT_MAX;
+            dt = dt_limit < DT_MIN ? DT_MIN : dt_limit;
             t_start = $realtime;
             fork
                 #(dt);
@@ -341,7 +369,7 @@ module bacsub_model (
                 rbl[c] = v_last + current[c] * dt * 1e-9 / (c_rbl + conductance[c] * dt * 1e-9);
                 if (rbl[c] < 0.0) rbl[c] = 0.0;
                 if (rbl[c] > vdd) rbl[c] = vdd;
-                energy += vdd * bank_current(bank_on ? CODE : 4'd0, bank_on, v_last) * dt * 1e-9;
+                energy += vdd * at(BANK, v_last) * dt * 1e-9;
 
                 // Sense: Q follows RBL across the trip after a slope-dependent delay
                 if ((v_last < v_trip) != (rbl[c] < v_trip)) begin

@@ -192,12 +192,12 @@ def main():
     v_trip = figure(text, "v_trip")
     scalars = {"c_rbl": figure(text, "c_rbl"), "c_rblr": figure(text, "c_rblr"),
                "v_trip": v_trip, "v_trip_replica": v_trip}
-    i_hold = figure(text, "i_hold")
     log(f"C_RBL {scalars['c_rbl'] * 1e15:.1f} fF, trip {v_trip * 1e3:.1f} mV")
 
     text = spice(run_dir, "sense.sp", block_deck("sense.sp", header, netlist, vdd, vtrip=v_trip))
     slopes, rise, fall = sense_curves(text)
     scalars["t_write"] = figure(text, "t_write")
+    i_hold = figure(text, "i_hold")
 
     leak = 119 * interpolate(tables["i_stack0"], vdd, v_trip)
     text = spice(run_dir, "replica.sp", block_deck("replica.sp", header, netlist, vdd, leak=leak))

@@ -16,12 +16,6 @@ VREAD1 rbl_read1 sweep 0
 VSTACK0 rbl_stack0 sweep 0
 VSTACK1 rbl_stack1 sweep 0
 
-* two cells holding '0' and '1' on their own supply, for the array's leakage
-VHOLD vdd_hold 0 {vdd}
-XHOLD0 0 0 vdd 0 0 vdd_hold 0 bacsub_cell
-XHOLD1 0 0 vdd 0 0 vdd_hold 0 bacsub_cell
-.nodeset v(xhold0.q)=0 v(xhold0.qb)={vdd} v(xhold1.q)={vdd} v(xhold1.qb)=0
-
 * bank: all off, margin alone, each code unit alone
 XMBIAS mbias vdd vdd 0 bacsub_mbias
 XOFF vdd vdd vdd vdd vdd mbias rbl_off vdd 0 bacsub_cmp
@@ -86,8 +80,6 @@ let i_clamp_on = -i(VCLAMP_ON)
 let i_clamp_off = -i(VCLAMP_OFF)
 wrdata currents.txt i_read0 i_read1 i_stack0 i_stack1 i_margin i_unit0 i_unit1 i_unit2 i_unit3 i_bank_off i_clamp_on i_clamp_off
 meas dc v_trip when v(x_off)=$&half fall=1
-let i_hold = -i(VHOLD)[0]/2
-print i_hold
 
 * RBL and RBLR capacitance at 10 MHz
 alter VBIAS dc = $&v_trip

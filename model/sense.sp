@@ -53,6 +53,12 @@ CWBL wbl 0 {c_bitline}
 CWBLB wblb 0 {c_bitline}
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 
+* two cells holding '0' and '1' on their own supply, for the array's leakage
+VHOLD vdd_hold 0 {vdd}
+XHOLD0 0 0 vdd 0 0 vdd_hold 0 bacsub_cell
+XHOLD1 0 0 vdd 0 0 vdd_hold 0 bacsub_cell
+.ic v(xhold0.q)=0 v(xhold0.qb)={vdd} v(xhold1.q)={vdd} v(xhold1.qb)=0
+
 .control
 set num_threads=1
 let half = @VDD@/2
@@ -76,5 +82,8 @@ meas tran t_wwl when v(wwl)=$&half rise=1
 meas tran t_flip when v(xcell.q)=$&half fall=1
 let t_write = 1e9*(t_flip - t_wwl)
 print t_write
+meas tran i_supply find i(VHOLD) at=47u
+let i_hold = -i_supply/2
+print i_hold
 .endc
 .end

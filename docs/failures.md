@@ -807,3 +807,23 @@
 - The first command bench simulated its FO4 chain on the kit's stdcell netlist, and
   signoff rejected its figures because the command never read $SIGNOFF_NETLIST. The
   chain now takes sg13g2_inv_1 from that netlist, and from the kit only when run by hand.
+
+## Real-number model
+
+- The first model ended the search at code 1 at tt, where the transistors end at code 0.
+  Its replica was auto-zeroed to the trip exactly, so code 0 (2 nA of stack leakage
+  against 10 pA of bank leakage) never flipped it. The replica block flips 3.5 nA below
+  its own leakage at tt, because the auto-zero switches leave charge on RBLR at release.
+  The model bench now simulates the replica block with test currents from -8 to +8 nA
+  about its leakage after one auto-zero, and the model shifts the flip by that current
+  (i_az_offset). The search then ends at code 0, as in the transistors.
+- Icarus would not compare a string read by $fscanf with a string literal in a case
+  statement, and would not scan into an element of a two-dimensional real array. The
+  parameter reader now reads into a packed vector and into scalars first.
+- The explicit bitline step rang around the level where a cell holds RBL against the
+  bank in a '0' read, so the step fell to its floor of 0.1 ns, and a full-array pattern
+  run took over 16 minutes for a quarter of its cycles. The step is now semi-implicit in
+  the bitline's own conductance, waits on the lines rather than stepping past a moving
+  wordline, takes about 1 mV near the trip and 5 mV elsewhere, and reads the bank and
+  stack currents from tables rebuilt only when the lines move. The read case then runs
+  in 0.7 s in place of 2.6 s, and its access times moved by less than 0.1 ns.
