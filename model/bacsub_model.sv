@@ -274,6 +274,17 @@ module bacsub_model (
         end
     end
 
+    // Cut a write at reset: the write register clears and WE_PH falls with it, so the
+    // wordline and the clamp must not wait for the next edge
+    always @(negedge RST_N) begin
+        if (wwl_open) begin
+            wwl_open = 1'b0;
+            array[write_row] = ($realtime - wwl_opened >= t_write) ? write_word : 'x;
+            count_zeros();
+        end
+        clamp_on <= #(t_clamp_off) 1'b0;
+    end
+
     // Add each cycle's periphery energy
     always @(posedge CLK) begin
         if (RST_N) begin
