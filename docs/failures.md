@@ -807,3 +807,18 @@
 - The first command bench simulated its FO4 chain on the kit's stdcell netlist, and
   signoff rejected its figures because the command never read $SIGNOFF_NETLIST. The
   chain now takes sg13g2_inv_1 from that netlist, and from the kit only when run by hand.
+
+## Logic bench on the model
+
+- A reset asserted in the low phase of a write cycle left the model's write wordline
+  open and its read bitline clamp on, because both closed only in the next edge's write
+  block, which the cleared write register skipped. Every later read returned 0 until the
+  next write. In the circuit the write register is reset asynchronously and WE_PH, and
+  with it the wordline and the clamp, falls at once. The model now closes the wordline
+  and releases the clamp when RST_N falls, and the cell keeps the word only if the
+  wordline was open for t_write. The logic bench (model/logic_tb.sv) found it with a
+  reset in a write cycle followed by a search and a read of a row of ones.
+- The first command bench ran only the RTL, and signoff rejected its figures because it
+  never read $SIGNOFF_NETLIST. The script now also turns the synthesized logic's SPICE
+  netlist from signoff into Verilog on the kit's stdcell models, after checking its pins
+  against the RTL's ports, and runs every case on both.
