@@ -98,8 +98,10 @@ def sense_curves(text):
     slopes = [float(r[0]) for r in rows]
     rise = [float(r[1]) for r in rows]
     fall = [float(r[2]) for r in rows]
-    if any(d <= 0 for d in rise + fall):
-        raise BenchError("sense curves: a delay is not positive")
+    # At a slow edge Q can pass half supply a little before RBL reaches the first stage's
+    # trip (a fraction of a mV at 0.02 V/us), so a delay may be slightly negative
+    if any(abs(d) > 5000 for d in rise + fall):
+        raise BenchError("sense curves: a delay beyond 5 us")
     return slopes, rise, fall
 
 

@@ -52,7 +52,10 @@ slice's share). "Schematic" rows have nothing drawn. Unless a row says otherwise
 figure comes from the clean-clone CI run of commit d87adca (`bash .ci/run` with an empty
 HOME, which runs `signoff run` on both configurations); later commits change no circuit
 and no bench. The table that signoff writes (build/signoff/bacsub/spec/table.md) holds
-every value of the last run you make.
+every value of the last run you make. The model, logic and flow rows come from their own
+benches run with `signoff sim` at commit fd2dc79 (model, logic_bench, logic_reset) and at
+f31bb2d (flow); docs/model.md has the model at every corner and its full-array
+patterns, and docs/flow.md the flow's clock mapping.
 
 | Row | Limit | Figure | Where | View | Status |
 |---|---|---|---|---|---|
@@ -68,7 +71,12 @@ every value of the last run you make.
 | calibration_code_ff_hot | at least 1 | 2 | ff_hot | extracted | met |
 | replica_autozero_settling | 250 ns | 202.1 ns (10.4 ns at ff_hot) | ss_cold, worst of all five | extracted | met |
 | active_power | 5 uW | 2.86 uW | tt | extracted | met |
-| model_access_agreement, logic_bench, logic_reset, flow rows | | not built | | | pending |
+| model_access_agreement: model's read access against the transistors' | 20 % | 3.66 % ('1' read 122.7 against 122.8 ns, '0' read 94.0 against 97.5 ns) | tt | model against extracted | met |
+| logic_bench: checks of the search logic around the model | 0 failed | 0 failed, on the RTL and on the synthesized netlist | no corner | Icarus | met |
+| logic_reset: outputs unknown after reset | 0 bits | 0 over 46 samples | no corner | Icarus | met |
+| flow_violations: DRC, antenna and unrouted nets of the routed logic | 0 | 0 | slow and fast Liberty | ORFS | met |
+| flow_slack_slow, flow_slack_fast: worst setup or hold slack, 5 % derate | 0 ns | 0.034 ns (setup) and 0.120 ns (hold) | slow and fast Liberty | ORFS | met |
+| flow_derate | at least 5 % | 5 % | | ORFS | met |
 | slice_margin (signoff/bacsub_slice.toml) | 40 mV | 126.1 mV (155.7 at ss_cold) | ff_hot | extracted | met |
 | slice_rbl_trip_ss_cold (own row of the slice) | 300 ns | 263.0 ns | ss_cold | extracted | met |
 | read_mismatch_ss_cold (own row), 20 seeds | 550 ns | 433.7 to 555.1 ns from RWL to Q | ss_cold | extracted | unmet |
@@ -110,6 +118,7 @@ failed stands in signoff/pending with its reason.
 | `make power-reads` | 20 us of reads at tt with checkerboard stored, outside CI, power by supply branch. |
 | `make crossings` | Each block's shortest bench at ss, 0 C and ff, 70 C, at 0.45 and 0.55 V, outside CI (about 23 minutes on two cores); the results are in docs/crossings.md. |
 | `make sheet-runs`, `make plots` | The benches behind the datasheet's plots, outside CI (about 45 minutes on two cores, into build/sheet), then the plots themselves from those runs (doc/plots.py, needs matplotlib). |
+| `make model-patterns` | The model bench at every corner, then the real-number model's full-array patterns (all-0, all-1, checkerboard and its inverse, March C-) with each corner's parameters, outside CI (about 10 minutes on five cores); writes docs/model.md. |
 | `make tables` | Regenerates the 0.45 V device tables in tables/ and docs/id_vs_l.png (needs matplotlib). |
 
 While designing, `signoff sim signoff/bacsub.toml BENCH --corner ss_cold` runs one bench
@@ -167,7 +176,8 @@ first one that samples CAL high, the values just after each edge are:
 |---|---|
 | blocks/ | the leaf blocks, one SPICE subcircuit a file, with the reason for each size |
 | macro/ | the levels above: the access periphery, columns, the reduced row that the benches simulate, the other rows' decoder load, and the estimated wire loads (wires.sp) |
-| rtl/, flow/ | the calibration search logic and its synthesis script |
+| rtl/, flow/ | the calibration search logic, its synthesis script and its stock OpenROAD flow (flow/orfs.py) |
+| model/ | the real-number SystemVerilog model of the macro, its bench (block decks, parameters, the read case against the transistors), its patterns, and the logic's bench and reset test around it |
 | benches/ | the ngspice decks that signoff runs |
 | measure/ | the measurement and table scripts (with tests in tests/) |
 | tables/ | the generated 0.45 V device tables |
@@ -182,7 +192,9 @@ docs/failures.md.
 
 ## Not built yet
 
-The real-number SystemVerilog model with its agreement row and the second planted
-circuit fault, the logic's self-checking bench, reset test and OpenROAD flow, and the
-datasheet's model section come next. The datasheet (doc/datasheet.md) covers the rest. Every row, cell and fault not built or not met stands in
-signoff/pending, which CI prints.
+Every row, cell and fault not built or not met stands in signoff/pending, which CI
+prints. Every row of the macro is built. The read mismatch row at ss_cold is unmet after
+three recorded attempts, and ngspice stops two of the patterns runs. The route of the
+write bitlines below the array is not drawn, one wiring fault between the logic and the
+bank lines (code bits 2 and 3 swapped) is not reached by any search, and one crossing of
+the margin bench is listed there too.

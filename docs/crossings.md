@@ -95,7 +95,7 @@ build/crossings/summary.md after a run.
 | replica, search logic | calib | ss_cold | 0.45 | cycles 5 and 5, code 3 and 3, az_settle_ns 106.2, code_static 1 | calibration_cycles at most 16; calibration_headroom at most 14; replica_autozero_settling at most 250 ns | yes |
 | replica, search logic | calib | ss_cold | 0.55 | cycles 3 and 3, code 1 and 1, az_settle_ns 45.9, code_static 1 | as above | yes |
 | replica, search logic | calib | ff_hot | 0.45 | cycles 6 and 6, code 4 and 4, az_settle_ns 9.7, code_static 4 | as above; calibration_code_ff_hot at least 1 | yes |
-| replica, search logic | calib | ff_hot | 0.55 | none: ngspice stopped at 3.50 us ("timestep too small" at xbclk.net1) | as above | not measured; met with a 5 ns step cap (below) |
+| replica, search logic | calib | ff_hot | 0.55 | cycles 3, code 1, az_settle_ns 6.15, code_static 1 (the first run stopped at 3.50 us, below) | as above | yes |
 
 Every block works at every crossing that gave figures. Two points need a word.
 
@@ -117,7 +117,11 @@ Every block works at every crossing that gave figures. Two points need a word.
   code_static 2, az_settle_ns 5.94, so every calib row is met there. The same code 2
   came from the margin trim at this point. A copy with 10 kOhm and 10 fF between the
   clock source and its buffer stopped at 5.31 us, and one with 1 fF of shunt
-  capacitance in place of 0.1 fF stopped at the same 3.50 us.
+  capacitance in place of 0.1 fF stopped at the same 3.50 us. With the deck's own 5 ns
+  cap at ff_hot, the bench as committed now finishes there (`signoff sim -j 1
+  signoff/bacsub.toml calib --corner ff_hot --at vdd=0.55`, commit 45ff299, extracted
+  slice): cycles 3, code 1 against code_static 1, az_settle_ns 6.15, no line code
+  error, so every calib row is met at this crossing.
 
 The cell's two benches are short enough to run with their rows' 20 seeds as well (the
 same command without `--samples 0`). The worst hold SNM is 169.2 mV at ss_cold and
