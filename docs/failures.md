@@ -807,3 +807,21 @@
 - The first command bench simulated its FO4 chain on the kit's stdcell netlist, and
   signoff rejected its figures because the command never read $SIGNOFF_NETLIST. The
   chain now takes sg13g2_inv_1 from that netlist, and from the kit only when run by hand.
+
+## Noise estimate
+
+- The first cut of benches/noise.sp took the replica's kT/C on the smaller of two AC
+  capacitances of RBLR, switches open or closed. With the switches closed, the loop's
+  gm (1.45 mS at ff_hot) swamps the admittance, and its phase made RBLR read 0.16 pF at
+  1 MHz and 0.38 pF at 10 MHz, against 0.99 pF of real capacitance, so kT/C read 111 uV.
+  With the switches open and X free, the inverter's Miller charge makes the reading run
+  from 6 pF to 0.6 pF over frequency. The deck now holds X at the trip with a bench
+  source and reads RBLR with the switches open, which is flat from 1 to 100 MHz, and it
+  checks that figure against .noise on the closed loop (69 against 83 uV at ff_hot).
+- The same Miller charge makes the LSB step on RBLR depend on the frequency that the
+  capacitance is read at (3.3 mV at 1 MHz, tt). The deck now takes it from a transient
+  of plus and minus one LSB after a real release: 3.6 mV at tt and 1.9 mV at ss_cold,
+  under the plan's 15 mV a LSB. One LSB is still 25 times the rms noise at ss_cold
+  (docs/noise.md), so the search's decision is not at risk, and no circuit changed.
+- ngspice refused `alter` on the gain of a G source ("no default parameter"). The LSB
+  step is now a fixed 1 nA/V G source driven by a PWL source whose vector is altered.
