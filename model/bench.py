@@ -164,7 +164,7 @@ def model_case(run_dir, parameters):
     binary = run_dir / "read_case.vvp"
     sources = [MODEL / "read_case_tb.sv", MODEL / "bacsub_model.sv", ROOT / "rtl" / "bacsub_ctrl.sv"]
     log("iverilog read_case_tb.sv")
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources],
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(MODEL), "-o", str(binary)] + [str(s) for s in sources],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog: " + result.stderr.strip())

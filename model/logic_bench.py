@@ -183,7 +183,7 @@ def designs(folder):
 def compile_bench(run_dir, bench, design, logic):
     binary = run_dir / f"{bench.stem}_{design}.vvp"
     log(f"iverilog {bench.name} on the {design}")
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench), str(MODEL)]
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(MODEL.parent), "-o", str(binary), str(bench), str(MODEL)]
                             + [str(s) for s in logic], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog: " + result.stderr.strip())

@@ -8,12 +8,7 @@ module logic_tb;
     localparam real LAUNCH = 50.0;
     localparam int  MAX_EDGES = 40;
 
-    logic        clk = 1'b0, rst_n = 1'b1, en = 1'b0, we = 1'b0, cal = 1'b0;
-    logic [6:0]  a = '0;
-    logic [15:0] d = '0;
-    wire  [15:0] q;
-    wire         cal_done;
-    wire  [3:0]  code;
+    `include "model_harness.svh"
 
     int checks = 0;
     int failed = 0;
@@ -21,11 +16,6 @@ module logic_tb;
     int stop_code;
     int force_mode = 0;
     logic force_value;
-
-    bacsub_model dut (
-        .CLK(clk), .RST_N(rst_n), .EN(en), .WE(we), .A(a), .D(d), .CAL(cal),
-        .Q(q), .CAL_DONE(cal_done), .CODE(code)
-    );
 
     // Clock, with REP_Q moved at a rising edge on request
     initial begin

@@ -38,7 +38,7 @@ def pattern_results(text):
 def main(runs, out):
     binary = runs / "patterns.vvp"
     print("patterns: compiling the model bench", flush=True)
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + SOURCES, check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", "model", "-o", str(binary)] + SOURCES, check=True)
     jobs = {}
     for corner in CORNERS:
         parameters = runs / corner / "spec" / "model" / corner / "bacsub_model.params"

@@ -7,12 +7,7 @@ module patterns_tb;
     localparam real PERIOD = 1000.0;
     localparam int ROWS = 128;
 
-    logic        clk = 1'b0, rst_n = 1'b1, en = 1'b0, we = 1'b0, cal = 1'b0;
-    logic [6:0]  a = '0;
-    logic [15:0] d = '0;
-    wire  [15:0] q;
-    wire         cal_done;
-    wire  [3:0]  code;
+    `include "model_harness.svh"
 
     logic [15:0] expected_of [ROWS];
     logic [15:0] expected;
@@ -20,11 +15,6 @@ module patterns_tb;
     realtime     registered_at;
     int          errors, reads, total_errors = 0;
     real         worst_ns;
-
-    bacsub_model dut (
-        .CLK(clk), .RST_N(rst_n), .EN(en), .WE(we), .A(a), .D(d), .CAL(cal),
-        .Q(q), .CAL_DONE(cal_done), .CODE(code)
-    );
 
     // Clock: edge k at (k + 0.5) us
     initial begin

@@ -243,7 +243,38 @@ logic, registers and bank line drivers. docs/layout.md describes both.
 
 ## Real-number model
 
-The figures of this section are added by the model's bench.
+model/bacsub_model.sv is a real-number SystemVerilog model of the whole macro for
+system simulation in Icarus. It holds the 128 words, registers the access at the rising
+edge and runs the search logic of rtl/ on a replica that follows the same currents as
+the transistors. Each read bitline is a real node on C_RBL, charged by the margin and
+code currents less the leakage of its column's 128 stacks and discharged by the
+selected cell for a '0'. Q follows the bitline across the sense amplifier's trip after a
+delay that depends on the bitline's slope. The model reads its figures from a parameter
+file (`+parameters=FILE`), which the model bench writes from block simulations at one
+corner: the bitline currents against voltage, C_RBL, the trip, the sense delay curves,
+the replica's flip current, the cell's write time and the periphery's delays and
+energies.
+
+The model bench also simulates the access bench's read case on the transistors, with
+the drawn slice extracted, and compares CLK to Q. The specification asks for 20 % at
+tt. The figures below come from `make model-patterns` at commit 4df3d2c (docs/model.md),
+model against extracted.
+
+| Corner | '1' read, model | '1' read, transistors | '0' read, model | '0' read, transistors | Error |
+|---|---|---|---|---|---|
+| tt | 122.7 ns | 122.8 ns | 94.0 ns | 97.5 ns | 3.7 % |
+| ss_cold | 534.1 ns | 523.7 ns | 381.0 ns | 443.0 ns | 14.0 % |
+| ff_hot | 47.4 ns | 42.9 ns | 43.1 ns | 39.3 ns | 10.6 % |
+| sf_cold | 241.1 ns | 240.5 ns | 156.4 ns | 163.2 ns | 4.2 % |
+| fs_hot | 71.6 ns | 72.6 ns | 65.3 ns | 66.7 ns | 2.2 % |
+
+With each corner's parameters the model writes and reads every word with all-0, all-1,
+checkerboard and inverse checkerboard data and one March C- pass, and gives no bit
+error at any corner. Its search ends at the transistors' code at tt, ff_hot, sf_cold
+and fs_hot. At ss_cold it ends at code 0 where the transistors' calib bench ends at 1.
+There the model bench finds the replica's flip within its 1 nA test step of the leakage
+(a tenth of an LSB at ss_cold), so the model cannot tell code 0 from code 1. Use the
+transistors' code when you judge margins at ss_cold.
 
 ## Plots
 
