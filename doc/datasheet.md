@@ -257,8 +257,10 @@ energies.
 
 The model bench also simulates the access bench's read case on the transistors, with
 the drawn slice extracted, and compares CLK to Q. The specification asks for 20 % at
-tt. The figures below come from `make model-patterns` at commit 4df3d2c (docs/model.md),
-model against extracted.
+tt. The figures below come from `make model-patterns` (docs/model.md): the model bench
+at commit fd2dc79, at ff_hot at d3f55f7 once its check of the sense delay allowed the
+slightly negative delay of a slow falling edge there, and the patterns at 708ce3e. They
+are model against extracted.
 
 | Corner | '1' read, model | '1' read, transistors | '0' read, model | '0' read, transistors | Error |
 |---|---|---|---|---|---|
