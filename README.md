@@ -111,7 +111,7 @@ failed stands in signoff/pending with its reason.
 | Command | What it does |
 |---|---|
 | `make` | The main job: synthesizes the logic, then simulates the whole reduced macro at tt, 0.45 V, 27 C from reset (calibrate, write rows 0 and 127, read them back) and prints bit errors, code, cycles and access time. It takes about 5 minutes alone and stops with a message if the kit or a tool is missing. |
-| `make test` | The tests: pytest on the measurement scripts and the logic, then `make layout` and `signoff run` on the two configurations that the Makefile's CONFIGS names: signoff/bacsub_slice.toml (the drawn slice alone, DRC, LVS, extraction, slice_margin and the layout fault, under a minute) and signoff/bacsub.toml (every bench at every corner of its rows, the currents table at every corner and both supply ends among them). This is what CI runs (`.ci/run`). The clean-clone CI run of d87adca took 54 minutes on 8 cores (45 for the rows, 9 for the planted fault's macro run after them), and one of 74a892f, with the same circuits, 58 minutes. |
+| `make test` | The tests: pytest on the measurement scripts and the logic, then `make layout` and `signoff run` on the two configurations that the Makefile's CONFIGS names: signoff/bacsub_slice.toml (the drawn slice alone, DRC, LVS, extraction, slice_margin and the layout fault, under a minute) and signoff/bacsub.toml (every bench at every corner of its rows, the currents table at every corner and both supply ends among them). This is what CI runs (`.ci/run`). The clean-clone CI run of 253daad, with the model, logic and flow rows and three planted faults, took 64 minutes on 8 cores (55 for the rows, 8.5 for the faults after them), against the 30 minutes aimed at. |
 | `make layout` | Draws the slice into build/layout/bacsub_slice.gds; `make layout-png` redraws docs/slice_layout.png. |
 | `make currents` | The currents table alone, at every corner and both supply ends. |
 | `make patterns-stops` | The patterns cases that ngspice stops in CI, outside CI, on a copy of the deck with a 50 ns step cap (docs/stops.md). |

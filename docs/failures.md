@@ -398,7 +398,10 @@
   loads, a patterns transient 1 us longer, regs at every corner) took 54 minutes (rows
   2684 s, the planted fault's macro run 537 s), against 56 minutes before, and a second
   clean-clone run of 74a892f, with the same circuits and figures, 58 minutes (rows
-  3007 s, fault 446 s); no fourth attempt at 30 minutes was made.
+  3007 s, fault 446 s); no fourth attempt at 30 minutes was made. With the model, the
+  logic's bench and reset test, the flow and two more planted faults, the clean-clone CI
+  run of 253daad took 64 minutes (rows 3300 s, the three faults 509 s). The model bench
+  adds about 6.5 minutes of one core and its fault the same again, the flow about 70 s.
 
 ## Read path at ss_cold
 
