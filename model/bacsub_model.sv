@@ -30,7 +30,6 @@ module bacsub_model (
     localparam int BANK_OFF = 9;   // bank with every device off, from VDD
     localparam int CLAMP_ON = 10;  // clamp device on, into VSS
     localparam int CLAMP_OFF = 11;
-    localparam int FILE_TABLES = 12;
 
     // Tables derived from them: the bank and clamp on RBL as the lines stand, the
     // unselected stacks, and a selected cell over its own stack
@@ -246,7 +245,7 @@ module bacsub_model (
         count_zeros();
     endtask
 
-    // Register the access at the rising side
+    // Register the access at the rising edge
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             read_q  <= 1'b0;
@@ -286,7 +285,7 @@ module bacsub_model (
         end
     end
 
-    // Close them after the rising side; a cell takes the word if WWL was open long enough
+    // Close them after the rising edge; a cell takes the word if WWL was open long enough
     always @(posedge CLK) begin
         if (write_q) begin
             clamp_on <= #(t_clamp_off) 1'b0;

@@ -48,14 +48,14 @@ The figures are transistor level on the kit's models, with the synthesized searc
 as kit stdcell transistors. "Extracted" marks rows whose bench holds the critical column:
 there the drawn slice is simulated from its Magic extraction (capacitance only) and the
 rest of the column carries the floorplan's wire estimates (macro/wires.sp, less the
-slice's share). "Schematic" rows have nothing drawn. Unless a row says otherwise, each
-figure comes from the clean-clone CI run of commit d87adca (`bash .ci/run` with an empty
-HOME, which runs `signoff run` on both configurations); later commits change no circuit
-and no bench. The table that signoff writes (build/signoff/bacsub/spec/table.md) holds
-every value of the last run you make. The model, logic and flow rows come from their own
-benches run with `signoff sim` at commit fd2dc79 (model, logic_bench, logic_reset) and at
-f31bb2d (flow); docs/model.md has the model at every corner and its full-array
-patterns, and docs/flow.md the flow's clock mapping.
+slice's share). "Schematic" rows have nothing drawn, and the model row compares the
+real-number model with the extracted transistors. Unless a row says otherwise, each
+figure comes from the clean-clone CI run of commit 253daad (`bash .ci/run` with an empty
+HOME, which runs `signoff run` on both configurations). The rows that stood before
+gave there the same figures as in the earlier CI run of d87adca, which the documents in
+docs/ cite. The table that signoff writes (build/signoff/bacsub/spec/table.md) holds
+every value of the last run you make. docs/model.md has the model at every corner and
+its full-array patterns, and docs/flow.md the flow's clock mapping.
 
 | Row | Limit | Figure | Where | View | Status |
 |---|---|---|---|---|---|

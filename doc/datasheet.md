@@ -148,8 +148,8 @@ the die temperature has changed.
 ## Results
 
 Unless a row says otherwise, each figure comes from the clean-clone CI run of commit
-d87adca, which runs `signoff run` on both configurations. Later commits change no
-circuit and no bench figure. "Extracted" means that the critical column's drawn slice
+d87adca, which runs `signoff run` on both configurations. The clean-clone CI run of
+253daad, on the design as it stands now, gave the same figure for every row. "Extracted" means that the critical column's drawn slice
 is simulated from its Magic extraction (capacitance only) with the rest of the column
 on the floorplan's wire estimates. "Schematic" means that nothing of the bench is drawn.
 No figure here comes from a model.
