@@ -4,6 +4,7 @@ bacsub calib: two searches, from reset and after reads and a reset pulse
 .include macro/bacsub_rowload.sp
 .include macro/bacsub_periph.sp
 .include benches/fixture.sp
+.include benches/calib_top.sp
 
 * timing: edge k at (k+0.5) us
 .param tc=1u tr=20n
@@ -30,40 +31,8 @@ XLEN en en_src clk rst_n vdd 0 launch
 XLA a a_src clk rst_n vdd 0 launch
 
 * access periphery, decoder path, critical column, replica and mbias, as in the row
-XPER clk rst_n en we cal rep_q
-+ a a a a a a a
-+ low low low low low low low low low low low low low low low low
-+ par0 par1 par2 par3 paw0 paw1 paw2 paw3 pb0 pb1 pb2 pb3
-+ pc0 pc1 pc2 pc3 pc4 pc5 pc6 pc7
-+ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ cmpb0 cmpb1 cmpb2 cmpb3 cmpbr0 cmpbr1 cmpbr2 cmpbr3 mrg_enb az clamp park
-+ cal_done code0 code1 code2 code3 vdd 0 bacsub_periph
-XROW0 par0 paw0 pb0 pc0 rwl0 wwl0 vdd 0 bacsub_rowdrv
-XROW127 par3 paw3 pb3 pc7 rwl127 wwl127 vdd 0 bacsub_rowdrv
-XLOADR000 par0 pb0 pc0 vdd 0 bacsub_rowload
-XLOADW000 paw0 pb0 pc0 vdd 0 bacsub_rowload
-XLOADR337 par3 pb3 pc7 vdd 0 bacsub_rowload
-XLOADW337 paw3 pb3 pc7 vdd 0 bacsub_rowload
-XCOL0 wwl0 rwl0 wwl127 rwl127 dq0 cmpb0 cmpb1 cmpb2 cmpb3
-+ cmpbr0 cmpbr1 cmpbr2 cmpbr3 mrg_enb mbias clamp park q0 rblr vdd 0 bacsub_column_critical
-XREP rblr az rep_q vdd 0 bacsub_replica
-XMB mbias vdd vdd 0 bacsub_mbias
-
-* the other 15 columns on the shared lines: one read gate (0.6 fF) or two write
-* access gates (0.8 fF each) a column, estimated from their sizes
-CRWL0 rwl0 0 {c_wordline+15*0.6f}
-CRWL127 rwl127 0 {c_wordline+15*0.6f}
-CWWL0 wwl0 0 {c_wordline+30*0.8f}
-CWWL127 wwl127 0 {c_wordline+30*0.8f}
-CPAR0 par0 0 {c_predecode}
-CPAR3 par3 0 {c_predecode}
-CPB0 pb0 0 {c_predecode}
-CPB3 pb3 0 {c_predecode}
-CPC0 pc0 0 {c_predecode}
-CPC7 pc7 0 {c_predecode}
-CMRG mrg_enb 0 {c_wordline}
-CCLAMP clamp 0 {c_wordline}
-CMB mbias 0 {c_wordline}
+XTOP clk rst_n en we cal a low rep_q az park rblr cmpbr0 cmpbr1 cmpbr2 cmpbr3
++ cmpb0 cmpb1 cmpb2 cmpb3 cal_done code0 code1 code2 code3 vdd 0 calib_top
 
 * forcing paths to the replica's AZ, PARK and code lines: open (1e15 Ohm) in the
 * transient, 1 mOhm for the static operating points after it. PARK is forced low there,
@@ -83,8 +52,8 @@ RFC2 force_c2 cmpbr2 1e15
 RFC3 force_c3 cmpbr3 1e15
 
 * every cell of the critical column stores 0
-.ic v(xcol0.xs.xc0_q)=0 v(xcol0.xs.xc0_qb)={vdd} v(xcol0.xs.xc7_q)=0 v(xcol0.xs.xc7_qb)={vdd}
-+ v(xcol0.xcl.q)=0 v(xcol0.xcl.qb)={vdd}
+.ic v(xtop.xcol0.xs.xc0_q)=0 v(xtop.xcol0.xs.xc0_qb)={vdd} v(xtop.xcol0.xs.xc7_q)=0 v(xtop.xcol0.xs.xc7_qb)={vdd}
++ v(xtop.xcol0.xcl.q)=0 v(xtop.xcol0.xcl.qb)={vdd}
 
 .control
 set num_threads=1

@@ -57,8 +57,9 @@ save vdd clk cal_done code0 code1 code2 code3 xrow.wwl0 xrow.wwl127
 + cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 cap8 cap9 cap10 cap11 cap12 cap13 cap14 cap15
 + xrow.xcol0.rbl xrow.rblr xrow.rep_q xrow.az xrow.rwl0 xrow.rwl127
 + xrow.xper.we_ph xrow.xper.aq0 xrow.dq0 xrow.clamp xrow.xcol0.wbl xrow.xcol0.wblb
-* step cap 50 ns: a 1 ns cap gave 1000 points a microsecond and a 20-minute run
-tran 5n 15u 0 50n
+* step cap 20 ns: a 1 ns cap gave 1000 points a microsecond and a 20-minute run, and
+* with the latch-pair registers the 50 ns cap stopped at 4.03 us on "timestep too small"
+tran 5n 15u 0 20n
 let vhalf = 0.5*v(vdd)[0]
 let complete = vecmax(time) gt 14.99u
 

@@ -90,7 +90,7 @@ docs/review.md.
      - REP_Q can sit mid-rail at the sampling edge; gates with different thresholds then
        tear the code.
      - high
-     - REP_Q enters exactly one flop, and every decision comes from that flop.
+     - REP_Q enters exactly one register, and every decision comes from that register.
      - tests/test_ctrl_netlist.py on the synthesized netlist; the logic bench (not built)
    * - S1
      - One cell-like mbias stack sets the margin current of all 16 columns; a stack
@@ -333,3 +333,9 @@ docs/review.md.
      - the logic's Icarus bench holds CAL through and after a search and checks that
        the replica is parked and not auto-zeroed (and a copy of the logic with the old
        term fails it)
+   * - L1
+     - Kit flops' minimum-length masters at ss_cold, 0.45 V with mismatch miss a rising D
+       500 ns early; the search loses state.
+     - high
+     - Each register is two kit latches.
+     - search: 20 seeds at ss_cold, CAL from a kit flop

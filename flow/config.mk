@@ -7,6 +7,9 @@ export VERILOG_FILES = $(BACSUB_ROOT)/rtl/bacsub_ctrl.sv
 export SDC_FILE = $(BACSUB_ROOT)/flow/bacsub_ctrl.sdc
 export BACSUB_SDC = $(SDC_FILE)
 
+# Registers as two kit latches each, as in the benches' netlist
+export DFF_MAP_FILE = $(BACSUB_ROOT)/flow/latch_pair.v
+
 # Floorplan
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.60
@@ -16,6 +19,9 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.02
 
+# Keep the hold buffers of flow/post_cts.tcl through the repair after global routing
+export SKIP_BUFFER_REMOVAL = 1
+
 # Repair after the tree with the SDC read again
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(BACSUB_ROOT)/flow/post_cts.tcl
@@ -23,6 +29,7 @@ export POST_CTS_TCL = $(BACSUB_ROOT)/flow/post_cts.tcl
 # Keep clock fanout within the kit's limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_8
 
 # Tracks on the cells' grid, and a layer adjustment of 0.3 that eases detailed routing
 export MAKE_TRACKS = $(BACSUB_ROOT)/flow/tracks.tcl

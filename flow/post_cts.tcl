@@ -6,7 +6,46 @@ read_sdc $::env(BACSUB_SDC)
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 
-# Repair setup and hold at both corners, then legalise
+# Repair setup and hold at both corners
 repair_timing_helper
+
+# Repair hold on the two sampled inputs alone. REP_Q and CAL reach master latches,
+# which pass later paths on while transparent, so the resizer sees no setup room on
+# them and inserts no hold buffer. Only the nets that drive those latches' D pins may
+# take delay, so CAL's own path to AZ and PARK keeps its speed; every other net is kept
+# as it is, and 0.15 ns are kept for the routed wires.
+set inputs {}
+foreach port {REP_Q CAL} {
+    foreach pin [get_pins -of_objects [get_nets $port] -filter "direction == input"] {
+        foreach output [get_pins -of_objects [get_cells -of_objects $pin] -filter "direction == output"] {
+            set net [get_nets -of_objects $output]
+            foreach load [get_pins -of_objects $net -filter "direction == input"] {
+                if {[get_property [get_cells -of_objects $load] ref_name] eq "sg13g2_dllrq_1"} {
+                    lappend inputs [get_full_name $net]
+                }
+            }
+        }
+    }
+}
+if {[llength $inputs] < 2} { error "post_cts: found [llength $inputs] sampled input nets, expected 2" }
+set others {}
+foreach net [get_nets *] {
+    if {[get_full_name $net] ni $inputs} { lappend others $net }
+}
+set before {}
+foreach cell [get_cells *] { lappend before [get_full_name $cell] }
+set_dont_touch $others
+repair_timing -hold -hold_margin 0.15 -allow_setup_violations
+unset_dont_touch $others
+
+# Keep the delay cells so inserted: the repairs after routing would size them down
+foreach cell [get_cells *] {
+    if {[get_full_name $cell] ni $before} {
+        puts "post_cts: keeping [get_full_name $cell] ([get_property $cell ref_name])"
+        set_dont_touch $cell
+    }
+}
+
+# Legalise
 detailed_placement
 check_placement -verbose

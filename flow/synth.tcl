@@ -22,13 +22,17 @@ close $handle
 read_liberty -lib $liberty
 read_verilog -sv rtl/$top.sv
 synth -top $top -flatten
+
+# Build each register from two kit latches (flow/latch_pair.v)
+dfflegalize -cell {$_DFF_PN0_} x
+techmap -map flow/latch_pair.v
 dfflibmap -liberty $liberty
 abc -liberty $liberty
 opt -purge
 
 # Buffer the clock and the reset. At ss_cold 0.45 V a buf_1 took about 300 ns to swing
 # the 34 clock pins of the first control logic, and its flops missed their edges.
-setattr -set clkbuf_sink 1 =sg13g2_df*/w:CLK =sg13g2_df*/w:RESET_B
+setattr -set clkbuf_sink 1 =sg13g2_dl*/w:GATE =sg13g2_dl*/w:GATE_N =sg13g2_dl*/w:RESET_B
 clkbufmap -buf sg13g2_buf_8 X:A
 opt_clean
 

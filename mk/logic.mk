@@ -10,7 +10,7 @@ LOGIC_NETLISTS := $(LOGIC_OUT)/$(LOGIC_TOP).sp $(LOGIC_OUT)/$(LOGIC_TOP).v
 # Synthesize the control logic to kit stdcells
 ctrl: $(LOGIC_NETLISTS)
 
-$(LOGIC_NETLISTS) &: rtl/$(LOGIC_TOP).sv flow/synth.tcl | logic-tools
+$(LOGIC_NETLISTS) &: rtl/$(LOGIC_TOP).sv flow/synth.tcl flow/latch_pair.v | logic-tools
 	@mkdir -p $(LOGIC_OUT)
 	TMPDIR=/tmp yosys -q -l $(LOGIC_OUT)/synth.log -c flow/synth.tcl
 

@@ -55,18 +55,36 @@ def check_cells(text, kit):
             raise AssertionError(f"{name}: supplies are {nets[-2:]}")
 
 
-def check_single_sample(text, kit, net="REP_Q"):
-    """The net reaches one D pin of one flop and no other pin."""
+def loads_of(text, kit, net):
+    """(instance, cell, pin) for every cell pin on the net."""
     loads = []
     for name, nets, cell in instances(text):
         for pin, connected in zip(kit[cell], nets):
             if connected == net:
                 loads.append((name, cell, pin))
+    return loads
+
+
+def output_of(text, kit, instance):
+    for name, nets, cell in instances(text):
+        if name == instance:
+            return dict(zip(kit[cell], nets))["Q"]
+    raise AssertionError(f"no instance {instance}")
+
+
+def check_single_sample(text, kit, net="REP_Q"):
+    """The net reaches the D pin of one register's master latch (open while GATE_N is low)
+    and no other pin, and that latch's output reaches only its slave latch's D."""
+    loads = loads_of(text, kit, net)
     if len(loads) != 1:
         raise AssertionError(f"{net} reaches {loads}")
     name, cell, pin = loads[0]
-    if pin != "D" or "CLK" not in kit[cell]:
-        raise AssertionError(f"{net} reaches pin {pin} of {cell} ({name}), not a flop's D")
+    if pin != "D" or "GATE_N" not in kit[cell]:
+        raise AssertionError(f"{net} reaches pin {pin} of {cell} ({name}), not a master latch's D")
+    master = output_of(text, kit, name)
+    slaves = [load for load in loads_of(text, kit, master) if load[0] != name]
+    if len(slaves) != 1 or slaves[0][2] != "D" or "GATE" not in kit[slaves[0][1]]:
+        raise AssertionError(f"the master latch {name} drives {slaves}, not one slave latch's D")
     return name
 
 
@@ -104,20 +122,26 @@ def test_only_wire_loads_besides_cells(netlist):
         assert 0 < float(value) < 100e-15
 
 
-def test_replica_output_enters_one_flop(netlist, kit):
-    flop = check_single_sample(netlist, kit)
-    print(f"REP_Q drives the D pin of {flop} only")
+def test_replica_output_enters_one_register(netlist, kit):
+    master = check_single_sample(netlist, kit)
+    print(f"REP_Q drives the D pin of {master} only")
 
 
-def test_flop_count_stays_small(netlist, kit):
-    flops = [cell for _, _, cell in instances(netlist) if "CLK" in kit[cell]]
-    print(f"{len(flops)} flops")
-    assert 8 <= len(flops) <= 12
+def test_register_count_stays_small(netlist, kit):
+    cells = [cell for _, _, cell in instances(netlist)]
+    masters = [cell for cell in cells if "GATE_N" in kit[cell]]
+    slaves = [cell for cell in cells if "GATE" in kit[cell]]
+    flops = [cell for cell in cells if "CLK" in kit[cell]]
+    print(f"{len(masters)} registers of two latches, {len(flops)} flops")
+    assert not flops
+    assert len(slaves) == len(masters)
+    assert 8 <= len(masters) <= 12
 
 
 def test_checks_reject_a_second_load(kit):
-    text = ("X1 rep_sample CLK REP_Q RST_N VDD VSS sg13g2_dfrbpq_1\n"
-            "X2 n1 REP_Q rep_sample VDD VSS sg13g2_nand2_1\n")
+    text = ("X1 master REP_Q CLK RST_N VDD VSS sg13g2_dllrq_1\n"
+            "X2 rep_sample master CLK RST_N VDD VSS sg13g2_dlhrq_1\n"
+            "X3 n1 REP_Q rep_sample VDD VSS sg13g2_nand2_1\n")
     with pytest.raises(AssertionError):
         check_single_sample(text, kit)
 
@@ -129,9 +153,25 @@ def test_checks_reject_a_gate_load(kit):
 
 
 def test_checks_reject_a_reset_pin_load(kit):
-    text = "X1 q CLK n1 REP_Q VDD VSS sg13g2_dfrbpq_1\n"
+    text = "X1 q n1 CLK REP_Q VDD VSS sg13g2_dllrq_1\n"
     with pytest.raises(AssertionError):
         check_single_sample(text, kit)
+
+
+def test_checks_accept_one_register(kit):
+    text = ("X1 master REP_Q CLK RST_N VDD VSS sg13g2_dllrq_1\n"
+            "X2 rep_sample master CLK RST_N VDD VSS sg13g2_dlhrq_1\n")
+    assert check_single_sample(text, kit) == "X1"
+
+
+def test_checks_reject_a_lone_latch_or_a_tapped_master(kit):
+    for text in ("X1 master REP_Q CLK RST_N VDD VSS sg13g2_dllrq_1\n",
+                 "X1 q REP_Q CLK RST_N VDD VSS sg13g2_dlhrq_1\n",
+                 "X1 master REP_Q CLK RST_N VDD VSS sg13g2_dllrq_1\n"
+                 "X2 rep_sample master CLK RST_N VDD VSS sg13g2_dlhrq_1\n"
+                 "X3 n1 master VDD VSS sg13g2_inv_1\n"):
+        with pytest.raises(AssertionError):
+            check_single_sample(text, kit)
 
 
 def test_checks_reject_foreign_or_garbled_cells(kit):

@@ -80,7 +80,8 @@ def test_bench_catches_unreset_register(tmp_path):
 
 
 def test_bench_catches_ungated_access(tmp_path):
-    assert failures_with(tmp_path, "assign ready   = done & ~start;", "assign ready   = done;") > 0
+    assert failures_with(tmp_path, "ready   <= done_next & ~start_next;",
+                         "ready   <= done_next;") > 0
 
 
 def test_bench_catches_replica_held_by_cal(tmp_path):

@@ -28,7 +28,7 @@ SystemVerilog synthesized to sg13g2_stdcell and simulated as the stdcells' trans
   |                    PARK --> RBLR clamp (parks RBLR at VSS while no search runs)
   +--> bacsub_clkdrv --> CLKI/CLKIB, WE_PH, WR_EN, CLAMP (RBL clamp in every bacsub_sa)
        bacsub_dffr (RE, WR), bacsub_dff (A, D) --> bacsub_latch (D, open while CLK is
-       low in a write cycle)       REP_Q --> bacsub_ctrl (one flop)
+       low in a write cycle)       REP_Q --> bacsub_ctrl (one register)
        bacsub_linedrv: CODE, RE --> CMPB[3:0], MRG_ENB (16 banks)
        bacsub_predec --> 128 x bacsub_rowdrv (NAND3 + RWL, WWL drivers)
        bacsub_mbias --> MBIAS (margin current, mirrored in every bank)
@@ -155,7 +155,7 @@ whole, and one offered at the edge that raises CAL_DONE is done whole.
 One search step takes one clock cycle. In the high phase the replica's sense amplifier
 is auto-zeroed, its first inverter shorted so that the replica bitline parks at its
 own trip, with the step's code on the replica's bank. In the low phase the replica
-bitline moves with the sign of code current minus leakage, and one flop samples the
+bitline moves with the sign of code current minus leakage, and one register samples the
 result at the next rising edge. Between searches the replica bitline is parked at VSS
 by a copy of the columns' clamp, so the replica's sense inverter draws no current at
 its trip, and the first step of a search auto-zeroes it from there. The code steps ahead and backs off by one when the

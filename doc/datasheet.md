@@ -74,7 +74,9 @@ and a kit flop's input capacitance on Q. The capturing flop needs about 312 ns o
 for a rising Q at ss_cold, 0.45 V (a separate check of sg13g2_dfrbp_1), so at the
 nominal seed about 169 ns are left over. The worst of 20 seeds at ss_cold is 555.1 ns
 from RWL to Q, 5 ns over the project's own 550 ns row, and puts Q about 590 ns after
-the edge, still ahead of the capture flop's setup. That row stays unmet and listed.
+the edge, still ahead of the setup of a nominal capture flop. A kit flop with its own
+mismatch at ss_cold, 0.45 V can miss a rising Q that arrives this early. That row stays
+unmet and listed.
 
 Each custom input register delays its input past the clock driver's insertion delay,
 so a kit flop's fastest clock-to-output at ff_hot, 0.55 V does not break hold. No other
@@ -100,7 +102,7 @@ A rising CAL while no search runs starts one search. Hold CAL high until CLK fal
 the rising edge that samples it, which two rising edges from one of your flops give.
 The search steps the code on the replica's bank one step a cycle. In the high phase the
 replica's sense amplifier is auto-zeroed with the step's code applied. In the low phase
-the replica bitline moves with the sign of code current minus leakage, and one flop
+the replica bitline moves with the sign of code current minus leakage, and one register
 samples the result at the next rising edge. The code steps ahead and backs off by one
 when the replica flips, so a code K settles after K + 2 cycles. The search stops at 15
 without a flip. For a replica that first flips at code 3, counting edges from the first
@@ -137,7 +139,10 @@ The table is from `signoff sim signoff/bacsub.toml calib` at each corner and at 
 `--at temp=0,27,70`, on commit 78258a9 with the slice extracted. Both searches of each
 run ended at the same code. The five corners give the same codes and settling as the
 CI run of d87adca. The limits are 16 cycles, a code of 14 or less, a code of at least 1
-at ff_hot and 250 ns of auto-zero settling, and every run meets them.
+at ff_hot and 250 ns of auto-zero settling, and every run meets them. The table's
+codes and cycles are for CAL rising while CLK is low. At ss_cold the leakage is a small
+fraction of one LSB, so the search can end at code 0 or 1 depending on where in the
+cycle CAL rises.
 
 ![Code against corner and temperature](code.png)
 
@@ -273,7 +278,8 @@ are model against extracted.
 With each corner's parameters the model writes and reads every word with all-0, all-1,
 checkerboard and inverse checkerboard data and one March C- pass, and gives no bit
 error at any corner. Its search ends at the transistors' code at tt, ff_hot, sf_cold
-and fs_hot. At ss_cold it ends at code 0 where the transistors' calib bench ends at 1.
+and fs_hot. At ss_cold it ends at code 0 where the transistors' calib bench, with CAL rising while
+CLK is low, ends at 1.
 There the model bench finds the replica's flip within its 1 nA test step of the leakage
 (a tenth of an LSB at ss_cold), so the model cannot tell code 0 from code 1. Use the
 transistors' code when you judge margins at ss_cold.

@@ -811,6 +811,49 @@
   signoff rejected its figures because the command never read $SIGNOFF_NETLIST. The
   chain now takes sg13g2_inv_1 from that netlist, and from the kit only when run by hand.
 
+## Search registers with mismatch at ss_cold
+
+- The search lost state with mismatch at ss_cold, 0.45 V. Its registers were kit flops
+  (sg13g2_dfrbpq_1), whose master passes a rising D through a transmission gate and a
+  two-NMOS stack at L = 0.13 um, the kit's weakest devices there. In a separate run of
+  192 such flops with the kit's mismatch at ss_cold, 3 missed a rising D 500 ns before
+  the edge and 53 missed it 300 ns before. Nominal, behind the search's sg13g2_buf_8, the
+  flop took a D 250 ns before CLK and missed it at 200 ns.
+- The search bench (benches/search.sp, row search_mismatch_ss_cold) runs one search from
+  power-up at ss_cold over 20 seeds, with the logic as kit stdcell transistors and CAL
+  from a kit flop at the rising edge. With the kit-flop netlist of the previous design
+  in the same deck, seed 13 never ended: REP_Q was high 150 ns before the first edge, and
+  CAL_DONE was still low 16 cycles later. Seeds 1 to 5, 10 and 18 to 20 ended at the
+  replica's flip.
+- Fix: each register is two kit latches, sg13g2_dllrq_1 open while CLK is low and
+  sg13g2_dlhrq_1 open while it is high (flow/latch_pair.v, mapped by flow/synth.tcl). In
+  the same run of 192 draws no pair missed a D 500 or 300 ns before the edge, and nominal
+  a pair takes a D 50 ns before CLK and misses it at 30 ns. The stop at code 15, start
+  and READY are now registered terms, so that the flow's paths through the open latches
+  stay short.
+- With initial conditions on the column's cells, one seed of each design found no
+  operating point. The bench now starts from a supply ramp without one. In the first
+  such run the latches came up with CAL_DONE high in one seed and ended the run at
+  0.14 us, so the run now passes 1.5 us before it waits for CAL_DONE.
+- Judged by REP_Q at the edge alone, seeds 5 and 18 of the latch pairs and seeds 19 and
+  20 of the kit flops ended one code off. In each, REP_Q crossed mid-rail from 150 ns
+  before the edge to 100 ns after it: near balance it ramps over about 400 ns (seed 5
+  crossed 90 ns before the edge), and the register's clock reaches mid-rail 66 ns after
+  CLK (seed 18 crossed about 20 ns after the edge and was taken). The bench accepts
+  either code for such a step.
+- Flow, first attempt: with latch pairs the stock repair left -0.131 ns of hold at the
+  first latch of rep_sample, behind 0.33 ns of clock tree with REP_Q 0 ns early. The
+  latch lends its open time to later paths, so the resizer found no setup room for a
+  delay on REP_Q or CAL.
+- Second attempt: a further hold repair on the REP_Q and CAL nets alone, with 0.15 ns of
+  margin, put a sg13g2_dlygate4sd3_1 on each (0.41 ns of hold slack after the tree). The
+  setup repair after global routing sized both down to sg13g2_buf_1, since CAL's also
+  sat on its path to AZ, and the final hold slack was -0.048 ns (slow) and -0.027 ns
+  (fast).
+- Third attempt, kept: the delay only on the nets into those latches' D pins, and the
+  cells marked so that later repairs keep them. Final slack: setup 0.0000 and hold
+  0.2849 ns slow, 0.1254 and 0.1186 ns fast (docs/flow.md).
+
 ## Real-number model
 
 - The first model ended the search at code 1 at tt, where the transistors end at code 0.

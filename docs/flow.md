@@ -66,12 +66,25 @@ setup beyond that lag is charged to the logic.
 |---|---|---|
 | CORNERS | slow fast | the stock flow repairs one corner otherwise |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.05, 0.02 ns | repair with some margin at both corners |
-| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | repair after the SDC is read again on the built tree |
+| DFF_MAP_FILE | flow/latch_pair.v | each register as two kit latches, as in the benches' netlist |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | repair after the SDC is read again on the built tree, then hold on REP_Q and CAL |
+| SKIP_BUFFER_REMOVAL | 1 | the repair after global routing keeps the buffers placed before it |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty's fanout limit of 8 binds the clock tree too |
+| CTS_BUF_LIST | sg13g2_buf_8 | the tree from the same buffer as the netlist's clock buffer |
 | MAKE_TRACKS | flow/tracks.tcl | 0.48 um by 0.42 um on Metal1 to Metal5, on the cells' grid |
 | FASTROUTE_TCL | flow/fastroute.tcl | layer adjustment 0.3 |
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | no decap cells in the fill |
 | POST_FINAL_REPORT_TCL | flow/final_checks.tcl | the bench's figures from the final layout |
+
+Each register is a pair of kit latches (sg13g2_dllrq_1 open while CLK is low, then
+sg13g2_dlhrq_1 open while it is high), so the timer sees latches. A first latch that
+takes REP_Q or CAL is transparent in the low phase and lends its time to the paths
+behind it, and the stock repair then finds no setup room for a hold buffer on those
+inputs. With the input budget of 0 early, their hold slack behind the clock tree was
+-0.13 ns. flow/post_cts.tcl therefore repairs hold once more on the two nets that drive
+those latches' D pins alone, every other net held, with 0.15 ns kept for the routed
+wires, and marks the delay cells that it places (two sg13g2_dlygate4sd3_1) so that the
+repair after global routing keeps them. CAL's path to AZ and PARK does not pass them.
 
 flow/final_checks.tcl runs at the end of the flow's final report, on the filled layout
 with the extracted parasitics. It counts the signal nets that join pins but carry no
@@ -85,16 +98,17 @@ final DRC count (5_2_route.json), the antenna nets and the unrouted nets. Each s
 the worse of setup and hold at that corner. The derate is read back from the flow's
 6_final.sdc, and a missing or unreadable report stops the bench with a non-zero exit.
 
-Run: `signoff sim -j 1 signoff/bacsub.toml flow --corner tt` at commit f31bb2d, on two
-threads, 69 s of wall time (the flow alone about 60 s).
+Run: `signoff sim -j 3 signoff/bacsub.toml flow` on this design, on two threads, the
+flow alone 1.3 minutes.
 
 | Figure | Value | Limit |
 |---|---|---|
 | violations (DRC 0, antenna 0, unrouted 0) | 0 | at most 0 |
-| slack_slow_ns (setup 0.0337, hold 0.2927) | 0.0337 | at least 0 |
-| slack_fast_ns (setup 0.4679, hold 0.1204) | 0.1204 | at least 0 |
+| slack_slow_ns (setup 0.0000, hold 0.2849) | 0.0000 | at least 0 |
+| slack_fast_ns (setup 0.1254, hold 0.1186) | 0.1186 | at least 0 |
 | derate_pct | 5 | at least 5 |
 
-The block holds 106 cells (1281 um2) on a die of 9242 um2. The worst setup path at the
-slow corner runs from cal_last through the ready gating to RD_NEXT, behind a clock tree
-of three sg13g2_buf_2 levels (0.36 ns of latency).
+The block holds 125 cells (1696 um2). The slow corner's setup slack is 0 on paths into
+the first latches of the code register: data arrive while those latches are open and
+borrow 0.46 ns of the 0.57 ns that the latch allows. The clock tree is three
+sg13g2_buf_8 levels (0.33 ns of latency at the slow corner).

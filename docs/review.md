@@ -20,7 +20,7 @@ repeats the CI run's figures.
 | R7 repeated search with RBLR still charged | calib: second search after reads and a reset pulse | the same code in both searches at every corner: tt 0, ss_cold 1, ff_hot 2, sf_cold 0, fs_hot 2 (CI run of d87adca) | closed: RBLR is now parked at VSS between searches, and every step presets it by the auto-zero |
 | R8 steps counted in a slow clock | Icarus bench with known flip codes; CAL_DONE checked at every bench's first access | cycles = K + 2 for K = 0, 1, 4, 14 and 16 for 15 (tests/test_ctrl_rtl.py) | yes: logic_bench (model/logic_tb.sv) offers reads and writes before the first CAL_DONE and checks that the array and Q are unchanged |
 | R9 access top without replica | access holds replica, bank, SA and mbias and runs CAL | CAL_DONE high at the first read; figures printed (full run) | closed |
-| R10 REP_Q into several cones | netlist check; logic bench with REP_Q moving at the edge | REP_Q drives one flop's D only (tests/test_ctrl_netlist.py) | partly: the logic bench around the model is not built |
+| R10 REP_Q into several cones | netlist check; logic bench with REP_Q moving at the edge | REP_Q drives the D of one register's first latch only (tests/test_ctrl_netlist.py) | partly: the logic bench around the model is not built |
 | S1 one mbias stack sets every margin current | margin at ss_cold over 20 seeds (own row read_mismatch_ss_cold) | 433.7 to 555.1 ns from RWL to Q on the floorplan's loads, one seed over 550 ns (CI run of d87adca) | open: the row is unmet after three recorded attempts; the captured word holds with about 100 ns to spare (docs/currents.md) |
 | S2 write ability without mismatch | write over 20 seeds at sf_cold and ss_cold (own rows) | 50.4 ns (write_time_1) and 64.2 ns (write_time_0) worst, at ss_cold, against 500 ns (CI run of d87adca) | closed |
 | S3 margin current hides a dead bank | array bank alone at the trimmed code, 20 seeds at ff_hot and fs_hot (own row compensation_bank) | 0.30 to 0.52 LSB on the redrawn banks (CI run of d87adca) | closed |
