@@ -179,7 +179,9 @@ while run < 2
   alterparam idle_edge = $&idle
   alterparam last_edge = $&last
   reset
-  tran 5n $&stop 0 20n
+  * step cap 30 ns: with the latch-pair registers the 20 ns cap stopped run 0 at 8.24 us
+  * on "timestep too small" at ss_cold, and 10, 15 and 50 ns caps stopped as well
+  tran 5n $&stop 0 30n
   let vhalf = 0.5*v(vdd)[0]
   if vecmax(time) lt (stop - 10n)
     let ready = 0
