@@ -84,12 +84,9 @@ patterns-stops: tools ctrl layout
 	@grep -q 't_stop 0 50n' $(STOPS)/patterns.sp || { echo "patterns-stops: the deck's tran line has moved" >&2; exit 1; }
 	sed 's#"benches/patterns.sp"#"$(STOPS)/patterns.sp"#' $(CONFIG) > $(STOPS)/bacsub.toml
 	@status=0; \
-	signoff sim -j 1 $(STOPS)/bacsub.toml patterns --corner ss_cold --at vdd=0.45 \
-		--samples 0 --out $(STOPS)/v045 > $(STOPS)/v045.log 2>&1 & low=$$!; \
-	signoff sim -j 1 $(STOPS)/bacsub.toml patterns --corner ff_hot --at vdd=0.55 \
-		--samples 0 --out $(STOPS)/v055 > $(STOPS)/v055.log 2>&1 & high=$$!; \
-	wait $$low || status=1; wait $$high || status=1; \
-	cat $(STOPS)/v045.log $(STOPS)/v055.log; exit $$status
+	signoff sim -j 1 $(STOPS)/bacsub.toml patterns --corner ff_hot --at vdd=0.45 \
+		--samples 0 --out $(STOPS)/ff045 > $(STOPS)/ff045.log 2>&1 || status=1; \
+	cat $(STOPS)/ff045.log; exit $$status
 
 # Run the benches that the datasheet's plots read, outside CI: two chains of one
 # simulation each, about 45 minutes; a failed run is listed and its chain goes on

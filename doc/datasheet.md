@@ -58,7 +58,7 @@ Q         ======= earlier word ========X==== word a ======X================= not
 | Parameter | Value | Condition | View | Run |
 |---|---|---|---|---|
 | CLK period, duty | 1 us, 50% | every bench | | |
-| Read access t_acc, CLK 50% to Q 50% | 524.7 ns (limit 1000 ns) | ss_cold, 0.45 V, nominal | extracted | CI run of d87adca |
+| Read access t_acc, CLK 50% to Q 50% | 524.8 ns (limit 1000 ns) | ss_cold, 0.45 V, nominal | extracted | CI run of 66fec4c |
 | CLK to RWL | 171.4 ns | ss_cold, 0.45 V | extracted | `signoff sim ... access --corner ss_cold`, commit d87adca |
 | RWL to the sense stage's output | 295.0 ns | ss_cold, 0.45 V | extracted | same run |
 | Sense stage to Q | 52.3 ns | ss_cold, 0.45 V | extracted | same run |
@@ -142,7 +142,9 @@ CI run of d87adca. The limits are 16 cycles, a code of 14 or less, a code of at 
 at ff_hot and 250 ns of auto-zero settling, and every run meets them. The table's
 codes and cycles are for CAL rising while CLK is low. At ss_cold the leakage is a small
 fraction of one LSB, so the search can end at code 0 or 1 depending on where in the
-cycle CAL rises.
+cycle CAL rises. With CAL from a kit flop at the rising edge and the kit's mismatch at
+ss_cold, 20 seeds end at code 0 (14) or 1 (6) after 2 or 3 cycles, each at the
+replica's flip (search bench, CI run of 66fec4c, extracted slice).
 
 ![Code against corner and temperature](code.png)
 
@@ -153,8 +155,7 @@ the die temperature has changed.
 ## Results
 
 Unless a row says otherwise, each figure comes from the clean-clone CI run of commit
-d87adca, which runs `signoff run` on both configurations. The clean-clone CI run of
-253daad, on the design as it stands now, gave the same figure for every row. "Extracted" means that the critical column's drawn slice
+66fec4c, which runs `signoff run` on both configurations. "Extracted" means that the critical column's drawn slice
 is simulated from its Magic extraction (capacitance only) with the rest of the column
 on the floorplan's wire estimates. "Schematic" means that nothing of the bench is drawn.
 No figure here comes from a model.
@@ -162,17 +163,17 @@ No figure here comes from a model.
 | Figure | Limit | Value | Where | View |
 |---|---|---|---|---|
 | Bit errors, whole macro from reset | 0 | 0 (code 0, access 126.1 ns) | tt | extracted |
-| Bit errors, all-0, all-1 and checkerboard on the full row | 0 | 0 in 9 runs; ss_cold at 0.45 V and ff_hot at 0.55 V give no figure because ngspice stops | every corner, 0.45 and 0.55 V | extracted |
+| Bit errors, all-0, all-1 and checkerboard on the full row | 0 | 0 in 7 runs; ff_hot and sf_cold at 0.45 V and fs_hot at 0.55 V give no figure in ngspice (docs/stops.md) | every corner, 0.45 and 0.55 V | extracted |
 | Bit errors at 0.40 V (stretch) | 0 | 0 | tt | extracted |
-| Read access | 1000 ns | 524.7 ns | ss_cold | extracted |
+| Read access | 1000 ns | 524.8 ns | ss_cold | extracted |
 | Sensing margin of a '0' read, worst of 20 seeds | 40 mV | 117.6 mV | ff_hot | extracted |
 | Sensing margin of a '1' read, worst of 20 seeds | 40 mV | 268.0 mV | ff_hot | extracted |
 | Hold static noise margin, worst of 20 seeds | 60 mV | 144.2 mV | fs_hot, worst of all five | schematic |
 | Calibration cycles | 16 | 4 | ff_hot, worst of all five | extracted |
 | Calibration code | at most 14, at least 1 at ff_hot | 2 | ff_hot | extracted |
-| Replica auto-zero settling | 250 ns | 202.1 ns | ss_cold, worst of all five | extracted |
-| Active power, write and read pairs at 1 MHz | 5 uW | 2.86 uW | tt | extracted |
-| Idle power, clock running | | 1.92 uW (mbias 1.74 uW) | tt | extracted |
+| Replica auto-zero settling | 250 ns | 202.2 ns | ss_cold, worst of all five | extracted |
+| Active power, write and read pairs at 1 MHz | 5 uW | 2.90 uW | tt | extracted |
+| Idle power, clock running | | 1.97 uW (mbias 1.74 uW) | tt | extracted |
 | Array bank alone at the trimmed code, 20 seeds | 0 to 1 LSB | 0.30 to 0.52 LSB | ff_hot, fs_hot | extracted |
 | Cell read current over margin current | at least 3 | 3.34 to 3.84 | every corner, 0.45 and 0.55 V | schematic |
 | CMPB lines against CODE in every read | 0 bits | 0 | every corner (calib), ss_cold (access) | extracted |

@@ -853,6 +853,19 @@
 - Third attempt, kept: the delay only on the nets into those latches' D pins, and the
   cells marked so that later repairs keep them. Final slack: setup 0.0000 and hold
   0.2849 ns slow, 0.1254 and 0.1186 ns fast (docs/flow.md).
+- With the latch-pair netlist ngspice stopped two benches on "timestep too small" that
+  finished before (docs/stops.md): macro at tt at 4.03 us with its 50 ns step cap, and
+  access at ss_cold in its first run at 8.24 us with its 20 ns cap. Macro finishes with
+  20 and 10 ns caps (0 bit errors, access 126.1 and 126.2 ns) and keeps 20 ns. Access
+  stopped with 10, 15 and 50 ns caps as well and finishes with 30 ns (524.8 ns, no
+  capture miss), which it keeps.
+- In the clean-clone CI run of 66fec4c the search row met 0 faults over 20 seeds, at codes
+  0 (14 seeds) and 1 (6), in 2 or 3 cycles. The patterns row then gave no figure at
+  ff_hot 0.45 V (stop at 8.01 us), sf_cold 0.45 V (an operating point failed) and
+  fs_hot 0.55 V (the log ends without a figure), where before ss_cold 0.45 V and ff_hot
+  0.55 V stopped (docs/stops.md); the row stays pending with 'tool:'. CI took 89 minutes
+  on 8 cores against 64 before; each of the search's 20 seeds runs 3.5 to 5 minutes on
+  one core.
 
 ## Real-number model
 

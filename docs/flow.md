@@ -98,8 +98,8 @@ final DRC count (5_2_route.json), the antenna nets and the unrouted nets. Each s
 the worse of setup and hold at that corner. The derate is read back from the flow's
 6_final.sdc, and a missing or unreadable report stops the bench with a non-zero exit.
 
-Run: `signoff sim -j 3 signoff/bacsub.toml flow` on this design, on two threads, the
-flow alone 1.3 minutes.
+Run: the flow bench in the clean-clone CI run of commit 66fec4c, on two threads, the
+flow alone 1.4 minutes.
 
 | Figure | Value | Limit |
 |---|---|---|

@@ -52,3 +52,4 @@ repeats the CI run's figures.
 | E4 interleaved bank does not fit a pitch | replica column with its own pitch and a translated copy of the column's folded bank | slice SIGNOFF PASS (1029.6 um2); compensation_bank 0.30 to 0.52 LSB at ff_hot and fs_hot (CI run) | closed |
 | P1 one-cycle CAL leaves PARK released | interface: CAL high until CLK falls after the sampling edge | benches hold CAL so | closed by the interface rule |
 | P2 held CAL kept the replica auto-zeroed | AZ and PARK take CAL and not cal_last | the logic's Icarus bench holds CAL through a search; a copy with the old term fails it (pytest) | closed |
+| L1 kit flops with mismatch miss a rising D at ss_cold | search: 20 seeds at ss_cold, CAL from a kit flop, the logic as kit stdcell transistors (row search_mismatch_ss_cold) | 0 of 20 searches missed the replica's flip; codes 0 and 1 in 2 or 3 cycles (CI run of 66fec4c); on the kit-flop netlist seed 13 never ended | closed |

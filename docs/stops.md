@@ -13,6 +13,10 @@ every time, and a change of circuit can move the stop to another corner.
 These runs stand in signoff/pending under the patterns row with a reason that starts
 with 'tool:'. The other runs of the row are judged in CI as usual.
 
+The same stops hit the macro bench at tt and the access bench at ss_cold when the
+search's registers became latch pairs. Their step caps are now 20 and 30 ns, under
+which both finish (docs/failures.md, "Search registers with mismatch at ss_cold").
+
 ## Stand-in runs
 
 The same cases run outside CI on a copy of the deck whose only change is the step cap
@@ -23,25 +27,23 @@ You run them with
     make patterns-stops
 
 which writes the copy and its configuration to build/stops/ and runs `signoff sim` on
-the cases that stop in CI today. In the clean-clone CI run of commit d87adca those are
-ss_cold at 0.45 V (stopped at 10.05 us) and ff_hot at 0.55 V (stopped at 0.50 us). Before
-the clamp, the park line, the enabled write-data latch and the floorplan's wire loads,
-tt and fs_hot at 0.45 V stopped as well, and ss_cold at 0.45 V did not; in that CI run
-both give 0 bit errors. The stand-ins below ran on the circuits of d87adca (commits
-1b7de23 and 298dab0, whose circuits are the same), extracted slice, 12 to 14 minutes a
-run with up to seven runs on the 8 cores.
+the case that stops in CI today. In the clean-clone CI run of commit 66fec4c that is
+ff_hot at 0.45 V, whose second transient stopped at 8.01 us. Before the search's
+registers became pairs of kit latches, ss_cold at 0.45 V and ff_hot at 0.55 V stopped
+instead (clean-clone CI run of d87adca); in the CI run of 66fec4c both give 0 bit
+errors. Two more runs of that CI run gave no figure without a stop: at sf_cold, 0.45 V
+an operating point of one transient failed with an ngspice error although the run
+printed 0 bit errors, and the log of fs_hot, 0.55 V ends after an operating point with
+neither a figure nor an error message. Neither has a stand-in yet. The stand-in below
+ran on the tree of ef64308, whose circuit 66fec4c keeps,
+with the slice extracted, in about 25 minutes beside other runs.
 
-| Case | Stops in CI's deck (d87adca) | Stand-in (50 ns cap) | rbl_at_rwl_mv | wwl_lead_ns |
+| Case | Stops in CI's deck (66fec4c) | Stand-in (50 ns cap) | rbl_at_rwl_mv | wwl_lead_ns |
 |---|---|---|---|---|
-| ss_cold, 0.45 V | yes, at 10.05 us | 0 bit errors | 27.5 | 22.33 |
-| ff_hot, 0.55 V | yes, at 0.50 us | 7 bit errors | 19.8 | 1.49 |
-| tt, 0.45 V | no (0 bit errors) | 0 bit errors | 26.9 | 5.63 |
-| fs_hot, 0.45 V | no (0 bit errors) | 0 bit errors | 28.9 | 4.97 |
+| ff_hot, 0.45 V | yes, at 8.01 us | 0 bit errors | 13.4 | 2.50 |
 
-The ff_hot, 0.55 V stand-in misses the even bits of row 0's last read (the '1's of 5555,
-bits 2 to 14). The same bits failed at ff_hot, 0.45 V with a 50 ns cap before, where
-one implicit step carried a kit capture flop's master latch to its other state while Q
-fell in the CLK-high phase, and a 10 ns cap gave 0 errors (docs/failures.md, "Cause of
-the ff_hot errors in the captured words"). That cause has not been confirmed on this
-run's waveforms, so this stand-in counts as a failure: the smallest own check does not
-show the case met, and ff_hot at 0.55 V has no passing patterns figure.
+On the circuit of d87adca the ff_hot, 0.55 V stand-in missed the even bits of row 0's
+last read, so a 50 ns cap can lose a captured bit at ff_hot (docs/failures.md, "Cause of
+the ff_hot errors in the captured words"). This stand-in's 0 bit errors show the case
+with its words read right under that cap; the row stays pending, since the CI deck
+itself gives no figure.
