@@ -40,20 +40,32 @@ save clk cal cal_done rep_q code0 code1 code2 code3 cmpbr0 cmpbr1 cmpbr2 cmpbr3
 
 * run through the power-up and reset to 1.5 us, where CAL_DONE is low and CAL not yet
 * sampled; then until CAL_DONE rises, and 0.6 us more for CODE; without it, 16 cycles
-* past the expected CAL edge (2.5 us) and a margin
+* past the expected CAL edge (2.5 us) and a margin. t_goal is where the run should end,
+* so a transient that ngspice stops before it gives no figure.
+let t_goal = 1.5u
 stop when time > 1.5u
 tran 5n 19u 0 5n uic
 let t_pause = time[length(time) - 1]
 if t_pause gt 1.49u
+  let t_goal = 19u
   delete all
   stop when v(cal_done) > $&vhalf
   resume
   let t_pause = time[length(time) - 1]
-  if (t_pause gt 1.6u) and (t_pause lt 18.99u)
+  let done_now = v(cal_done)[length(time) - 1]
+  if (done_now gt vhalf) and (t_pause lt 18.99u)
     let t_end = t_pause + 0.6u
+    if t_pause gt 1.6u
+      let t_goal = t_end
+    end
     delete all
     stop when time > $&t_end
     resume
+    if t_pause le 1.6u
+      * CAL_DONE high before CAL was sampled: run on to 19 us and judge the search
+      delete all
+      resume
+    end
   end
 end
 let t_end = time[length(time) - 1]
@@ -62,9 +74,9 @@ echo "transient ended at $&t_end s"
 * CAL edge: the first rising CLK after CAL reaches the macro
 let faults = 0
 let ready = 1
-if t_end lt 1u
+if t_end lt (t_goal - 10n)
   let ready = 0
-  echo "the transient did not start"
+  echo "the transient stopped before $&t_goal s"
 end
 if ready eq 1
   if vecmax(v(cal)) lt vhalf
