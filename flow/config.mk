@@ -10,6 +10,11 @@ export BACSUB_SDC = $(SDC_FILE)
 # Registers as two kit latches each, as in the benches' netlist
 export DFF_MAP_FILE = $(BACSUB_ROOT)/flow/latch_pair.v
 
+# Off the cells that flow/synth.tcl keeps out of the benches' netlist; the platform
+# adds its own list to this one
+export DONT_USE_CELLS = sg13g2_nor3* sg13g2_nor4* sg13g2_or3* sg13g2_or4* \
+	sg13g2_nand4* sg13g2_and4* sg13g2_a221oi* sg13g2_mux*
+
 # Floorplan
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.60

@@ -16,13 +16,19 @@ repair_timing_helper
 # as it is, and 0.15 ns are kept for the routed wires.
 set inputs {}
 foreach port {REP_Q CAL} {
-    foreach pin [get_pins -of_objects [get_nets $port] -filter "direction == input"] {
-        foreach output [get_pins -of_objects [get_cells -of_objects $pin] -filter "direction == output"] {
-            set net [get_nets -of_objects $output]
-            foreach load [get_pins -of_objects $net -filter "direction == input"] {
-                if {[get_property [get_cells -of_objects $load] ref_name] eq "sg13g2_dllrq_1"} {
-                    lappend inputs [get_full_name $net]
-                }
+    # Walk from the port through the buffers that the flow inserted, to the net that
+    # drives the master latch's D pin
+    set nets [list [get_nets $port]]
+    while {[llength $nets] > 0} {
+        set net [lindex $nets 0]
+        set nets [lrange $nets 1 end]
+        foreach load [get_pins -of_objects $net -filter "direction == input"] {
+            set cell [get_cells -of_objects $load]
+            set type [get_property $cell ref_name]
+            if {$type eq "sg13g2_dllrq_1" && [get_property $load name] eq "D"} {
+                if {[get_full_name $net] ne $port} { lappend inputs [get_full_name $net] }
+            } elseif {[string match sg13g2_buf_* $type]} {
+                lappend nets [get_nets -of_objects [get_pins -of_objects $cell -filter "direction == output"]]
             }
         }
     }

@@ -27,7 +27,14 @@ synth -top $top -flatten
 dfflegalize -cell {$_DFF_PN0_} x
 techmap -map flow/latch_pair.v
 dfflibmap -liberty $liberty
-abc -liberty $liberty
+# Map for delay, without the cells that put three or more PMOS in series (NOR3, NOR4,
+# OR3, OR4, A221OI) or four NMOS (NAND4, AND4), and without the MUX cells: at ss, 0 C,
+# 0.45 V these are the slowest gates, and long stacks are the most hurt by mismatch.
+# flow/config.mk keeps the stock flow off the same cells.
+abc -liberty $liberty -D 1 {*}[concat {*}[lmap cell {
+    sg13g2_nor3* sg13g2_nor4* sg13g2_or3* sg13g2_or4* sg13g2_nand4* sg13g2_and4*
+    sg13g2_a221oi* sg13g2_mux*
+} {list -dont_use $cell}]]
 opt -purge
 
 # Buffer the clock and the reset. At ss_cold 0.45 V a buf_1 took about 300 ns to swing
@@ -106,6 +113,35 @@ proc cell_directions {library cell} {
 set handle [open $out/$top.raw.sp r]
 set raw [read $handle]
 close $handle
+proc net_name {field} {
+    regsub -all {\.([0-9]+)$} $field {_\1} field
+    if {[string is digit -strict $field]} { set field net$field }
+    return $field
+}
+
+# Name each register's latches and the master's output after the register (Xrunning_m,
+# Xrunning_s and running_m for running), and each clock-tree buffer's output after its
+# input (CLK_buf), so that benches can probe them
+set renames [dict create]
+set cell_names [dict create]
+foreach line [split $raw "\n"] {
+    set fields [lmap field [regexp -all -inline {\S+} $line] {net_name $field}]
+    set cell [lindex $fields end]
+    if {$cell eq "sg13g2_dlhrq_1"} {
+        set register [lindex $fields 1]
+        dict set renames [lindex $fields 2] "${register}_m"
+        dict set cell_names [lindex $fields 0] "X${register}_s"
+    } elseif {$cell eq "sg13g2_buf_8"} {
+        dict set renames [lindex $fields 1] "[lindex $fields 2]_buf"
+    }
+}
+foreach line [split $raw "\n"] {
+    set fields [lmap field [regexp -all -inline {\S+} $line] {net_name $field}]
+    if {[lindex $fields end] eq "sg13g2_dllrq_1" && [dict exists $renames [lindex $fields 1]]} {
+        dict set cell_names [lindex $fields 0] "X[dict get $renames [lindex $fields 1]]"
+    }
+}
+
 set lines {}
 lappend lines "* $top, synthesized to sg13g2_stdcell"
 set instances 0
@@ -115,8 +151,8 @@ foreach line [split $raw "\n"] {
     set fields [regexp -all -inline {\S+} $line]
     if {[llength $fields] == 0 || [string index $line 0] eq "*"} { continue }
     set fields [lmap field $fields {
-        regsub -all {\.([0-9]+)$} $field {_\1} field
-        if {[string is digit -strict $field]} { set field net$field }
+        set field [net_name $field]
+        if {[dict exists $renames $field]} { set field [dict get $renames $field] }
         set field
     }]
     set head [string tolower [lindex $fields 0]]
@@ -137,7 +173,9 @@ foreach line [split $raw "\n"] {
             if {![string match _NC* $supply]} { error "$cell: supply pin tied to $supply" }
         }
         set nets [lreplace $nets end-1 end VDD VSS]
-        lappend lines "[lindex $fields 0] [join $nets { }] $cell"
+        set name [lindex $fields 0]
+        if {[dict exists $cell_names $name]} { set name [dict get $cell_names $name] }
+        lappend lines "$name [join $nets { }] $cell"
         incr instances
         if {![dict exists $directions $cell]} { dict set directions $cell [cell_directions $library $cell] }
         foreach pin [lrange $pins 0 end-2] net [lrange $nets 0 end-2] {

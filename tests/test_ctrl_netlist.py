@@ -135,7 +135,23 @@ def test_register_count_stays_small(netlist, kit):
     print(f"{len(masters)} registers of two latches, {len(flops)} flops")
     assert not flops
     assert len(slaves) == len(masters)
-    assert 8 <= len(masters) <= 12
+    # 11 registers of state, the four of prev, where a flip backs the code off to, and
+    # armed, start or running ahead of the first step
+    assert 8 <= len(masters) <= 17
+
+
+# Cells with three or more PMOS in series, four NMOS, or a MUX: flow/synth.tcl keeps them out
+SLOW_CELLS = re.compile(r"sg13g2_(nor3|nor4|or3|or4|nand4|and4|a221oi|mux)")
+
+
+def test_no_slow_cells(netlist):
+    slow = [(name, cell) for name, _, cell in instances(netlist) if SLOW_CELLS.match(cell)]
+    assert not slow, slow
+
+
+def test_slow_cell_check_catches_one():
+    text = "X1 n1 a b c VDD VSS sg13g2_nor3_1\n"
+    assert [cell for _, _, cell in instances(text) if SLOW_CELLS.match(cell)] == ["sg13g2_nor3_1"]
 
 
 def test_checks_reject_a_second_load(kit):
