@@ -179,9 +179,10 @@ while run < 2
   alterparam idle_edge = $&idle
   alterparam last_edge = $&last
   reset
-  * step cap 30 ns: with the latch-pair registers the 20 ns cap stopped run 0 at 8.24 us
-  * on "timestep too small" at ss_cold, and 10, 15 and 50 ns caps stopped as well
-  tran 5n $&stop 0 30n
+  * step cap 25 ns: ngspice's "timestep too small" stops move with the circuit. With the
+  * latch-pair registers 10, 15, 20 and 50 ns stopped run 0 at ss_cold and 30 ns finished;
+  * with the remapped search logic 30 ns stopped at 8.96 us, and 25, 35 and 40 ns finish
+  tran 5n $&stop 0 25n
   let vhalf = 0.5*v(vdd)[0]
   if vecmax(time) lt (stop - 10n)
     let ready = 0

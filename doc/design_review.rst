@@ -338,4 +338,11 @@ docs/review.md.
        500 ns early; the search loses state.
      - high
      - Each register is two kit latches.
-     - search: 20 seeds at ss_cold, CAL from a kit flop
+     - search: 20 seeds at ss_cold, CAL from a kit flop; on the mended logic (CI run of
+       7602d8e) each ended at the replica's flip, codes 0 to 2 in 2 to 4 cycles
+   * - L2
+     - Latch-pair paths ran past the cycle at ss_cold with mismatch; searches ended off
+       the flip.
+     - high
+     - Back-off from prev; choices held through a stop; armed; no long stacks.
+     - search_paths: 20 seeds, slack at least 65 ns

@@ -50,34 +50,34 @@ there the drawn slice is simulated from its Magic extraction (capacitance only) 
 rest of the column carries the floorplan's wire estimates (macro/wires.sp, less the
 slice's share). "Schematic" rows have nothing drawn, and the model row compares the
 real-number model with the extracted transistors. Unless a row says otherwise, each
-figure comes from the clean-clone CI run of commit 66fec4c (`bash .ci/run` with an empty
+figure comes from the clean-clone CI run of commit 7602d8e (`bash .ci/run` with an empty
 HOME, which runs `signoff run` on both configurations). The documents in docs/ cite the
 earlier CI run of d87adca; since then the search's registers became pairs of kit
-latches, which moved a few figures slightly (read access 524.7 to 524.8 ns, auto-zero
-settling 202.1 to 202.2 ns, active power 2.86 to 2.90 uW, model agreement 3.66 to
-3.81 %). The table that signoff writes (build/signoff/bacsub/spec/table.md) holds
+latches and its logic was remapped, which moved a few figures slightly (auto-zero
+settling 202.1 to 203.2 ns, active power 2.86 to 2.93 uW, model agreement 3.66 to
+3.75 %). The table that signoff writes (build/signoff/bacsub/spec/table.md) holds
 every value of the last run you make. docs/model.md has the model at every corner and
 its full-array patterns, and docs/flow.md the flow's clock mapping.
 
 | Row | Limit | Figure | Where | View | Status |
 |---|---|---|---|---|---|
 | function_tt: macro bit errors | 0 | 0 (code 0, 2 cycles, access 126.1 ns) | tt | extracted | met |
-| patterns: bit errors on the captured words, 0.45 and 0.55 V | 0 | 0 in 7 runs (every corner at both supply ends, except below); ff_hot 0.45 V, sf_cold 0.45 V and fs_hot 0.55 V give no figure (ngspice, signoff/pending and docs/stops.md) | every corner | extracted | unmet (tool) |
+| patterns: bit errors on the captured words, 0.45 and 0.55 V | 0 | 0 in 6 runs (every corner at both supply ends, except below); ff_hot 0.45 V, sf_cold 0.45 and 0.55 V and fs_hot 0.55 V give no figure (ngspice, signoff/pending and docs/stops.md) | every corner | extracted | unmet (tool) |
 | patterns_0v40 (stretch) | 0 | 0 | tt, 0.40 V | extracted | met |
-| read_access, full row's line loads, bit captured | 1000 ns | 524.8 ns | ss_cold | extracted | met |
+| read_access, full row's line loads, bit captured | 1000 ns | 524.9 ns (`signoff sim ... access --corner ss_cold` after 7602d8e with a 25 ns step cap; in the CI run of 7602d8e ngspice stopped the bench at 8.96 us) | ss_cold | extracted | met |
 | sense_margin_0, worst of 20 seeds | 40 mV | 117.6 mV | ff_hot | extracted | met |
 | sense_margin_1, worst of 20 seeds | 40 mV | 268.0 mV | ff_hot | extracted | met |
 | hold_snm, worst of 20 seeds | 60 mV | 144.2 mV | fs_hot, worst of all five | schematic | met |
 | calibration_cycles | 16 | 4 | ff_hot, worst of all five | extracted | met |
 | calibration_headroom | 14 | 2 | ff_hot, worst of all five | extracted | met |
 | calibration_code_ff_hot | at least 1 | 2 | ff_hot | extracted | met |
-| replica_autozero_settling | 250 ns | 202.2 ns (10.35 ns at ff_hot) | ss_cold, worst of all five | extracted | met |
-| active_power | 5 uW | 2.90 uW | tt | extracted | met |
-| model_access_agreement: model's read access against the transistors' | 20 % | 3.81 % ('1' read 122.6 against 122.8 ns, '0' read 93.9 against 97.6 ns) | tt | model against extracted | met |
+| replica_autozero_settling | 250 ns | 203.2 ns (10.36 ns at ff_hot) | ss_cold, worst of all five | extracted | met |
+| active_power | 5 uW | 2.93 uW | tt | extracted | met |
+| model_access_agreement: model's read access against the transistors' | 20 % | 3.75 % ('1' read 122.6 against 122.7 ns, '0' read 93.9 against 97.5 ns) | tt | model against extracted | met |
 | logic_bench: checks of the search logic around the model | 0 failed | 0 failed, on the RTL and on the synthesized netlist | no corner | Icarus | met |
 | logic_reset: outputs unknown after reset | 0 bits | 0 over 46 samples | no corner | Icarus | met |
 | flow_violations: DRC, antenna and unrouted nets of the routed logic | 0 | 0 | slow and fast Liberty | ORFS | met |
-| flow_slack_slow, flow_slack_fast: worst setup or hold slack, 5 % derate | 0 ns | 0.0000 ns (setup, the code register's first latches borrowing 0.46 of 0.57 ns) and 0.119 ns (hold) | slow and fast Liberty | ORFS | met |
+| flow_slack_slow, flow_slack_fast: worst setup or hold slack, 5 % derate | 0 ns | 0.0000 ns (setup, rep_sample's first latch behind two hold delay cells, borrowing 0.54 of 0.57 ns) and 0.0368 ns (setup) | slow and fast Liberty | ORFS | met |
 | flow_derate | at least 5 % | 5 % | | ORFS | met |
 | slice_margin (signoff/bacsub_slice.toml) | 40 mV | 126.1 mV (155.7 at ss_cold) | ff_hot | extracted | met |
 | slice_rbl_trip_ss_cold (own row of the slice) | 300 ns | 263.0 ns | ss_cold | extracted | met |
@@ -90,8 +90,10 @@ its full-array patterns, and docs/flow.md the flow's clock mapping.
 | write_phase_lead (own row) | at least 20% | 33.9% | ss_cold, worst of every corner at 0.45 and 0.55 V | schematic | met |
 | data_latch_lead (own row) | at least 20% | 22.8% | ss_cold, worst of every corner at 0.45 and 0.55 V | schematic | met |
 | cal_edge_access (own row): accesses around three searches | 0 faults | 0 at ss_cold (15 accesses done, 9 dropped) and at ff_hot (12 and 12), no partial pulse | ss_cold, ff_hot | extracted | met |
-| line_code_calib, line_code_access (own rows): CMPB against CODE in every read | 0 bits | 0 | every corner (calib), ss_cold (access) | extracted | met |
-| search_mismatch_ss_cold (own row): searches that do not end at the replica's flip, CAL from a kit flop, 20 seeds | 0 | 0 (codes 0 and 1 in 2 or 3 cycles) | ss_cold | extracted | met |
+| line_code_calib, line_code_access (own rows): CMPB against CODE in every read | 0 bits | 0 (access: the same run as read_access) | every corner (calib), ss_cold (access) | extracted | met |
+| search_mismatch_ss_cold (own row): searches that do not end at the replica's flip, CAL from a kit flop, 20 seeds | 0 | 0 (codes 0, 1 and 2 in 2 to 4 cycles) | ss_cold | extracted | met |
+| search_path_slack_ss_cold (own row): the logic alone, least time from a register's first latch settling to its close, 20 seeds | at least 65 ns | 3.11 ns at seed 19 (CODE[2], step from 7 to 8); the other 19 seeds 149.2 to 275.5 ns | ss_cold | schematic | unmet |
+| search_path_errors_ss_cold (own row): the logic alone, searches to codes 0, 7 and 15 not ended, ended elsewhere or not held, 20 seeds | 0 | 0 | ss_cold | schematic | met |
 
 The slice alone (signoff/bacsub_slice.toml) ends SIGNOFF PASS: DRC clean, LVS matched,
 1029.6 um2, and the planted missing contact caught by LVS. In the macro's benches the
@@ -99,7 +101,7 @@ write data reach the bitlines only in write cycles and RBL is clamped in the wri
 with D changing at every launch edge, the access bench at ss_cold sees no RBL kick that
 it resolves and starts the read of a '1' right after its write with RBL at 27.7 mV, and
 the macro at tt holds the write bitlines within 0.10 mV of the written word while WWL
-closes. Idle power at tt is 1.97 uW, of which mbias takes 1.74 uW and the parked replica
+closes. Idle power at tt is 2.00 uW, of which mbias takes 1.74 uW and the parked replica
 13 nW (power, idle cycles after the pairs). The bitline currents at every
 corner and both supply ends, the read budget at ss_cold and the power by part are in
 docs/currents.md. The open rows and their reasons are in signoff/pending.
@@ -114,7 +116,7 @@ failed stands in signoff/pending with its reason.
 | Command | What it does |
 |---|---|
 | `make` | The main job: synthesizes the logic, then simulates the whole reduced macro at tt, 0.45 V, 27 C from reset (calibrate, write rows 0 and 127, read them back) and prints bit errors, code, cycles and access time. It takes about 5 minutes alone and stops with a message if the kit or a tool is missing. |
-| `make test` | The tests: pytest on the measurement scripts and the logic, then `make layout` and `signoff run` on the two configurations that the Makefile's CONFIGS names: signoff/bacsub_slice.toml (the drawn slice alone, DRC, LVS, extraction, slice_margin and the layout fault, under a minute) and signoff/bacsub.toml (every bench at every corner of its rows, the currents table at every corner and both supply ends among them). This is what CI runs (`.ci/run`). The clean-clone CI run of 66fec4c, with the model, logic, flow and search rows and three planted faults, took 89 minutes on 8 cores (76 for the rows, 12 for the faults after them), against the 30 minutes aimed at. |
+| `make test` | The tests: pytest on the measurement scripts and the logic, then `make layout` and `signoff run` on the two configurations that the Makefile's CONFIGS names: signoff/bacsub_slice.toml (the drawn slice alone, DRC, LVS, extraction, slice_margin and the layout fault, under a minute) and signoff/bacsub.toml (every bench at every corner of its rows, the currents table at every corner and both supply ends among them). This is what CI runs (`.ci/run`). The clean-clone CI run of 7602d8e, with the model, logic, flow, search and search_paths rows and three planted faults, took 107 minutes on 8 cores (90 for the rows, 16 for the faults after them), against the 30 minutes aimed at. |
 | `make layout` | Draws the slice into build/layout/bacsub_slice.gds; `make layout-png` redraws docs/slice_layout.png. |
 | `make currents` | The currents table alone, at every corner and both supply ends. |
 | `make patterns-stops` | The patterns cases that ngspice stops in CI, outside CI, on a copy of the deck with a 50 ns step cap (docs/stops.md). |
@@ -197,7 +199,8 @@ docs/failures.md.
 
 Every row, cell and fault not built or not met stands in signoff/pending, which CI
 prints. Every row of the macro is built. The read mismatch row at ss_cold is unmet after
-three recorded attempts, and ngspice stops two of the patterns runs. The route of the
+three recorded attempts, the search logic's path slack at ss_cold is under its 65 ns in
+one seed of 20, and ngspice gives no figure in four of the patterns runs. The route of the
 write bitlines below the array is not drawn, one wiring fault between the logic and the
 bank lines (code bits 2 and 3 swapped) is not reached by any search, and one crossing of
 the margin bench is listed there too.

@@ -58,7 +58,7 @@ Q         ======= earlier word ========X==== word a ======X================= not
 | Parameter | Value | Condition | View | Run |
 |---|---|---|---|---|
 | CLK period, duty | 1 us, 50% | every bench | | |
-| Read access t_acc, CLK 50% to Q 50% | 524.8 ns (limit 1000 ns) | ss_cold, 0.45 V, nominal | extracted | CI run of 66fec4c |
+| Read access t_acc, CLK 50% to Q 50% | 524.9 ns (limit 1000 ns) | ss_cold, 0.45 V, nominal | extracted | `signoff sim ... access --corner ss_cold` after 7602d8e, 25 ns step cap |
 | CLK to RWL | 171.4 ns | ss_cold, 0.45 V | extracted | `signoff sim ... access --corner ss_cold`, commit d87adca |
 | RWL to the sense stage's output | 295.0 ns | ss_cold, 0.45 V | extracted | same run |
 | Sense stage to Q | 52.3 ns | ss_cold, 0.45 V | extracted | same run |
@@ -143,8 +143,10 @@ at ff_hot and 250 ns of auto-zero settling, and every run meets them. The table'
 codes and cycles are for CAL rising while CLK is low. At ss_cold the leakage is a small
 fraction of one LSB, so the search can end at code 0 or 1 depending on where in the
 cycle CAL rises. With CAL from a kit flop at the rising edge and the kit's mismatch at
-ss_cold, 20 seeds end at code 0 (14) or 1 (6) after 2 or 3 cycles, each at the
-replica's flip (search bench, CI run of 66fec4c, extracted slice).
+ss_cold, 20 seeds end at code 0 (10), 1 (7) or 2 (3) after 2 to 4 cycles, each at the
+replica's flip; in 6 of them REP_Q crossed mid-rail within 150 ns of an edge, where
+either neighbouring code is the flip (search bench, CI run of 7602d8e, extracted
+slice).
 
 ![Code against corner and temperature](code.png)
 
@@ -155,7 +157,7 @@ the die temperature has changed.
 ## Results
 
 Unless a row says otherwise, each figure comes from the clean-clone CI run of commit
-66fec4c, which runs `signoff run` on both configurations. "Extracted" means that the critical column's drawn slice
+7602d8e, which runs `signoff run` on both configurations. "Extracted" means that the critical column's drawn slice
 is simulated from its Magic extraction (capacitance only) with the rest of the column
 on the floorplan's wire estimates. "Schematic" means that nothing of the bench is drawn.
 No figure here comes from a model.
@@ -163,17 +165,17 @@ No figure here comes from a model.
 | Figure | Limit | Value | Where | View |
 |---|---|---|---|---|
 | Bit errors, whole macro from reset | 0 | 0 (code 0, access 126.1 ns) | tt | extracted |
-| Bit errors, all-0, all-1 and checkerboard on the full row | 0 | 0 in 7 runs; ff_hot and sf_cold at 0.45 V and fs_hot at 0.55 V give no figure in ngspice (docs/stops.md) | every corner, 0.45 and 0.55 V | extracted |
+| Bit errors, all-0, all-1 and checkerboard on the full row | 0 | 0 in 6 runs; ff_hot at 0.45 V, sf_cold at 0.45 and 0.55 V and fs_hot at 0.55 V give no figure in ngspice (docs/stops.md) | every corner, 0.45 and 0.55 V | extracted |
 | Bit errors at 0.40 V (stretch) | 0 | 0 | tt | extracted |
-| Read access | 1000 ns | 524.8 ns | ss_cold | extracted |
+| Read access | 1000 ns | 524.9 ns (the access run above; ngspice stopped it in the CI run) | ss_cold | extracted |
 | Sensing margin of a '0' read, worst of 20 seeds | 40 mV | 117.6 mV | ff_hot | extracted |
 | Sensing margin of a '1' read, worst of 20 seeds | 40 mV | 268.0 mV | ff_hot | extracted |
 | Hold static noise margin, worst of 20 seeds | 60 mV | 144.2 mV | fs_hot, worst of all five | schematic |
 | Calibration cycles | 16 | 4 | ff_hot, worst of all five | extracted |
 | Calibration code | at most 14, at least 1 at ff_hot | 2 | ff_hot | extracted |
-| Replica auto-zero settling | 250 ns | 202.2 ns | ss_cold, worst of all five | extracted |
-| Active power, write and read pairs at 1 MHz | 5 uW | 2.90 uW | tt | extracted |
-| Idle power, clock running | | 1.97 uW (mbias 1.74 uW) | tt | extracted |
+| Replica auto-zero settling | 250 ns | 203.2 ns | ss_cold, worst of all five | extracted |
+| Active power, write and read pairs at 1 MHz | 5 uW | 2.93 uW | tt | extracted |
+| Idle power, clock running | | 2.00 uW (mbias 1.74 uW) | tt | extracted |
 | Array bank alone at the trimmed code, 20 seeds | 0 to 1 LSB | 0.30 to 0.52 LSB | ff_hot, fs_hot | extracted |
 | Cell read current over margin current | at least 3 | 3.34 to 3.84 | every corner, 0.45 and 0.55 V | schematic |
 | CMPB lines against CODE in every read | 0 bits | 0 | every corner (calib), ss_cold (access) | extracted |

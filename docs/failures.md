@@ -867,6 +867,78 @@
   on 8 cores against 64 before; each of the search's 20 seeds runs 3.5 to 5 minutes on
   one core.
 
+## Search paths with mismatch at ss_cold
+
+- With the registers as latch pairs, a full-macro search deck outside the project, with
+  20 other mismatch draws at ss_cold, 0.45 V, saw 2 searches end at a code that the
+  replica never called for (8 and 1 after a flip at code 0). A register-to-register path (a pair's second latch, the
+  next-state logic, the next pair's first latch) ran past the 1 us cycle. After the
+  stop, running's second latch took 451 ns to fall; while it still read high with
+  rep_sample high, the logic formed code - 1 = 15 from code 0, and CODE[3]'s first
+  latch closed on the pulse. The search row's 20 other draws had not shown it.
+- Nominal at ss_cold, 0.45 V the kit's gates take 60 to 150 ns each with a fanout of
+  three (a separate deck of kit gates; sg13g2_inv_1 FO4 65.07 ns in the flow bench). A
+  pair's second latch takes about 230 ns from its clock to CODE, and its first latch
+  about 190 ns from opening to output with its input already there (nominal run of the
+  bench's first form on the logic of 8852ed8). So a path has about 580 ns for its logic,
+  and the old logic used up to five gate levels, with NOR4 and OR4 stacks, and pulsed in
+  the cycle after a stop.
+- Bench (benches/search_paths.sp, rows search_path_slack_ss_cold and
+  search_path_errors_ss_cold): the logic alone with its loads at ss_cold, 20 seeds,
+  through searches ending at codes 0, 7 and 15. It times each register fed by another
+  register at every edge: from the last mid-rail crossing of its first latch's storage
+  node (qint_b) to that latch's own clock (gnb) shutting its input. With the old logic
+  it gave 0.27 to 217.9 ns over 20 seeds (7 under 65 ns) and no search error; the row
+  asks 65 ns, one FO4 delay, and the old logic misses it. In its first form it timed the
+  first latch's output against the buffered clock: 16 seeds from -107.8 to 156.2 ns.
+- Attempt 1: prev registers, so a flip backs off by choosing a register, with the
+  stock ABC mapping: 132.2 ns nominal (first form), a NOR4 on CODE[2]'s path.
+- Attempt 2: ABC mapped for delay without the cells that stack three PMOS or four NMOS
+  and without MUX cells: 212.0 ns nominal (storage node against the buffered clock),
+  but 8 seeds went down to -78.8 ns: the code's logic pulsed in the cycle after a stop,
+  while running fell, and the first latches followed. A mapping to NAND and inverters
+  alone was deeper (six levels) and was not run; one with the kit's _2 cells gave
+  138.8 ns nominal, as the latches then drive twice the gate load.
+- Attempt 3: top held until the next start, the step held at 15 by itself: 237.1 ns
+  nominal (storage node against its own close), 15 seeds down to -44.2 ns, at prev[0]
+  in the cycle after a stop at 15, where prev's choice still moved with running; seed
+  11 also lost the code of two searches (not examined).
+- Attempt 4: the step and the hold chosen so that the choice made at a stop holds in the
+  next cycle whenever running falls (step = not rep_sample and (running or top); hold =
+  prev, which equals the code while no search runs): 301.5 ns nominal, 14 seeds from
+  78.4 to 258.4 ns, no error. A copy of running for the bank's gates gave 147.7 ns
+  nominal and 7 seeds down to -32.1 ns, since ABC then mapped the code's logic deeper;
+  a mapping to one-stage cells alone gave 195.3 ns nominal. Neither was kept.
+- Kept: armed (start or running) as a register of its own, so running's rise is not on
+  the first step's paths: 8 seeds from 180.6 to 275.5 ns. In the clean-clone CI run of
+  7602d8e the 20 seeds gave 3.11 to 275.46 ns, 19 of them 149.2 ns or more. Seed 19 left
+  3.11 ns on CODE[2] at the step from 7 to 8 (and 47.3 ns on CODE[1] at the step from 3
+  to 4): the increment's carry in that draw. Every search of every seed ended at the code
+  asked for and held it (search_path_errors_ss_cold 0). The slack row misses its 65 ns and
+  stands in signoff/pending as unmet; its next step is the carry path into CODE[1] and
+  CODE[2].
+- Two runs of the old logic were rejected by signoff though they printed a figure: a
+  crossing right at an edge made ngspice's measure fail. The window in which the bench
+  looks for a crossing now leaves out 2 ns at each end, and a window reaches 300 ns past
+  the edge.
+- The search row in the same CI run: 0 faults over 20 seeds, at code 0 (10 seeds), 1 (7)
+  and 2 (3), in 2 to 4 cycles; in 6 seeds REP_Q crossed in the window that takes either
+  code.
+- Flow: post_cts.tcl first stopped, finding one of its two nets: placement had put a
+  buffer between CAL's input buffer and its first latch. It now follows buffers from the
+  port. In the CI run: setup 0.0000 and hold 0.2841 ns slow, 0.0368 and 0.1181 ns fast.
+  The hold repair now puts two sg13g2_dlygate4sd3_1 in series on REP_Q (1.23 ns in the
+  slow Liberty, about 830 ns at ss_cold by the flow's ratio); they exist only in the
+  routed block, and the benches' netlist has none (docs/flow.md).
+- The clean-clone CI run of 7602d8e (8 cores, 107 minutes against 89 before; the
+  search_paths row adds 20 runs of about 4 minutes) ended SIGNOFF FAIL: the slack row
+  above, and the access bench at ss_cold, which ngspice stopped on "timestep too small" at
+  8.96 us under its 30 ns step cap, so read_access and line_code_access had no figure.
+  The slice passed and the three planted faults were caught. The access bench at ss_cold
+  finishes with 25, 35 and 40 ns caps on 7602d8e's netlist (`signoff sim ... access
+  --corner ss_cold`: 524.89, 524.97 and 524.95 ns, no capture miss) and keeps 25 ns.
+  The whole CI was not run again after that change and the pending rows that followed.
+
 ## Real-number model
 
 - The first model ended the search at code 1 at tt, where the transistors end at code 0.

@@ -67,6 +67,7 @@ setup beyond that lag is charged to the logic.
 | CORNERS | slow fast | the stock flow repairs one corner otherwise |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.05, 0.02 ns | repair with some margin at both corners |
 | DFF_MAP_FILE | flow/latch_pair.v | each register as two kit latches, as in the benches' netlist |
+| DONT_USE_CELLS | NOR3, NOR4, OR3, OR4, NAND4, AND4, A221OI and MUX cells, before the platform's list | the cells that flow/synth.tcl keeps out of the benches' netlist |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | repair after the SDC is read again on the built tree, then hold on REP_Q and CAL |
 | SKIP_BUFFER_REMOVAL | 1 | the repair after global routing keeps the buffers placed before it |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty's fanout limit of 8 binds the clock tree too |
@@ -81,10 +82,15 @@ sg13g2_dlhrq_1 open while it is high), so the timer sees latches. A first latch 
 takes REP_Q or CAL is transparent in the low phase and lends its time to the paths
 behind it, and the stock repair then finds no setup room for a hold buffer on those
 inputs. With the input budget of 0 early, their hold slack behind the clock tree was
--0.13 ns. flow/post_cts.tcl therefore repairs hold once more on the two nets that drive
-those latches' D pins alone, every other net held, with 0.15 ns kept for the routed
-wires, and marks the delay cells that it places (two sg13g2_dlygate4sd3_1) so that the
-repair after global routing keeps them. CAL's path to AZ and PARK does not pass them.
+-0.13 ns. flow/post_cts.tcl therefore repairs hold once more on the nets that drive
+those latches' D pins alone (it follows the input buffers and any buffer that placement
+put behind them), every other net held, with 0.15 ns kept for the routed wires, and
+marks the delay cells that it places so that the repair after global routing keeps
+them. CAL's path to AZ and PARK does not pass them. In the run below it placed four
+sg13g2_dlygate4sd3_1, two of them in series on REP_Q: 1.23 ns in the slow Liberty,
+about 830 ns at ss_cold, 0.45 V by the ratio above. They exist only in the routed
+block; the transistor netlist of `make ctrl`, which every bench simulates, has none.
+Whether the replica settles REP_Q early enough for them at ss_cold is not simulated.
 
 flow/final_checks.tcl runs at the end of the flow's final report, on the filled layout
 with the extracted parasitics. It counts the signal nets that join pins but carry no
@@ -98,17 +104,17 @@ final DRC count (5_2_route.json), the antenna nets and the unrouted nets. Each s
 the worse of setup and hold at that corner. The derate is read back from the flow's
 6_final.sdc, and a missing or unreadable report stops the bench with a non-zero exit.
 
-Run: the flow bench in the clean-clone CI run of commit 66fec4c, on two threads, the
-flow alone 1.4 minutes.
+Run: the flow bench in the clean-clone CI run of commit 7602d8e, on two threads, the
+flow alone 1.7 minutes.
 
 | Figure | Value | Limit |
 |---|---|---|
 | violations (DRC 0, antenna 0, unrouted 0) | 0 | at most 0 |
-| slack_slow_ns (setup 0.0000, hold 0.2849) | 0.0000 | at least 0 |
-| slack_fast_ns (setup 0.1254, hold 0.1186) | 0.1186 | at least 0 |
+| slack_slow_ns (setup 0.0000, hold 0.2841) | 0.0000 | at least 0 |
+| slack_fast_ns (setup 0.0368, hold 0.1181) | 0.0368 | at least 0 |
 | derate_pct | 5 | at least 5 |
 
-The block holds 125 cells (1696 um2). The slow corner's setup slack is 0 on paths into
-the first latches of the code register: data arrive while those latches are open and
-borrow 0.46 ns of the 0.57 ns that the latch allows. The clock tree is three
-sg13g2_buf_8 levels (0.33 ns of latency at the slow corner).
+The block holds 161 cells (2324 um2). The slow corner's setup slack is 0 on REP_Q's path
+into the first latch of rep_sample, through the two delay cells of the hold repair: data
+arrive while that latch is open and borrow 0.54 ns of the 0.57 ns that it allows. The
+clock tree is three sg13g2_buf_8 levels (0.35 ns of latency at the slow corner).

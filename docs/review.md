@@ -52,4 +52,5 @@ repeats the CI run's figures.
 | E4 interleaved bank does not fit a pitch | replica column with its own pitch and a translated copy of the column's folded bank | slice SIGNOFF PASS (1029.6 um2); compensation_bank 0.30 to 0.52 LSB at ff_hot and fs_hot (CI run) | closed |
 | P1 one-cycle CAL leaves PARK released | interface: CAL high until CLK falls after the sampling edge | benches hold CAL so | closed by the interface rule |
 | P2 held CAL kept the replica auto-zeroed | AZ and PARK take CAL and not cal_last | the logic's Icarus bench holds CAL through a search; a copy with the old term fails it (pytest) | closed |
-| L1 kit flops with mismatch miss a rising D at ss_cold | search: 20 seeds at ss_cold, CAL from a kit flop, the logic as kit stdcell transistors (row search_mismatch_ss_cold) | 0 of 20 searches missed the replica's flip; codes 0 and 1 in 2 or 3 cycles (CI run of 66fec4c); on the kit-flop netlist seed 13 never ended | closed |
+| L1 kit flops with mismatch miss a rising D at ss_cold | search: 20 seeds at ss_cold, CAL from a kit flop, the logic as kit stdcell transistors (row search_mismatch_ss_cold) | 0 of 20 searches missed the replica's flip; codes 0 to 2 in 2 to 4 cycles (CI run of 7602d8e); on the kit-flop netlist seed 13 never ended | closed |
+| L2 latch-pair paths run past the cycle at ss_cold with mismatch | search_paths: the logic alone, 20 seeds at ss_cold, three searches (rows search_path_slack_ss_cold, search_path_errors_ss_cold) | every search ended at the code asked for and held it; slack 149.2 to 275.5 ns in 19 seeds and 3.11 ns in seed 19, under the 65 ns asked (CI run of 7602d8e); the logic before the mend gave 0.27 to 217.9 ns, 7 seeds under 65 ns | open: slack row pending as unmet |

@@ -14,8 +14,10 @@ These runs stand in signoff/pending under the patterns row with a reason that st
 with 'tool:'. The other runs of the row are judged in CI as usual.
 
 The same stops hit the macro bench at tt and the access bench at ss_cold when the
-search's registers became latch pairs. Their step caps are now 20 and 30 ns, under
-which both finish (docs/failures.md, "Search registers with mismatch at ss_cold").
+search's registers became latch pairs, and the access bench again when the search logic
+was remapped (30 ns stopped at 8.96 us in the CI run of 7602d8e). Their step caps are
+now 20 and 25 ns, under which both finish on that netlist (docs/failures.md, "Search
+registers with mismatch at ss_cold" and "Search paths with mismatch at ss_cold").
 
 ## Stand-in runs
 
@@ -27,20 +29,20 @@ You run them with
     make patterns-stops
 
 which writes the copy and its configuration to build/stops/ and runs `signoff sim` on
-the case that stops in CI today. In the clean-clone CI run of commit 66fec4c that is
-ff_hot at 0.45 V, whose second transient stopped at 8.01 us. Before the search's
-registers became pairs of kit latches, ss_cold at 0.45 V and ff_hot at 0.55 V stopped
-instead (clean-clone CI run of d87adca); in the CI run of 66fec4c both give 0 bit
-errors. Two more runs of that CI run gave no figure without a stop: at sf_cold, 0.45 V
-an operating point of one transient failed with an ngspice error although the run
-printed 0 bit errors, and the log of fs_hot, 0.55 V ends after an operating point with
-neither a figure nor an error message. Neither has a stand-in yet. The stand-in below
-ran on the tree of ef64308, whose circuit 66fec4c keeps,
-with the slice extracted, in about 25 minutes beside other runs.
+the case that stops in CI today. In the clean-clone CI run of commit 7602d8e that is
+ff_hot at 0.45 V, which stopped at 15.5 us (at 8.01 us in the CI run of 66fec4c). Before
+the search's registers became pairs of kit latches, ss_cold at 0.45 V and ff_hot at
+0.55 V stopped instead (clean-clone CI run of d87adca); in the CI runs of 66fec4c and
+7602d8e both give 0 bit errors. Three more runs of the CI run of 7602d8e gave no figure
+without a stop: the logs of sf_cold at 0.45 and 0.55 V (where gmin and source stepping
+failed at the operating point) and of fs_hot at 0.55 V end with neither a figure nor an
+error message. None of them has a stand-in yet. The stand-in below ran on the tree of
+ef64308, with the slice extracted, in about 25 minutes beside other runs; the search
+logic of 7602d8e differs from it.
 
-| Case | Stops in CI's deck (66fec4c) | Stand-in (50 ns cap) | rbl_at_rwl_mv | wwl_lead_ns |
+| Case | Stops in CI's deck (66fec4c and 7602d8e) | Stand-in (50 ns cap) | rbl_at_rwl_mv | wwl_lead_ns |
 |---|---|---|---|---|
-| ff_hot, 0.45 V | yes, at 8.01 us | 0 bit errors | 13.4 | 2.50 |
+| ff_hot, 0.45 V | yes, at 8.01 and at 15.5 us | 0 bit errors | 13.4 | 2.50 |
 
 On the circuit of d87adca the ff_hot, 0.55 V stand-in missed the even bits of row 0's
 last read, so a 50 ns cap can lose a captured bit at ff_hot (docs/failures.md, "Cause of
