@@ -38,8 +38,8 @@ module bacsub_ctrl (
     logic       ready;
 
     // Detect a rising CAL while idle, one cycle ahead: start is a register of its own.
-    // A CAL is taken unless a search steps on this edge. start sets cal_sync at its own
-    // edge, so start is never high with a CAL still to be taken.
+    // A CAL is taken unless a running search goes on past this edge. start sets
+    // cal_sync at its own edge, so start is never high with a CAL still to be taken.
     assign start_next = CAL & ~cal_sync & ~(running & ~rep_sample & ~top);
 
     // Gate the next access ahead of the custom registers, so that an access is either
