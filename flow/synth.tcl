@@ -27,11 +27,11 @@ synth -top $top -flatten
 dfflegalize -cell {$_DFF_PN0_} x
 techmap -map flow/latch_pair.v
 dfflibmap -liberty $liberty
-# Map for delay, without the cells that put three or more PMOS in series (NOR3, NOR4,
-# OR3, OR4, A221OI) or four NMOS (NAND4, AND4), and without the MUX cells: at ss, 0 C,
-# 0.45 V these are the slowest gates, and long stacks are the most hurt by mismatch.
-# flow/config.mk keeps the stock flow off the same cells.
-abc -liberty $liberty -D 1 {*}[concat {*}[lmap cell {
+# Map without the cells that put three or more PMOS in series (NOR3, NOR4, OR3, OR4,
+# A221OI) or four NMOS (NAND4, AND4), and without the MUX cells: at ss, 0 C, 0.45 V these
+# are the slowest gates, and long stacks are the most hurt by mismatch. flow/config.mk
+# keeps the stock flow off the same cells.
+abc -liberty $liberty {*}[concat {*}[lmap cell {
     sg13g2_nor3* sg13g2_nor4* sg13g2_or3* sg13g2_or4* sg13g2_nand4* sg13g2_and4*
     sg13g2_a221oi* sg13g2_mux*
 } {list -dont_use $cell}]]
@@ -124,6 +124,7 @@ proc net_name {field} {
 # input (CLK_buf), so that benches can probe them
 set renames [dict create]
 set cell_names [dict create]
+set masters [dict create]
 foreach line [split $raw "\n"] {
     set fields [lmap field [regexp -all -inline {\S+} $line] {net_name $field}]
     set cell [lindex $fields end]
@@ -131,15 +132,14 @@ foreach line [split $raw "\n"] {
         set register [lindex $fields 1]
         dict set renames [lindex $fields 2] "${register}_m"
         dict set cell_names [lindex $fields 0] "X${register}_s"
+    } elseif {$cell eq "sg13g2_dllrq_1"} {
+        dict set masters [lindex $fields 1] [lindex $fields 0]
     } elseif {$cell eq "sg13g2_buf_8"} {
         dict set renames [lindex $fields 1] "[lindex $fields 2]_buf"
     }
 }
-foreach line [split $raw "\n"] {
-    set fields [lmap field [regexp -all -inline {\S+} $line] {net_name $field}]
-    if {[lindex $fields end] eq "sg13g2_dllrq_1" && [dict exists $renames [lindex $fields 1]]} {
-        dict set cell_names [lindex $fields 0] "X[dict get $renames [lindex $fields 1]]"
-    }
+dict for {output instance} $masters {
+    if {[dict exists $renames $output]} { dict set cell_names $instance "X[dict get $renames $output]" }
 }
 
 set lines {}

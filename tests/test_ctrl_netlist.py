@@ -135,7 +135,7 @@ def test_register_count_stays_small(netlist, kit):
     print(f"{len(masters)} registers of two latches, {len(flops)} flops")
     assert not flops
     assert len(slaves) == len(masters)
-    # 11 registers of state, the four of prev, where a flip backs the code off to, and
+    # 12 registers of state, the four of prev, where a flip backs the code off to, and
     # armed, start or running ahead of the first step
     assert 8 <= len(masters) <= 17
 

@@ -893,8 +893,8 @@
   first latch's output against the buffered clock: 16 seeds from -107.8 to 156.2 ns.
 - Attempt 1: prev registers, so a flip backs off by choosing a register, with the
   stock ABC mapping: 132.2 ns nominal (first form), a NOR4 on CODE[2]'s path.
-- Attempt 2: ABC mapped for delay without the cells that stack three PMOS or four NMOS
-  and without MUX cells: 212.0 ns nominal (storage node against the buffered clock),
+- Attempt 2: ABC mapped without the cells that stack three PMOS or four NMOS and
+  without MUX cells (its delay target, tried as well, left the netlist the same): 212.0 ns nominal (storage node against the buffered clock),
   but 8 seeds went down to -78.8 ns: the code's logic pulsed in the cycle after a stop,
   while running fell, and the first latches followed. A mapping to NAND and inverters
   alone was deeper (six levels) and was not run; one with the kit's _2 cells gave
